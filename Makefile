@@ -1,0 +1,49 @@
+# Donresi build, tests and sign-off
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+CELLS := sample_gate coarse_switch fine_switch reset_switch cap_array preamp strongarm bias
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlist logic test check run signoff pending ron-sweep clean
+
+all: netlist logic
+
+# leaf cells
+netlist: $(NETLISTS)
+
+xschem/cap_array.sch: xschem/gen_cap_array.py
+	$(PYTHON) $<
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@test -s $@
+
+include logic/Makefile.inc
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# one transient at the typical corner
+run: all
+	signoff sim signoff/donresi.toml convert --corner tt
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+check: all test signoff pending
+
+# input path on-resistance at ss_cold, both temperature ends
+ron-sweep: all
+	signoff sim signoff/donresi.toml input_ron --corner ss_cold --at temp=-40,125 | tee doc/runs/input_ron_ss_cold.txt
+
+clean:
+	rm -rf build

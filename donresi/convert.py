@@ -1,0 +1,145 @@
+"""Convert bench: the whole converter on transistors converts the listed levels in one transient.
+
+Run by signoff from the project root as `python3 -m donresi.convert`.
+"""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import codes
+from .levels import read_levels
+from .waves import read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ROOT / "tests" / "cases" / "convert_levels.txt"
+LOGIC = ROOT / "build" / "logic" / "donresi_cosim.so"
+
+PERIOD = 250e-9
+CYCLES = 20
+CLOCK_DELAY = 20e-9
+RESET_RELEASE = 140e-9
+# Reset release passes a two-stage synchroniser and the logic leaves reset in cycle 17,
+# so the first acquisition starts at the fifth rising edge after the release.
+FIRST_ACQUISITION = CLOCK_DELAY + 5 * PERIOD
+INPUT_EDGE = 50e-9
+
+DATA = [f"data{bit}" for bit in range(9, -1, -1)]
+NODES = ["vin", "vin_source", "valid", "xdut.sample", "xdut.xcore.vtop", "xdut.xcore.vhold", *DATA]
+SAVED = [f"v({node})" for node in NODES]
+
+
+def input_wave(conversions):
+    """PWL points: each level is applied in the middle of the conversion before its own."""
+    points = [(0.0, conversions[0].volts)]
+    for index, conversion in enumerate(conversions[1:], start=1):
+        change = FIRST_ACQUISITION + index * CYCLES * PERIOD - CYCLES * PERIOD / 2
+        points.append((change, points[-1][1]))
+        points.append((change + INPUT_EDGE, conversion.volts))
+    return " ".join(f"{time:.6e} {volts:.6f}" for time, volts in points)
+
+
+def deck(conversions, header, netlist, waves_file):
+    stop = FIRST_ACQUISITION + len(conversions) * CYCLES * PERIOD + 2 * PERIOD
+    data_pins = " ".join(DATA)
+    loads = "\n".join(f"cload_{pin} {pin} 0 10f" for pin in [*DATA, "valid"])
+    saved = " ".join(SAVED)
+    return f"""* Donresi convert bench
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/comparator.spice
+.include {ROOT}/spice/donresi_core.spice
+.include {ROOT}/spice/donresi.spice
+
+.model donresi_logic d_cosim simulation="{LOGIC}"
+.model donresi_in adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=50p fall_delay=50p
+.model donresi_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{0.5*vdd}} t_rise=100p t_fall=100p
+
+* supply, reference, input and clock through their source impedances
+vdd vdd 0 {{vdd}}
+vref_source vref_source 0 {{vref}}
+rref vref_source vref 100
+vin_source vin_source 0 pwl({input_wave(conversions)})
+rin vin_source vin 1k
+vclk_source clk_source 0 pulse(0 {{vdd}} {CLOCK_DELAY:.3e} 2n 2n {PERIOD / 2 - 2e-9:.3e} {PERIOD:.3e})
+rclk clk_source clk 500
+vrst_source rst_source 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 2e-9:.3e} {{vdd}})
+rrst rst_source rst_n 1k
+vpd_source pd_source 0 0
+rpd pd_source pd 1k
+
+xdut vin vref clk rst_n pd {data_pins} valid vdd 0 donresi
+{loads}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {saved}
+tran 10n {stop:.4e}
+wrdata {waves_file} {saved}
+.endc
+.end
+"""
+
+
+def measure(waves, conversions, vdd):
+    time = waves["time"]
+    middles = codes.strobes(time, waves["v(valid)"], 0.5 * vdd)
+    if len(middles) != len(conversions):
+        raise codes.CodeError(f"{len(middles)} valid strobes for {len(conversions)} conversions")
+
+    # the input at each sampling edge must be the level meant for that conversion
+    edges = codes.falling_edges(time, waves["v(xdut.sample)"], 0.5 * vdd)
+    if len(edges) < len(conversions):
+        raise codes.CodeError(f"{len(edges)} sampling edges for {len(conversions)} conversions")
+    for conversion, edge in zip(conversions, edges):
+        applied = float(np.interp(edge, time, waves["v(vin_source)"]))
+        if abs(applied - conversion.volts) > 1e-6:
+            raise codes.CodeError(f"input at the sampling edge {edge:.4g} s is {applied} V, not {conversion.volts} V")
+
+    results = [codes.read_code(time, [waves[f"v({pin})"] for pin in DATA], middle, vdd) for middle in middles]
+    return results
+
+
+def main():
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
+    if not LOGIC.is_file():
+        print(f"convert: {LOGIC} is not built", file=sys.stderr)
+        return 2
+
+    conversions = read_levels(LEVELS, vref)
+    waves_file = run_dir / "convert.txt"
+    deck_file = run_dir / "convert.sp"
+    deck_file.write_text(deck(conversions, header, netlist, waves_file))
+
+    run = subprocess.run(["ngspice", "-b", str(deck_file)], cwd=run_dir,
+                         capture_output=True, text=True)
+    (run_dir / "convert.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        print(f"convert: ngspice exited {run.returncode}, see {run_dir / 'convert.log'}", file=sys.stderr)
+        return 1
+
+    waves = read_wrdata(waves_file, SAVED)
+    results = measure(waves, conversions, vdd)
+    expected = [conversion.code if conversion.role != "clamp" else codes.ideal_code(conversion.volts, vref)
+                for conversion in conversions]
+    reference = [conversion.role for conversion in conversions].index("midscale")
+    worst, offset = codes.worst_error(results, expected, reference)
+
+    for conversion, code in zip(conversions, results):
+        print(f"code_{conversion.role}_{conversion.code} = {code}")
+    print(f"offset_lsb = {offset}")
+    print(f"worst_signed_lsb = {worst}")
+    print(f"error_lsb = {abs(worst)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,75 @@
+// Model testbench: converts the levels of +inputs=FILE and prints each code
+`timescale 1ns / 1ps
+
+module model_tb;
+
+    localparam int POWER_DOWN_AFTER = 100;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       pd = 1'b0;
+    real        vin = 0.0;
+    logic [9:0] data;
+    logic       valid;
+
+    donresi_model model (.clk(clk), .rst_n(rst_n), .pd(pd), .vin(vin), .data(data), .valid(valid));
+
+    always #125 clk = ~clk;
+
+    real levels [$];
+    real level;
+    string path;
+    int file;
+    int count;
+
+    initial begin
+        if (!$value$plusargs("inputs=%s", path)) begin
+            $display("error: no +inputs=FILE");
+            $fatal(1);
+        end
+        file = $fopen(path, "r");
+        if (file == 0) begin
+            $display("error: cannot open %s", path);
+            $fatal(1);
+        end
+        while ($fscanf(file, "%f", level) == 1)
+            levels.push_back(level);
+        $fclose(file);
+        if (levels.size() == 0) begin
+            $display("error: no levels in %s", path);
+            $fatal(1);
+        end
+
+        vin = levels[0];
+        repeat (3) @(posedge clk);
+        rst_n = 1'b1;
+
+        // vin moves only after valid, well away from the next sampling edge
+        for (int index = 0; index < levels.size(); index++) begin
+            count = 0;
+            while (!valid) begin
+                @(negedge clk);
+                count++;
+                if (count > 100) begin
+                    $display("error: no valid for level %0d", index);
+                    $fatal(1);
+                end
+            end
+            $display("level %0d vin %.9f code %0d", index, vin, data);
+            if (index + 1 < levels.size())
+                vin = levels[index + 1];
+            @(negedge clk);
+
+            // Power-down in the middle of one acquisition
+            if (index == POWER_DOWN_AFTER) begin
+                repeat (4) @(negedge clk);
+                pd = 1'b1;
+                repeat (8) @(negedge clk);
+                pd = 1'b0;
+            end
+        end
+        $display("done %0d", levels.size());
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,883 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {sample_gate} 0 -200 0 0 0.4 0.4 {}
+C {ipin.sym} -300 0 0 0 {name=p1 lab=vin}
+C {iopin.sym} -300 40 0 0 {name=p2 lab=bot3}
+C {iopin.sym} -300 80 0 0 {name=p3 lab=bot2}
+C {iopin.sym} -300 120 0 0 {name=p4 lab=bot1}
+C {iopin.sym} -300 160 0 0 {name=p5 lab=bot0}
+C {ipin.sym} -300 200 0 0 {name=p6 lab=sample}
+C {ipin.sym} -300 240 0 0 {name=p7 lab=boost}
+C {iopin.sym} -300 280 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -300 320 0 0 {name=p9 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPs1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=sample}
+C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=s_n}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
+T {minimum inverter} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MNs1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=s_n}
+C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=sample}
+C {lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=vss}
+T {minimum inverter} 440 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPs2
+W=0.42
+L=1
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=s_n}
+C {lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=sdly}
+C {lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
+T {long L, sets delay} 840 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNs2
+W=0.42
+L=1
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=sdly}
+C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=s_n}
+C {lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=vss}
+T {off 2 ns after sample falls} 1240 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CDs model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -30 0 0 {name=l17 sig_type=std_logic lab=sdly}
+C {lab_pin.sym} 1600 30 0 0 {name=l18 sig_type=std_logic lab=vss}
+T {holds the slow node against kickback} 1640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MPsa
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -30 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1980 0 0 0 {name=l20 sig_type=std_logic lab=sdly}
+C {lab_pin.sym} 2020 30 0 0 {name=l21 sig_type=std_logic lab=s_a}
+C {lab_pin.sym} 2020 0 0 0 {name=l22 sig_type=std_logic lab=vdd}
+T {minimum, keeps Miller off the slow node} 2040 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNsa
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 170 0 0 {name=l23 sig_type=std_logic lab=s_a}
+C {lab_pin.sym} -20 200 0 0 {name=l24 sig_type=std_logic lab=sdly}
+C {lab_pin.sym} 20 230 0 0 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 200 0 0 {name=l26 sig_type=std_logic lab=vss}
+T {minimum inverter} 40 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MPsb
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 170 0 0 {name=l27 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 200 0 0 {name=l28 sig_type=std_logic lab=s_a}
+C {lab_pin.sym} 420 230 0 0 {name=l29 sig_type=std_logic lab=s_b}
+C {lab_pin.sym} 420 200 0 0 {name=l30 sig_type=std_logic lab=vdd}
+T {minimum inverter} 440 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MNsb
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 170 0 0 {name=l31 sig_type=std_logic lab=s_b}
+C {lab_pin.sym} 780 200 0 0 {name=l32 sig_type=std_logic lab=s_a}
+C {lab_pin.sym} 820 230 0 0 {name=l33 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 200 0 0 {name=l34 sig_type=std_logic lab=vss}
+T {minimum inverter} 840 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MPs3
+W=2
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 170 0 0 {name=l35 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 200 0 0 {name=l36 sig_type=std_logic lab=s_b}
+C {lab_pin.sym} 1220 230 0 0 {name=l37 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 1220 200 0 0 {name=l38 sig_type=std_logic lab=vdd}
+T {drives the PMOS gates} 1240 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MNs3
+W=1
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 170 0 0 {name=l39 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 1580 200 0 0 {name=l40 sig_type=std_logic lab=s_b}
+C {lab_pin.sym} 1620 230 0 0 {name=l41 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 200 0 0 {name=l42 sig_type=std_logic lab=vss}
+T {drives the PMOS gates} 1640 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 200 0 0 {name=MPs4
+W=1
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 170 0 0 {name=l43 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1980 200 0 0 {name=l44 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 2020 230 0 0 {name=l45 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2020 200 0 0 {name=l46 sig_type=std_logic lab=vdd}
+T {light load} 2040 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MNs4
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 370 0 0 {name=l47 sig_type=std_logic lab=en}
+C {lab_pin.sym} -20 400 0 0 {name=l48 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 20 430 0 0 {name=l49 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 400 0 0 {name=l50 sig_type=std_logic lab=vss}
+T {light load} 40 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MPb1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 370 0 0 {name=l51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 400 0 0 {name=l52 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 420 430 0 0 {name=l53 sig_type=std_logic lab=b_n}
+C {lab_pin.sym} 420 400 0 0 {name=l54 sig_type=std_logic lab=vdd}
+T {minimum inverter} 440 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MNb1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 370 0 0 {name=l55 sig_type=std_logic lab=b_n}
+C {lab_pin.sym} 780 400 0 0 {name=l56 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 820 430 0 0 {name=l57 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 400 0 0 {name=l58 sig_type=std_logic lab=vss}
+T {minimum inverter} 840 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MPb2
+W=0.42
+L=1
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 370 0 0 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 400 0 0 {name=l60 sig_type=std_logic lab=b_n}
+C {lab_pin.sym} 1220 430 0 0 {name=l61 sig_type=std_logic lab=bdly}
+C {lab_pin.sym} 1220 400 0 0 {name=l62 sig_type=std_logic lab=vdd}
+T {long L, sets delay} 1240 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=MNb2
+W=0.42
+L=1
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 370 0 0 {name=l63 sig_type=std_logic lab=bdly}
+C {lab_pin.sym} 1580 400 0 0 {name=l64 sig_type=std_logic lab=b_n}
+C {lab_pin.sym} 1620 430 0 0 {name=l65 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 400 0 0 {name=l66 sig_type=std_logic lab=vss}
+T {matched to sample chain} 1640 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 400 0 0 {name=CDb model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 370 0 0 {name=l67 sig_type=std_logic lab=bdly}
+C {lab_pin.sym} 2000 430 0 0 {name=l68 sig_type=std_logic lab=vss}
+T {holds the slow node against kickback} 2040 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPba
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 570 0 0 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 600 0 0 {name=l70 sig_type=std_logic lab=bdly}
+C {lab_pin.sym} 20 630 0 0 {name=l71 sig_type=std_logic lab=b_a}
+C {lab_pin.sym} 20 600 0 0 {name=l72 sig_type=std_logic lab=vdd}
+T {minimum, keeps Miller off the slow node} 40 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MNba
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 570 0 0 {name=l73 sig_type=std_logic lab=b_a}
+C {lab_pin.sym} 380 600 0 0 {name=l74 sig_type=std_logic lab=bdly}
+C {lab_pin.sym} 420 630 0 0 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 600 0 0 {name=l76 sig_type=std_logic lab=vss}
+T {minimum inverter} 440 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MPbb
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 570 0 0 {name=l77 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 600 0 0 {name=l78 sig_type=std_logic lab=b_a}
+C {lab_pin.sym} 820 630 0 0 {name=l79 sig_type=std_logic lab=b_b}
+C {lab_pin.sym} 820 600 0 0 {name=l80 sig_type=std_logic lab=vdd}
+T {minimum inverter} 840 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MNbb
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 570 0 0 {name=l81 sig_type=std_logic lab=b_b}
+C {lab_pin.sym} 1180 600 0 0 {name=l82 sig_type=std_logic lab=b_a}
+C {lab_pin.sym} 1220 630 0 0 {name=l83 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 600 0 0 {name=l84 sig_type=std_logic lab=vss}
+T {minimum inverter} 1240 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MPb3
+W=2
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 570 0 0 {name=l85 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 600 0 0 {name=l86 sig_type=std_logic lab=b_b}
+C {lab_pin.sym} 1620 630 0 0 {name=l87 sig_type=std_logic lab=bst_b}
+C {lab_pin.sym} 1620 600 0 0 {name=l88 sig_type=std_logic lab=vdd}
+T {drives the PMOS gates} 1640 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MNb3
+W=1
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 570 0 0 {name=l89 sig_type=std_logic lab=bst_b}
+C {lab_pin.sym} 1980 600 0 0 {name=l90 sig_type=std_logic lab=b_b}
+C {lab_pin.sym} 2020 630 0 0 {name=l91 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 600 0 0 {name=l92 sig_type=std_logic lab=vss}
+T {drives the PMOS gates} 2040 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPb4
+W=1
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 770 0 0 {name=l93 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 800 0 0 {name=l94 sig_type=std_logic lab=bst_b}
+C {lab_pin.sym} 20 830 0 0 {name=l95 sig_type=std_logic lab=bst}
+C {lab_pin.sym} 20 800 0 0 {name=l96 sig_type=std_logic lab=vdd}
+T {light load} 40 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MNb4
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 770 0 0 {name=l97 sig_type=std_logic lab=bst}
+C {lab_pin.sym} 380 800 0 0 {name=l98 sig_type=std_logic lab=bst_b}
+C {lab_pin.sym} 420 830 0 0 {name=l99 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 800 0 0 {name=l100 sig_type=std_logic lab=vss}
+T {light load} 440 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 800 0 0 {name=CB model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 770 0 0 {name=l101 sig_type=std_logic lab=ctop}
+C {lab_pin.sym} 800 830 0 0 {name=l102 sig_type=std_logic lab=cbot}
+T {lifts gates by 0.92 vdd} 840 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=MCH
+W=1
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 770 0 0 {name=l103 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 800 0 0 {name=l104 sig_type=std_logic lab=hgate}
+C {lab_pin.sym} 1220 830 0 0 {name=l105 sig_type=std_logic lab=ctop}
+C {lab_pin.sym} 1220 800 0 0 {name=l106 sig_type=std_logic lab=ctop}
+T {recharge, well on ctop} 1240 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 800 0 0 {name=MTG
+W=2
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 770 0 0 {name=l107 sig_type=std_logic lab=ctop}
+C {lab_pin.sym} 1580 800 0 0 {name=l108 sig_type=std_logic lab=zgate}
+C {lab_pin.sym} 1620 830 0 0 {name=l109 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1620 800 0 0 {name=l110 sig_type=std_logic lab=ctop}
+T {gate load is four NMOS} 1640 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 800 0 0 {name=MTGO
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 770 0 0 {name=l111 sig_type=std_logic lab=ctop}
+C {lab_pin.sym} 1980 800 0 0 {name=l112 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 2020 830 0 0 {name=l113 sig_type=std_logic lab=zgate}
+C {lab_pin.sym} 2020 800 0 0 {name=l114 sig_type=std_logic lab=ctop}
+T {minimum, turns MTG off} 2040 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MTGI
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 970 0 0 {name=l115 sig_type=std_logic lab=zgate}
+C {lab_pin.sym} -20 1000 0 0 {name=l116 sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 1030 0 0 {name=l117 sig_type=std_logic lab=cbot}
+C {lab_pin.sym} 20 1000 0 0 {name=l118 sig_type=std_logic lab=vss}
+T {minimum, holds Vgs of MTG} 40 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MTH
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 970 0 0 {name=l119 sig_type=std_logic lab=ctop}
+C {lab_pin.sym} 380 1000 0 0 {name=l120 sig_type=std_logic lab=zhold}
+C {lab_pin.sym} 420 1030 0 0 {name=l121 sig_type=std_logic lab=hgate}
+C {lab_pin.sym} 420 1000 0 0 {name=l122 sig_type=std_logic lab=ctop}
+T {minimum, light load} 440 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1000 0 0 {name=MTHO
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 970 0 0 {name=l123 sig_type=std_logic lab=ctop}
+C {lab_pin.sym} 780 1000 0 0 {name=l124 sig_type=std_logic lab=hgate}
+C {lab_pin.sym} 820 1030 0 0 {name=l125 sig_type=std_logic lab=zhold}
+C {lab_pin.sym} 820 1000 0 0 {name=l126 sig_type=std_logic lab=ctop}
+T {minimum, turns MTH off} 840 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=MTHI
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 970 0 0 {name=l127 sig_type=std_logic lab=zhold}
+C {lab_pin.sym} 1180 1000 0 0 {name=l128 sig_type=std_logic lab=bst}
+C {lab_pin.sym} 1220 1030 0 0 {name=l129 sig_type=std_logic lab=cbot}
+C {lab_pin.sym} 1220 1000 0 0 {name=l130 sig_type=std_logic lab=vss}
+T {minimum, holds Vgs of MTH} 1240 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1000 0 0 {name=MIN
+W=1
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 970 0 0 {name=l131 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1580 1000 0 0 {name=l132 sig_type=std_logic lab=hgate}
+C {lab_pin.sym} 1620 1030 0 0 {name=l133 sig_type=std_logic lab=cbot}
+C {lab_pin.sym} 1620 1000 0 0 {name=l134 sig_type=std_logic lab=vss}
+T {lvt, cbot to vin in 10 ns} 1640 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1000 0 0 {name=MBOT
+W=1
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 970 0 0 {name=l135 sig_type=std_logic lab=cbot}
+C {lab_pin.sym} 1980 1000 0 0 {name=l136 sig_type=std_logic lab=bst_b}
+C {lab_pin.sym} 2020 1030 0 0 {name=l137 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 1000 0 0 {name=l138 sig_type=std_logic lab=vss}
+T {empties CB in hold} 2040 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MGC
+W=1
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1170 0 0 {name=l139 sig_type=std_logic lab=gate}
+C {lab_pin.sym} -20 1200 0 0 {name=l140 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1230 0 0 {name=l141 sig_type=std_logic lab=gmid}
+C {lab_pin.sym} 20 1200 0 0 {name=l142 sig_type=std_logic lab=vss}
+T {cascode, limits Vgd} 40 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MGO
+W=1
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 1170 0 0 {name=l143 sig_type=std_logic lab=gmid}
+C {lab_pin.sym} 380 1200 0 0 {name=l144 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 420 1230 0 0 {name=l145 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 1200 0 0 {name=l146 sig_type=std_logic lab=vss}
+T {gate off in 0.5 ns} 440 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MHC
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 1170 0 0 {name=l147 sig_type=std_logic lab=hgate}
+C {lab_pin.sym} 780 1200 0 0 {name=l148 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 1230 0 0 {name=l149 sig_type=std_logic lab=hmid}
+C {lab_pin.sym} 820 1200 0 0 {name=l150 sig_type=std_logic lab=vss}
+T {cascode, limits Vgd} 840 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MHO
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 1170 0 0 {name=l151 sig_type=std_logic lab=hmid}
+C {lab_pin.sym} 1180 1200 0 0 {name=l152 sig_type=std_logic lab=bst_b}
+C {lab_pin.sym} 1220 1230 0 0 {name=l153 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 1200 0 0 {name=l154 sig_type=std_logic lab=vss}
+T {minimum} 1240 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1200 0 0 {name=MNbot3
+W=1.68
+L=0.15
+nf=4
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 1170 0 0 {name=l155 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1580 1200 0 0 {name=l156 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1620 1230 0 0 {name=l157 sig_type=std_logic lab=bot3}
+C {lab_pin.sym} 1620 1200 0 0 {name=l158 sig_type=std_logic lab=vss}
+T {32u, 4 fingers of the 8u gate} 1640 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=MPbot3
+W=1.68
+L=0.15
+nf=4
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 1170 0 0 {name=l159 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1980 1200 0 0 {name=l160 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 2020 1230 0 0 {name=l161 sig_type=std_logic lab=bot3}
+C {lab_pin.sym} 2020 1200 0 0 {name=l162 sig_type=std_logic lab=vdd}
+T {same fingers as NMOS} 2040 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1400 0 0 {name=MNbot2
+W=0.84
+L=0.15
+nf=2
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1370 0 0 {name=l163 sig_type=std_logic lab=vin}
+C {lab_pin.sym} -20 1400 0 0 {name=l164 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 20 1430 0 0 {name=l165 sig_type=std_logic lab=bot2}
+C {lab_pin.sym} 20 1400 0 0 {name=l166 sig_type=std_logic lab=vss}
+T {16u, 2 fingers of the 8u gate} 40 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1400 0 0 {name=MPbot2
+W=0.84
+L=0.15
+nf=2
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 1370 0 0 {name=l167 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 380 1400 0 0 {name=l168 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 420 1430 0 0 {name=l169 sig_type=std_logic lab=bot2}
+C {lab_pin.sym} 420 1400 0 0 {name=l170 sig_type=std_logic lab=vdd}
+T {same fingers as NMOS} 440 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1400 0 0 {name=MNbot1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 820 1370 0 0 {name=l171 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 780 1400 0 0 {name=l172 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 820 1430 0 0 {name=l173 sig_type=std_logic lab=bot1}
+C {lab_pin.sym} 820 1400 0 0 {name=l174 sig_type=std_logic lab=vss}
+T {8u, 1 fingers of the 8u gate} 840 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1400 0 0 {name=MPbot1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 1370 0 0 {name=l175 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1180 1400 0 0 {name=l176 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 1220 1430 0 0 {name=l177 sig_type=std_logic lab=bot1}
+C {lab_pin.sym} 1220 1400 0 0 {name=l178 sig_type=std_logic lab=vdd}
+T {same fingers as NMOS} 1240 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1400 0 0 {name=MNbot0
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 1370 0 0 {name=l179 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1580 1400 0 0 {name=l180 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1620 1430 0 0 {name=l181 sig_type=std_logic lab=bot0}
+C {lab_pin.sym} 1620 1400 0 0 {name=l182 sig_type=std_logic lab=vss}
+T {8u, 1 fingers of the 8u gate} 1640 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1400 0 0 {name=MPbot0
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 1370 0 0 {name=l183 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1980 1400 0 0 {name=l184 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 2020 1430 0 0 {name=l185 sig_type=std_logic lab=bot0}
+C {lab_pin.sym} 2020 1400 0 0 {name=l186 sig_type=std_logic lab=vdd}
+T {same fingers as NMOS} 2040 1440 0 0 0.2 0.2 {}
