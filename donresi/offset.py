@@ -14,14 +14,27 @@ from .waves import WaveError, read_wrdata
 CODE = 512
 VOLTS = 0.600586
 WAVES = "offset.txt"
+BEFORE_EDGE = 20e-9
 
 DATA = [f"data{bit}" for bit in range(9, -1, -1)]
 SAVED = ["v(vin_source)", "v(valid)", "v(xdut.sample)", "v(xdut.xcore.vtop)", "v(xdut.xcore.vhold)",
          *[f"v({pin})" for pin in DATA]]
 
 
+def rising_edge(time, signal, threshold):
+    """Time of the first rise through the threshold, linearly interpolated."""
+    above = signal > threshold
+    rises = np.flatnonzero(~above[:-1] & above[1:])
+    if not rises.size:
+        raise codes.CodeError("no rising edge")
+    index = rises[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
 def measure(waves, vdd, vref):
-    """Returns (code, offset in mV, final vtop - vhold in mV)."""
+    """Returns (code, offset in mV, vtop - vhold at the last decision in mV)."""
     time = waves["time"]
     middles = codes.strobes(time, waves["v(valid)"], 0.5 * vdd)
     if len(middles) != 1:
@@ -36,11 +49,13 @@ def measure(waves, vdd, vref):
 
     code = codes.read_code(time, [waves[f"v({pin})"] for pin in DATA], middles[0], vdd)
 
-    # The fine register holds the final code on the DAC until valid falls, so vtop - vhold
-    # is the residue of that code. It carries the charge part of the offset but not the
-    # comparator's, so it is printed beside the offset and does not enter it.
-    residue = float(np.interp(middles[0], time, waves["v(xdut.xcore.vtop)"])
-                    - np.interp(middles[0], time, waves["v(xdut.xcore.vhold)"]))
+    # The preamp turns off on the edge that raises valid and kicks vtop and vhold unequally
+    # by tens of mV. We read the residue 20 ns before that edge, as the comparator's input at
+    # the last decision. It holds the charge part of the offset but not the comparator's own,
+    # which is why it is printed beside the offset and kept out of it.
+    last_decision = rising_edge(time, waves["v(valid)"], 0.5 * vdd) - BEFORE_EDGE
+    residue = float(np.interp(last_decision, time, waves["v(xdut.xcore.vtop)"])
+                    - np.interp(last_decision, time, waves["v(xdut.xcore.vhold)"]))
     if not np.isfinite(residue):
         raise codes.CodeError("vtop - vhold is not a number")
 

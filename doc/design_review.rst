@@ -1,0 +1,156 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and reviewed again later from the
+requirements and the plan alone. The cases were worked by hand, and nothing was simulated
+in either review. Each case below changed the design. The table gives the case that fails without the fix,
+what we did about it, and the bench, row or recorded run that now covers it. Rows named
+"not built" wait for a part that is listed in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * -
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The reset switch and the vcm source sit in series with the input path during
+       acquisition. With 68 kOhm in each, a 0 to 1.2 V step at ss_cold settles with a time
+       constant near 300 ns and misses by 16 to 19 LSB.
+     - serious
+     - One budget for the whole loop: 1 kOhm plus the input gate at most 55 kOhm, reset
+       switch and vcm source at most 5 kOhm each, 3 x 3 um units.
+     - ``input_settling``, whose deck holds reset_switch and the bias cell's vcm source.
+   * - R2
+     - A vcm taken from a 75 kOhm divider on vref is still moving at the sampling edge, so
+       1.1 V after 0.1 V at tt leaves vtop 4.9 mV off vhold, and the error depends on the
+       previous code.
+     - serious
+     - vcm comes from vdd through at most 5 kOhm while it is enabled, and vref carries no
+       DC load.
+     - ``conversion_typical`` and ``conversion``. The eight levels step by at least 0.6 V
+       from one to the next, and once by more than 1 V.
+   * - R3
+     - An NMOS preamp pair needs vcm above 0.82 V at ss_cold, which an NMOS reset switch
+       cannot pass.
+     - serious
+     - pfet_01v8_lvt pair in its own well, res_high_po loads to vss, vcm near 0.6 V, and a
+       PMOS-input StrongARM after it.
+     - ``comparator_delay`` at ss_cold, -40 and 125 C, and ``conversion`` at ss_cold.
+   * - R4
+     - A plain transmission gate of nfet_01v8_lvt and pfet_01v8 is off for inputs between
+       about 0.85 and 1.1 V at ss, 1.62 V, -40 C.
+     - serious
+     - The NMOS gates of the four input gates are bootstrapped to vin + vdd, one gate for
+       each coarse group, straight from vin.
+     - ``make ron-sweep`` (recorded in ``doc/runs/``), the levels at 1.000 V and 1.049 V,
+       and ``input_settling``.
+   * - R5
+     - A fine search that starts from the DAC zero (64) clears bit 7 first, so every residue
+       from 64 to 127 LSB ends on fine code 127. At tt, 0.700 V gives 575 instead of 597.
+     - serious
+     - The fine register is loaded with 128 at the 8 to 9 edge. Code 64 only holds the DAC
+       zero during acquisition.
+     - ``logic_bench`` (residues of 64 to 127 LSB), the levels with residues 85 and 127,
+       and the planted fault ``fine_start_at_zero``.
+   * - R6
+     - With the MIM bottom plate (c1) on vx, the 15 plates add about 18 fF and +0.6 LSB of
+       DNL at every 16th code.
+     - serious
+     - The top plate c0 faces vtop, vx and vhold. The bridge has c0 on vx and c1 on vtop.
+     - ``tests/test_cap_array.py`` checks every unit's plates. ``model_dnl`` reads the
+       capacitances from the netlist (not built).
+   * - R7
+     - 1 fF from vx to vtop moves the weight of fine bits 3 to 0 by -0.71 LSB, and 15 fF
+       from vx to ground by +0.68 LSB.
+     - serious
+     - vx units and the bridge are clustered, vx is routed inside the cluster and
+       shielded. vx must stay under 6.5 fF to ground and 0.4 fF to vtop.
+     - The array's own analog row after extraction and ``model_dnl`` (both not built). The
+       schematic carries 3 fF and 0.2 fF estimates.
+   * - R8
+     - A floating vhold bottom plate leaves vhold near 70 fF, so 0.4 fC of injection is
+       5.7 mV of offset.
+     - serious
+     - vhold is 32 units with its bottom plates on vss, and its reset device is scaled to
+       32/85 of the vtop device.
+     - ``offset``, 20 mismatch samples.
+   * - R9
+     - Reset to vcm, vx rises to about 1.73 V against a 1.62 V supply when fine bits 3 to 0
+       are all set.
+     - minor
+     - vx is reset to vss.
+     - ``conversion`` at ss_cold, with two levels whose fine bits 3 to 0 are 1111.
+   * - R10
+     - With 4 x 4 um units at ff_hot, 0.25 nA of leakage over 3.75 us is 0.75 LSB.
+     - minor
+     - 3 x 3 um units and a long-channel standard-Vt reset switch, at most 0.08 nA net on
+       vtop.
+     - ``conversion`` at ff_hot.
+   * - R11
+     - The logic's supply current is invisible in d_cosim, and its clock kept running in
+       power-down.
+     - minor
+     - A kit clock-gate cell stops the logic's clock in power-down. The power figure states
+       that it leaves the logic out.
+     - ``power`` and ``powerdown_current``.
+   * - R12
+     - The noise budget left out vhold and the 0.78 attenuation of vtop, which leaves no
+       margin on the 58 dB stretch row.
+     - minor
+     - vhold is 32 units, and the comparator noise must stay under 0.16 mV rms at vtop.
+     - The comparator's ``.noise`` estimate, then ``model_sndr`` and ``model_sndr_typical``
+       (not built).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * -
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The input gate's resistance varies with the input. A 10% variation over 0 to 1.2 V,
+       sampling a -0.5 dBFS sine at 100 kHz through 82 ns, makes about 1 mV rms of second
+       harmonic, so the SNDR falls near 51 dB while a model with only capacitors, offset and
+       noise reports 59 dB.
+     - serious
+     - The model must take the sampling error against input level and slope from
+       transistor runs at each corner. The gate's variation over 0 to 1.2 V is to be held
+       within 2 kOhm.
+     - ``make ron-sweep`` records the variation. The model's sine record with the sampling
+       error is not built.
+   * - S2
+     - Lifting the NMOS gates to vin + vdd while a coarse plate still sits at vss puts up to
+       3.18 V across the gate oxide at 1.98 V, once in every conversion.
+     - serious
+     - ``boost`` rises one cycle after ``sample``. In cycle 0 the gates sit at vdd, the
+       plates move towards vin, and only then are the gates lifted.
+     - The gate stress figures of the settling bench.
+   * - S3
+     - Reset into cycle 0 acquires with a bootstrap capacitor that leaked empty in reset
+       or power-down, so the first code is wrong inside the 0.85 to 1.1 V band.
+     - serious
+     - The logic resets into spare cycle 17 with ``sample`` low, and the bootstrap
+       capacitor charges for three cycles before the first acquisition.
+     - The first conversion of the convert bench after reset is at 1.000 V, at every
+       corner.
+   * - S4
+     - A NAND set-reset latch after a PMOS-input StrongARM, whose outputs reset low, forces
+       ``cmp`` at the rising edge on which the logic reads it.
+     - serious
+     - Both StrongARM outputs are inverted before the NAND latch, so ``cmp`` holds through
+       the clock's high phase.
+     - The comparator bench checks ``cmp`` over the 10 ns after the rising edge and
+       100 ns later.
