@@ -50,9 +50,10 @@ def measure(waves, vdd, vref):
     code = codes.read_code(time, [waves[f"v({pin})"] for pin in DATA], middles[0], vdd)
 
     # The preamp turns off on the edge that raises valid and kicks vtop and vhold unequally
-    # by tens of mV. We read the residue 20 ns before that edge, as the comparator's input at
-    # the last decision. It holds the charge part of the offset but not the comparator's own,
-    # which is why it is printed beside the offset and kept out of it.
+    # by tens of mV. We read vtop - vhold 20 ns before that edge, at the comparator's input
+    # for the last decision. The search leaves it within one step of the comparator's own
+    # threshold whatever the input, so it adds nothing below an LSB to the offset and is
+    # printed beside it.
     last_decision = rising_edge(time, waves["v(valid)"], 0.5 * vdd) - BEFORE_EDGE
     residue = float(np.interp(last_decision, time, waves["v(xdut.xcore.vtop)"])
                     - np.interp(last_decision, time, waves["v(xdut.xcore.vhold)"]))

@@ -1,0 +1,97 @@
+Design failures
+===============
+
+Each note gives what failed, why, and what we changed. All runs were on the schematics.
+
+Sampling
+--------
+
+Sample read on floating plates
+   The settling error read 1.0 to 2.4 LSB when the plates were read after the input gates
+   had opened, because the gates' turn-off charge lands on the floating bottom plates, which
+   the coarse switches drive a few nanoseconds later. The bench now reads the sample just
+   before the gates open, and checks separately that every plate reaches its coarse level.
+
+Input gates opened too soon after vtop
+   With the gates opening about 1 ns after the reset switch, the plates were still
+   recovering through 1 kOhm from the reset step, and the error was 1.0 LSB. A longer delay
+   chain in sample_gate now opens them 4 to 7 ns after the edge (3 ns at ff_hot). At about
+   2.5 ns (ff, -40 C) the error was still 0.41 LSB.
+
+Reset injection did not cancel
+   vtop carried about 80 units in the bench against the 85 that the 32/85 ratio of the
+   reset devices assumes, which left 0.35 to 0.5 LSB. The bench got its vtop wire load and
+   the reset device went from 4/1 to 2.4/0.6.
+
+Group time constants 25% apart
+   A 32-unit gate scaled in width did not track the 0.42 um wide 8-unit gate because of the
+   narrow-width effect. Every group is now built of fingers of the 8-unit gate.
+
+Delay node overshoot
+   The long-channel stage's own gate capacitance kicked its output to -0.73 and 2.72 V at
+   ff_hot, which put 2.72 V on the next gate. An 8 x 8 um MIM capacitor on the node, L = 1
+   and a small buffer pair keep it within -0.03 to 2.0 V.
+
+Settling check blind to a PMOS fault
+   With the input PMOS driven in phase with the NMOS, the bootstrapped NMOS still settles
+   the plates alone, and the acquisition error stayed at 0.08 LSB. The bench now also checks
+   the plates 100 ns after the sampling edge, after vin has stepped to 0 V, where a gate that
+   stays on pulls them off their coarse levels.
+
+Comparator and bias
+-------------------
+
+Bias current too low
+   A 2/2 diode needed 1.26 V of Vsg and carried only 2.3 uA. The diode became W = 4, L = 1
+   with a shorter resistor.
+
+Preamp gain of 1.6
+   The W = 30, L = 3 pair ran in moderate inversion. W = 80, L = 1.2 keeps the area and
+   gives a gain of 4.0 at tt.
+
+Power-down leakage in the bias cell
+   An off pfet_01v8 of L = 0.15 leaked 0.22 uA/um at ff, 125 C, 0.64 uA in all. Every PMOS
+   that can sit off with the full supply across it now has L = 0.35.
+
+vcm switch leakage
+   In a real power-down vcm rests near 0.67 V on its decoupling capacitor, which an
+   operating point does not show, and the top switch leaked 0.19 uA. The switch became
+   W = 16, L = 0.35. Power-down figures come from transients only.
+
+Preamp noise over budget
+   The preamp's 150 MHz bandwidth gave 0.22 to 0.26 mV rms at vtop. A MIM capacitor on each
+   output now limits the noise bandwidth.
+
+Latch offset
+   The StrongARM pair gave 1.5 mV referred to the preamp input at ss_cold. The pair was
+   doubled to W = 12.
+
+The vcm source misses its power line
+   A vdd/3 divider whose Thevenin resistance stays under 5 kOhm at the high-resistance
+   corner takes 40.5 uW at 25% duty, over the 36 uW line of the budget. We kept the
+   impedance, because it sits inside the acquisition loop, and the total power still has a
+   wide margin.
+
+Logic and flow
+--------------
+
+Clamp in Icarus
+   Icarus stopped on the clamp of donresi_combine ("constant selects in always_* processes
+   are not fully supported"). The clamp is now a continuous assignment.
+
+Thin hold slack
+   Hold slack was 0.08 ns because the 0.5 ns clock uncertainty applied to hold too, and the
+   flow buffered the reset paths. Hold now has its own 0.1 ns uncertainty and the flow a
+   0.2 ns hold margin.
+
+OpenROAD report crash
+   ``sta::max_fanout_violation_count`` crashed unless a fanout report had run first. The
+   report script runs ``report_check_types -max_fanout`` before it.
+
+Benches
+-------
+
+Convert bench too slow
+   With ``tran 1n`` ngspice held its step at 1 ns, and ten conversions took 5.5 minutes at
+   tt. A 10 ns print step lets the step grow between edges. It gave the same ten codes with
+   stand-in input gates, and vtop moved by 0.2 to 0.3 mV, the same at every conversion.
