@@ -12,7 +12,7 @@ C {ipin.sym} 240 -160 0 0 {name=p4 lab=bit}
 C {iopin.sym} 320 -160 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 400 -160 0 0 {name=p6 lab=vss}
 T {delay chain: the switch turns on about 5 ns after sample falls, after the input gates have opened} 0 -80 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPD1 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MPD1 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=sample}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=delay1}
@@ -23,7 +23,7 @@ C {lab_pin.sym} -20 120 0 0 {name=l6 lab=sample}
 C {lab_pin.sym} 20 150 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 120 0 0 {name=l8 lab=vss}
 T {long L, slow stage} 40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPD2 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 0 0 0 {name=MPD2 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 180 0 0 0 {name=l10 lab=delay1}
 C {lab_pin.sym} 220 30 0 0 {name=l11 lab=delay2}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 220 90 0 0 {name=l13 lab=delay2}
 C {lab_pin.sym} 180 120 0 0 {name=l14 lab=delay1}
 C {lab_pin.sym} 220 150 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 220 120 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MPD3 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 0 0 0 {name=MPD3 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=l18 lab=delay2}
 C {lab_pin.sym} 420 30 0 0 {name=l19 lab=delay3}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 420 90 0 0 {name=l21 lab=delay3}
 C {lab_pin.sym} 380 120 0 0 {name=l22 lab=delay2}
 C {lab_pin.sym} 420 150 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 420 120 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MPD4 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 0 0 0 {name=MPD4 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=l26 lab=delay3}
 C {lab_pin.sym} 620 30 0 0 {name=l27 lab=delay4}
@@ -54,12 +54,12 @@ C {lab_pin.sym} 580 120 0 0 {name=l30 lab=delay3}
 C {lab_pin.sym} 620 150 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 620 120 0 0 {name=l32 lab=vss}
 T {enable = nor(sample, delay4): off at once when sample rises, on only after the delay when it falls} 0 260 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 340 0 0 {name=MPE1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 340 0 0 {name=MPE1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 310 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} -20 340 0 0 {name=l34 lab=sample}
 C {lab_pin.sym} 20 370 0 0 {name=l35 lab=enable_mid}
 C {lab_pin.sym} 20 340 0 0 {name=l36 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 460 0 0 {name=MPE2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 460 0 0 {name=MPE2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l37 lab=enable_mid}
 C {lab_pin.sym} -20 460 0 0 {name=l38 lab=delay4}
 C {lab_pin.sym} 20 490 0 0 {name=l39 lab=enable}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 380 460 0 0 {name=l46 lab=delay4}
 C {lab_pin.sym} 420 490 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 420 460 0 0 {name=l48 lab=vss}
 T {enable_b} 600 300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 340 0 0 {name=MPE3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 340 0 0 {name=MPE3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 620 310 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 580 340 0 0 {name=l50 lab=enable}
 C {lab_pin.sym} 620 370 0 0 {name=l51 lab=enable_b}
@@ -86,12 +86,12 @@ C {lab_pin.sym} 580 460 0 0 {name=l54 lab=enable}
 C {lab_pin.sym} 620 490 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 620 460 0 0 {name=l56 lab=vss}
 T {vref gate = nand(enable, bit)} 0 580 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=MPP1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 660 0 0 {name=MPP1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} -20 660 0 0 {name=l58 lab=enable}
 C {lab_pin.sym} 20 690 0 0 {name=l59 lab=gate_p}
 C {lab_pin.sym} 20 660 0 0 {name=l60 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 660 0 0 {name=MPP2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 660 0 0 {name=MPP2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 220 630 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 180 660 0 0 {name=l62 lab=bit}
 C {lab_pin.sym} 220 690 0 0 {name=l63 lab=gate_p}
@@ -107,12 +107,12 @@ C {lab_pin.sym} -20 900 0 0 {name=l70 lab=bit}
 C {lab_pin.sym} 20 930 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 20 900 0 0 {name=l72 lab=vss}
 T {vss gate = nor(enable_b, bit)} 400 580 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 660 0 0 {name=MPN1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 660 0 0 {name=MPN1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 420 630 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 380 660 0 0 {name=l74 lab=enable_b}
 C {lab_pin.sym} 420 690 0 0 {name=l75 lab=nor_mid}
 C {lab_pin.sym} 420 660 0 0 {name=l76 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 780 0 0 {name=MPN2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 780 0 0 {name=MPN2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 420 750 0 0 {name=l77 lab=nor_mid}
 C {lab_pin.sym} 380 780 0 0 {name=l78 lab=bit}
 C {lab_pin.sym} 420 810 0 0 {name=l79 lab=gate_n}
@@ -140,3 +140,4 @@ C {lab_pin.sym} 980 780 0 0 {name=l95 lab=gate_n}
 C {lab_pin.sym} 1020 810 0 0 {name=l96 lab=vss}
 C {lab_pin.sym} 1020 780 0 0 {name=l97 lab=vss}
 T {bot may sit at vin up to 1.25 V while sampling, where the vref device stays off} 1060 770 0 0 0.2 0.2 {}
+T {logic PMOS are hvt: an off pfet_01v8 of L = 0.15 leaks 0.15 to 0.4 uA at ff, 125 C, which power-down cannot afford} 0 -260 0 0 0.2 0.2 {}

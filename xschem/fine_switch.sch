@@ -11,7 +11,7 @@ C {ipin.sym} 160 -160 0 0 {name=p3 lab=bit}
 C {iopin.sym} 240 -160 0 0 {name=p4 lab=vdd}
 C {iopin.sym} 320 -160 0 0 {name=p5 lab=vss}
 T {driver} 0 -60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MP1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=bit}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=bitb}
@@ -35,3 +35,4 @@ C {lab_pin.sym} 280 120 0 0 {name=l14 lab=bitb}
 C {lab_pin.sym} 320 150 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 320 120 0 0 {name=l16 lab=vss}
 T {full gate drive, 8u settles in under 1 ns} 360 110 0 0 0.2 0.2 {}
+T {logic PMOS are hvt: an off pfet_01v8 of L = 0.15 leaks 0.15 to 0.4 uA at ff, 125 C, which power-down cannot afford} 0 -260 0 0 0.2 0.2 {}

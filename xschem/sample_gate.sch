@@ -14,7 +14,7 @@ C {ipin.sym} -300 200 0 0 {name=p6 lab=sample}
 C {ipin.sym} -300 240 0 0 {name=p7 lab=boost}
 C {iopin.sym} -300 280 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -300 320 0 0 {name=p9 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPs1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MPs1
 W=0.42
 L=0.15
 nf=1
@@ -25,7 +25,7 @@ as=\"'int((nf+2)/2) * W/nf * 0.29'\"
 ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
 nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=sample}
 C {lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {minimum inverter} 440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPs2
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 0 0 0 {name=MPs2
 W=0.42
 L=1
 nf=1
@@ -63,7 +63,7 @@ as=\"'int((nf+2)/2) * W/nf * 0.29'\"
 ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
 nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=vdd}
@@ -94,7 +94,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CDs model=cap_mim_m3_1 W=8 L=
 C {lab_pin.sym} 1600 -30 0 0 {name=l17 sig_type=std_logic lab=sdly}
 C {lab_pin.sym} 1600 30 0 0 {name=l18 sig_type=std_logic lab=vss}
 T {holds the slow node against kickback} 1640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MPsa
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 0 0 0 {name=MPsa
 W=0.42
 L=0.15
 nf=1
@@ -105,7 +105,7 @@ as=\"'int((nf+2)/2) * W/nf * 0.29'\"
 ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
 nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2020 -30 0 0 {name=l19 sig_type=std_logic lab=vdd}
@@ -132,7 +132,7 @@ C {lab_pin.sym} -20 200 0 0 {name=l24 sig_type=std_logic lab=sdly}
 C {lab_pin.sym} 20 230 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {minimum inverter} 40 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MPsb
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 200 0 0 {name=MPsb
 W=0.42
 L=0.15
 nf=1
@@ -143,7 +143,7 @@ as=\"'int((nf+2)/2) * W/nf * 0.29'\"
 ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
 nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {lab_pin.sym} 420 170 0 0 {name=l27 sig_type=std_logic lab=vdd}
@@ -170,7 +170,7 @@ C {lab_pin.sym} 780 200 0 0 {name=l32 sig_type=std_logic lab=s_a}
 C {lab_pin.sym} 820 230 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 200 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {minimum inverter} 840 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MPs3
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 200 0 0 {name=MPs3
 W=2
 L=0.15
 nf=1
@@ -181,7 +181,7 @@ as=\"'int((nf+2)/2) * W/nf * 0.29'\"
 ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
 nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 170 0 0 {name=l35 sig_type=std_logic lab=vdd}
@@ -208,7 +208,7 @@ C {lab_pin.sym} 1580 200 0 0 {name=l40 sig_type=std_logic lab=s_b}
 C {lab_pin.sym} 1620 230 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 200 0 0 {name=l42 sig_type=std_logic lab=vss}
 T {drives the PMOS gates} 1640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 200 0 0 {name=MPs4
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 200 0 0 {name=MPs4
 W=1
 L=0.15
 nf=1
@@ -219,7 +219,7 @@ as=\"'int((nf+2)/2) * W/nf * 0.29'\"
 ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
 nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2020 170 0 0 {name=l43 sig_type=std_logic lab=vdd}
@@ -246,7 +246,7 @@ C {lab_pin.sym} -20 400 0 0 {name=l48 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 20 430 0 0 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l50 sig_type=std_logic lab=vss}
 T {light load} 40 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MPb1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 400 0 0 {name=MPb1
 W=0.42
 L=0.15
 nf=1
@@ -257,7 +257,7 @@ as=\"'int((nf+2)/2) * W/nf * 0.29'\"
 ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
 nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {lab_pin.sym} 420 370 0 0 {name=l51 sig_type=std_logic lab=vdd}
@@ -284,7 +284,7 @@ C {lab_pin.sym} 780 400 0 0 {name=l56 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 820 430 0 0 {name=l57 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 400 0 0 {name=l58 sig_type=std_logic lab=vss}
 T {minimum inverter} 840 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MPb2
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 400 0 0 {name=MPb2
 W=0.42
 L=1
 nf=1
@@ -295,7 +295,7 @@ as=\"'int((nf+2)/2) * W/nf * 0.29'\"
 ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
 nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 370 0 0 {name=l59 sig_type=std_logic lab=vdd}
@@ -326,7 +326,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 400 0 0 {name=CDb model=cap_mim_m3_1 W=8 
 C {lab_pin.sym} 2000 370 0 0 {name=l67 sig_type=std_logic lab=bdly}
 C {lab_pin.sym} 2000 430 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {holds the slow node against kickback} 2040 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPba
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 600 0 0 {name=MPba
 W=0.42
 L=0.15
 nf=1
@@ -337,7 +337,7 @@ as=\"'int((nf+2)/2) * W/nf * 0.29'\"
 ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
 nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {lab_pin.sym} 20 570 0 0 {name=l69 sig_type=std_logic lab=vdd}
@@ -364,7 +364,7 @@ C {lab_pin.sym} 380 600 0 0 {name=l74 sig_type=std_logic lab=bdly}
 C {lab_pin.sym} 420 630 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 600 0 0 {name=l76 sig_type=std_logic lab=vss}
 T {minimum inverter} 440 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MPbb
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 600 0 0 {name=MPbb
 W=0.42
 L=0.15
 nf=1
@@ -375,7 +375,7 @@ as=\"'int((nf+2)/2) * W/nf * 0.29'\"
 ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
 nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {lab_pin.sym} 820 570 0 0 {name=l77 sig_type=std_logic lab=vdd}
@@ -402,7 +402,7 @@ C {lab_pin.sym} 1180 600 0 0 {name=l82 sig_type=std_logic lab=b_a}
 C {lab_pin.sym} 1220 630 0 0 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 600 0 0 {name=l84 sig_type=std_logic lab=vss}
 T {minimum inverter} 1240 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MPb3
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 600 0 0 {name=MPb3
 W=2
 L=0.15
 nf=1
@@ -413,7 +413,7 @@ as=\"'int((nf+2)/2) * W/nf * 0.29'\"
 ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
 nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1620 570 0 0 {name=l85 sig_type=std_logic lab=vdd}
@@ -440,7 +440,7 @@ C {lab_pin.sym} 1980 600 0 0 {name=l90 sig_type=std_logic lab=b_b}
 C {lab_pin.sym} 2020 630 0 0 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 600 0 0 {name=l92 sig_type=std_logic lab=vss}
 T {drives the PMOS gates} 2040 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPb4
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 800 0 0 {name=MPb4
 W=1
 L=0.15
 nf=1
@@ -451,7 +451,7 @@ as=\"'int((nf+2)/2) * W/nf * 0.29'\"
 ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
 nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {lab_pin.sym} 20 770 0 0 {name=l93 sig_type=std_logic lab=vdd}
@@ -881,3 +881,4 @@ C {lab_pin.sym} 1980 1400 0 0 {name=l184 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 2020 1430 0 0 {name=l185 sig_type=std_logic lab=bot0}
 C {lab_pin.sym} 2020 1400 0 0 {name=l186 sig_type=std_logic lab=vdd}
 T {same fingers as NMOS} 2040 1440 0 0 0.2 0.2 {}
+T {logic PMOS are hvt: an off pfet_01v8 of L = 0.15 leaks 0.15 to 0.4 uA at ff, 125 C, which power-down cannot afford} 0 -260 0 0 0.2 0.2 {}

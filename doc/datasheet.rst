@@ -1,0 +1,206 @@
+Donresi datasheet
+=================
+
+Donresi converts a 0 to 1.2 V input to a 10-bit code at 200 kS/s. The input is sampled on
+the 64 coarse units of a MIM capacitor array, whose bottom plates then run a 3-bit
+successive approximation against vhold, a replica hold capacitor reset to the same vcm. The
+coarse search truncates, so the residue left on the top plate (vtop) is one-sided and below
+one coarse step of 128 LSB. A fine 8-bit split-capacitor DAC on the same top plate then
+converts the residue over -64 to +191 LSB. Its extra range absorbs coarse decisions that
+are wrong by less than half a step, and the code is
+
+``code = 128 * coarse + fine - 64``, clamped to 0 ... 1023.
+
+One LSB is 1.171875 mV and mid-scale is 0.6 V. All figures are in the results table of the
+README, with the run that made each one.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V, one supply for the analog blocks and the logic
+   * - vin
+     - analog in
+     - 0 to 1.2 V. Inputs outside the range give code 0 or 1023 and leave the next
+       conversion unaffected
+   * - vref
+     - analog in
+     - 1.2 V, feeds only the DAC switches and about 12.7 pF of on-chip decoupling
+   * - clk
+     - in
+     - 4 MHz, 50% duty
+   * - rst_n
+     - in
+     - asynchronous reset, active low, released through two flip-flops
+   * - pd
+     - in
+     - power-down: logic clock stopped by a kit clock-gate cell and logic held in reset,
+       bias, vcm source and preamp off
+   * - data[9:0], valid
+     - out
+     - code, valid for one clock cycle (cycle 17) with the ``valid`` strobe
+
+Conversion
+----------
+
+A conversion takes 20 cycles of the 4 MHz clock. The logic changes its outputs on the rising
+edge. The StrongARM evaluates while the clock is low in a cycle whose ``compare`` is high,
+and the logic takes ``cmp`` on the next rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycles
+     - Phase
+     - What happens
+   * - 0-4
+     - Acquire
+     - Input gates on, vtop and vhold on vcm, vx on vss, fine DAC at its zero (code 64).
+       The NMOS gates sit at vdd in cycle 0 and are lifted to vin + vdd from cycle 1.
+       The preamp turns on in cycle 4.
+   * - edge 4-5
+     - Sample
+     - The reset switch opens first. The input gates open 4 to 7 ns later, and the coarse
+       switches then put bit 2 on vref and the other coarse plates on vss.
+   * - 5-7
+     - Coarse
+     - Bits 2, 1, 0. A bit is cleared when ``cmp`` says vtop is above vhold.
+   * - 8
+     - Residue
+     - The last coarse bit settles. No decision.
+   * - 9-16
+     - Fine
+     - The fine register is loaded with 128 at the 8-9 edge, then bits 7 ... 0 are decided.
+   * - 17-19
+     - Spare
+     - ``data`` and ``valid`` update in cycle 17, the preamp and vcm source are off, and the
+       bootstrap capacitor recharges.
+
+Reset and power-down leave the logic in cycle 17, so the bootstrap capacitor is always
+charged when the first acquisition starts.
+
+Capacitor array
+---------------
+
+Every capacitor is one 3 x 3 um unit of ``sky130_fd_pr__cap_mim_m3_1`` (about 19.8 fF), each
+its own instance so that every unit draws its own mismatch. The top plate (c0) faces vtop,
+vx and vhold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Units
+     - Weight
+     - Bottom plate in acquisition
+     - In conversion
+   * - Coarse bits 2, 1, 0
+     - 32, 16, 8
+     - 512, 256, 128 LSB
+     - vin through the input gate
+     - vref or vss by coarse bit
+   * - Coarse terminator
+     - 8
+     - 128 LSB
+     - vin
+     - vss
+   * - Fine bits 7 ... 4 on vtop
+     - 8, 4, 2, 1
+     - 128 ... 16 LSB
+     - DAC zero (bit 6 on vref)
+     - vref or vss by fine bit
+   * - Fine bits 3 ... 0 on vx, behind a 1u bridge
+     - 8, 4, 2, 1
+     - 8 ... 1 LSB
+     - vss
+     - vref or vss
+   * - Replica hold vhold
+     - 32
+     - none
+     - vss
+     - vss
+
+Only the 64 coarse units carry the input, so loads on vtop attenuate the signal without
+changing the gain. On the schematic vtop moves by about 0.61 of the input, not the 0.78 of
+the array alone, because the preamp's input pair adds about 0.5 pF. The comparator's offset
+and noise are divided by that figure when they are referred to the input.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+   * - sample_gate
+     - Four transmission gates (nfet_01v8_lvt and pfet_01v8), one per coarse group, built as
+       fingers of the 8-unit gate. One bootstrap capacitor lifts the four NMOS gates. The
+       input path measures 0.35 to 0.59 kOhm over 0 to 1.2 V at ss_cold.
+   * - coarse_switch
+     - Bottom-plate switch for 8 units (lvt PMOS to vref, NMOS to vss). It stays off until
+       its own delay after ``sample`` falls, so it never meets the input gate. The 16 and
+       32-unit groups use two and four of them.
+   * - fine_switch
+     - Bottom-plate switch to vref or vss with its driver.
+   * - reset_switch
+     - Long-channel nfet_01v8 switches, vtop and vhold to vcm (the vhold device is 32/85 of
+       the vtop device, so their injection cancels) and vx to vss.
+   * - cap_array
+     - 127 units and the bridge, typed out by a script.
+   * - preamp
+     - pfet_01v8_lvt pair (W = 80, L = 1.2) in its own well, res_high_po loads, tail
+       mirrored from the bias cell, gain of about 4, off when ``en`` is low.
+   * - strongarm
+     - PMOS-input StrongARM latch. Its outputs reset low, so both are inverted before a NAND
+       set-reset latch, and ``cmp`` holds through the clock's high phase.
+   * - bias
+     - 5 uA reference from a res_high_po resistor, vcm = vdd/3 from a switched divider
+       (about 4.4 kOhm at tt), 12.7 pF of vref decoupling, power-down of every path.
+
+What changed from the discrete design
+--------------------------------------
+
+Donresi follows the switched-capacitor sample-and-hold of *Data Acquisition System with
+Switched-Capacitor Sample-and-Hold* (a thesis). Three things changed on the way to silicon.
+
+No op-amp follower
+   The thesis converts the residue with a separate current-output follow-up DAC, whose
+   op-amp follower drives the comparator's other input (Chapter 3, The Follow-up DAC).
+   Donresi puts the fine DAC on the same top plate as a split-capacitor array, so no
+   amplifier sits in the signal path and the fine DAC's charge meets the sample directly.
+
+A redundant fine range in place of a ratio table
+   The thesis corrects the capacitor ratio errors of its sample-and-hold with a table from
+   a self-calibration (Chapter 4). Donresi's fine DAC spans -64 to +191 LSB against a
+   128 LSB coarse step, so a coarse decision wrong by less than half a step is absorbed
+   without any per-chip table. A coarse-weight self-calibration can be added later through
+   the same range.
+
+Preamp power-down in place of board power switching
+   The thesis saves power by switching the supplies of its analog parts on the board
+   (Chapter 3). Donresi enables its preamp only in cycles 4 to 16 and its vcm source only in
+   cycles 0 to 4, and ``pd`` turns off every static path and stops the logic's clock.
+
+We also switch the MSB capacitor to the reference at the sampling edge, where the thesis
+holds it there through acquisition (its single-reference method, Chapter 2, Equation 2.11).
+On a unipolar 0 to 1.2 V range holding it would halve the input's weight and cost a bit.
+Because vtop is released while it sits on vcm, the reset switch injects the same charge for
+every input, and that charge becomes pure offset, as *An Autoranging Switched-Capacitor
+Analog-to-Digital Converter* (K. Kondoh and K. Watanabe, Section III) describes for switch
+feedthrough.
+
+Open items
+----------
+
+The capacitor array is not drawn yet, so no figure comes from an extracted layout. The
+real-number model has a self-checking logic bench but no model bench for DNL and SNDR, so the
+model rows and the model's agreement with the transistors are open. ``signoff/pending`` lists
+every open row, cell and planted fault with its reason.

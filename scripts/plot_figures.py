@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+"""Draws the datasheet figures from a convert run and the recorded on-resistance sweep.
+
+Usage: plot_figures.py CONVERT_RUN_FOLDER
+"""
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from donresi import convert  # noqa: E402
+from donresi.waves import read_wrdata  # noqa: E402
+
+FIGURES = ROOT / "doc" / "figures"
+
+
+def conversion_plot(run_folder):
+    waves = read_wrdata(Path(run_folder) / "convert.txt", convert.SAVED)
+    time = waves["time"]
+    start = convert.FIRST_ACQUISITION + convert.CYCLES * convert.PERIOD
+    stop = start + convert.CYCLES * convert.PERIOD
+    window = (time >= start) & (time <= stop)
+    cycles = (time[window] - start) / convert.PERIOD
+    difference = 1e3 * (waves["v(xdut.xcore.vtop)"] - waves["v(xdut.xcore.vhold)"])[window]
+
+    figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
+    axis.plot(cycles, difference, linewidth=1)
+    axis.set_xlabel("cycle")
+    axis.set_ylabel("vtop - vhold (mV)")
+    axis.set_ylim(-120, 120)
+    axis.set_xticks(range(0, 21, 2))
+    axis.grid(alpha=0.3)
+    axis.set_title("Mid-scale conversion at tt, schematic (convert bench)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(FIGURES / "conversion_tt.png")
+
+
+def ron_plot():
+    record = (ROOT / "doc" / "runs" / "input_ron_ss_cold.txt").read_text()
+    figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
+    for line in record.splitlines():
+        match = re.match(r"input_ron ss_cold temp=(\S+):", line)
+        if not match:
+            continue
+        points = sorted((int(level) / 100, float(value))
+                        for level, value in re.findall(r"ron_kohm_v(\d+)=(\S+?),", line))
+        axis.plot([p[0] for p in points], [1e3 * p[1] for p in points], marker="o",
+                  markersize=3, label=f"{float(match.group(1)):.0f} C")
+    axis.set_xlabel("vin (V)")
+    axis.set_ylabel("input gates, 64u (Ohm)")
+    axis.set_ylim(0, 800)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title("Input path on-resistance at ss_cold, schematic (make ron-sweep)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(FIGURES / "input_ron_ss_cold.png")
+
+
+def main():
+    FIGURES.mkdir(parents=True, exist_ok=True)
+    conversion_plot(sys.argv[1])
+    ron_plot()
+
+
+if __name__ == "__main__":
+    main()
