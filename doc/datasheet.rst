@@ -67,8 +67,10 @@ and the logic takes ``cmp`` on the next rising edge.
        The preamp turns on in cycle 4.
    * - edge 4-5
      - Sample
-     - The reset switch opens first. The input gates open 4 to 7 ns later, and the coarse
-       switches then put bit 2 on vref and the other coarse plates on vss.
+     - The reset switch opens first. The input gates open 2 to 6 ns after ``sample`` falls
+       at the cell, and the coarse switches close 5 to 14 ns after it, putting bit 2 on vref
+       and the other coarse plates on vss (scratch runs over the three corners at both
+       temperature ends).
    * - 5-7
      - Coarse
      - Bits 2, 1, 0. A bit is cleared when ``cmp`` says vtop is above vhold.
@@ -196,6 +198,22 @@ Because vtop is released while it sits on vcm, the reset switch injects the same
 every input, and that charge becomes pure offset, as *An Autoranging Switched-Capacitor
 Analog-to-Digital Converter* (K. Kondoh and K. Watanabe, Section III) describes for switch
 feedthrough.
+
+Curves
+------
+
+.. figure:: figures/conversion_tt.png
+
+   vtop - vhold through the mid-scale conversion of the convert bench at tt, schematic.
+   The coarse decisions in cycles 5 to 7 and the fine search from 128 in cycles 9 to 16 show
+   as steps that halve towards zero. The preamp turns off in cycle 17.
+
+.. figure:: figures/input_ron_ss_cold.png
+
+   On-resistance of the four input gates in parallel, as seen by the 64 coarse units, over
+   the input range at ss_cold, schematic (``make ron-sweep``, recorded in ``doc/runs/``).
+
+Both figures are drawn by ``scripts/plot_figures.py`` from those runs.
 
 Open items
 ----------

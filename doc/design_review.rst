@@ -137,7 +137,9 @@ Second review
      - serious
      - ``boost`` rises one cycle after ``sample``. In cycle 0 the gates sit at vdd, the
        plates move towards vin, and only then are the gates lifted.
-     - The gate stress figures of the settling bench.
+     - A scratch run at ff_hot, 1.98 V, plates from vss to 1.2 V, gave at most 2.11 V
+       across any device, in switching edges. No bench figure holds it yet, which
+       ``signoff/pending`` lists.
    * - S3
      - Reset into cycle 0 acquires with a bootstrap capacitor that leaked empty in reset
        or power-down, so the first code is wrong inside the 0.85 to 1.1 V band.
@@ -145,7 +147,8 @@ Second review
      - The logic resets into spare cycle 17 with ``sample`` low, and the bootstrap
        capacitor charges for three cycles before the first acquisition.
      - The first conversion of the convert bench after reset is at 1.000 V, at every
-       corner.
+       corner. A conversion right after a long power-down is not run yet, which
+       ``signoff/pending`` lists.
    * - S4
      - A NAND set-reset latch after a PMOS-input StrongARM, whose outputs reset low, forces
        ``cmp`` at the rising edge on which the logic reads it.

@@ -72,6 +72,18 @@ The vcm source misses its power line
    impedance, because it sits inside the acquisition loop, and the total power still has a
    wide margin.
 
+Power-down leakage of the switch drivers
+   At ff, 125 C the power-down current was 4.18 uA against the 2 uA stretch row. Split
+   supplies showed the eight coarse switches drawing 2.92 uA and sample_gate 0.85 uA,
+   through off pfet_01v8 devices of L = 0.15 in their local gates. Every such logic PMOS
+   in coarse_switch, fine_switch and sample_gate is now pfet_01v8_hvt, and the figure fell
+   to 0.73 uA.
+
+Attenuation on vtop lower than planned
+   vtop moves by about 0.61 of the input, not 0.78, because the preamp pair adds about
+   0.5 pF. A 64 LSB step gave 45.2 mV at vtop. The comparator's offset and noise grow by the
+   same factor at the input. The offset row still holds (8.0 mV against 12 mV).
+
 Logic and flow
 --------------
 

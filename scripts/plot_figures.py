@@ -34,7 +34,7 @@ def conversion_plot(run_folder):
     axis.plot(cycles, difference, linewidth=1)
     axis.set_xlabel("cycle")
     axis.set_ylabel("vtop - vhold (mV)")
-    axis.set_ylim(-120, 120)
+    axis.set_ylim(-200, 200)
     axis.set_xticks(range(0, 21, 2))
     axis.grid(alpha=0.3)
     axis.set_title("Mid-scale conversion at tt, schematic (convert bench)", fontsize=9)

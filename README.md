@@ -27,19 +27,20 @@ design, its timing and what changed from the discrete original are in
 
 ## Results
 
-Figures come from `signoff run signoff/donresi.toml` in CI unless a row says otherwise. No
+Figures come from one `signoff run signoff/donresi.toml` on the development machine, the
+same command that CI runs. No
 block is drawn yet, so every transistor figure is from the schematics (leaf cells netlisted
 from xschem, with junction areas and estimated wire loads), never from an extracted layout.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
 | conversion_typical | ≤ 2 LSB at tt | 0 LSB (all ten codes exact) | convert bench, schematic | met |
-| conversion | ≤ 2 LSB at every corner, extracted array | 0 LSB at tt, ss_cold and ff_hot | convert bench, schematic | met on the schematic, open until the array is extracted |
-| offset | \|mean\| + 3σ ≤ 12 mV, 20 seeds | 10.7 mV | offset bench, schematic, tt | met |
+| conversion | ≤ 2 LSB at every corner, extracted array | 0 LSB at tt, ss_cold and ff_hot | convert bench, schematic | met on the schematic; the array is not drawn yet |
+| offset | \|mean\| + 3σ ≤ 12 mV, 20 seeds | 8.0 mV | offset bench, schematic, tt | met |
 | comparator_delay | ≤ 20 ns at 1.2 mV, ss_cold, −40 and 125 C | 3.3 ns | comparator bench, schematic | met |
 | input_settling | ≤ 0.5 LSB, ss_cold, −40 and 125 C | 0.12 LSB | settling bench, schematic | met |
 | power | ≤ 200 µW at tt | 76 µW, logic not included | power bench, schematic | met |
-| powerdown_current (stretch) | ≤ 2 µA at 125 C | see signoff/pending | powerdown bench, schematic | printed, gates nothing |
+| powerdown_current (stretch) | ≤ 2 µA at 125 C | 0.73 µA at ff_hot, logic not included | powerdown bench, schematic | met |
 | model_dnl, model_missing_codes | ±0.9 LSB, no missing codes, 20 seeds | none | model bench | not built |
 | model_sndr | ≥ 56 dB near Nyquist | none | model bench | not built |
 | model_sndr_typical (stretch) | ≥ 58 dB at tt | none | model bench | not built |
@@ -72,7 +73,8 @@ vlnggen, xschem, Verilator, Icarus, OpenROAD-flow-scripts in `$FLOW_HOME`) and t
 the project names is served, so none was replaced.
 
 Measured on the 8-core development machine: the convert bench takes about 4 minutes a corner
-on one core, and one whole `signoff run` about 30 minutes of wall time.
+on one core, and one whole `signoff run` took 5.8 minutes of wall time and 36 CPU-minutes,
+so a 2-core machine needs about 20 minutes for it.
 
 ## Layout of the repository
 
