@@ -26,6 +26,8 @@ build/xschem/%.spice: xschem/%.sch
 
 include logic/Makefile.inc
 
+logic: $(LOGIC_LIBRARY)
+
 test:
 	$(PYTHON) -m pytest -q tests
 

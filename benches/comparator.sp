@@ -5,13 +5,13 @@ vsupply vdd 0 {vdd}
 vreference reference 0 {vref}
 rreference reference vref 100
 
-* bias cell, vcm source on and no power-down
+* bias cell for the preamp current; vcm is not used here
 xbias vref vcm ibias vcm_en pd vdd 0 bias
 
 * logic-side drivers
 vhigh high 0 {vdd}
 vlow low 0 0
-xbuf_vcm_en high 0 0 vdd vdd vcm_en sky130_fd_sc_hd__buf_2
+xbuf_vcm_en low 0 0 vdd vdd vcm_en sky130_fd_sc_hd__buf_2
 xbuf_pd low 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
 xbuf_compare high 0 0 vdd vdd compare sky130_fd_sc_hd__buf_2
 xbuf_en high 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
@@ -21,22 +21,24 @@ vclock clock_source 0 pulse(0 {vdd} 0 2n 2n 123n 250n)
 rclock clock_source clock_pad 500
 xbuf_clk clock_pad 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
-* top plate: vcm plus the test step through 1 kOhm
-* The step is added to the live vcm so that only the overdrive differs between inp and inn.
-vstep step 0 pwl(0 -0.45 255n -0.45 256n 1.2m 505n 1.2m 506n 0.5 755n 0.5 756n -1.2m)
-bdrive drive 0 v = v(vcm) + v(step)
-rdrive drive inp 1k
+* top plate and hold driven from the bench at the vcm level, vdd/3, each through 1 kOhm,
+* the test step on the top plate only
+vtop_source top_source 0 pwl(0 {vdd/3-0.45} 255n {vdd/3-0.45} 256n {vdd/3+1.2m} 505n {vdd/3+1.2m}
++ 506n {vdd/3+0.5} 755n {vdd/3+0.5} 756n {vdd/3-1.2m})
+rtop top_source inp 1k
+vhold_source hold_source 0 {vdd/3}
+rhold hold_source inn 1k
 
-* array as the load: vtop on inp, vhold on vcm, every bottom plate and vx on vss
-xarray inp 0 vcm 0 0 0 0 0 0 0 0 0 0 0 0 0 cap_array
+* array as the load: vtop on inp, vhold on inn, every bottom plate and vx on vss
+xarray inp 0 inn 0 0 0 0 0 0 0 0 0 0 0 0 0 cap_array
 
-xcomparator inp vcm clk compare en ibias cmp vdd 0 comparator
+xcomparator inp inn clk compare en ibias cmp vdd 0 comparator
 .include $ROOT/spice/comparator.spice
 
 * cmp enters the logic through a kit buffer
 xbuf_cmp cmp 0 0 vdd vdd cmp_logic sky130_fd_sc_hd__buf_2
 
-.save v(clk) v(cmp) v(vdd) v(inp) v(vcm)
+.save v(clk) v(cmp) v(vdd) v(inp) v(inn)
 
 .control
 set num_threads=1
