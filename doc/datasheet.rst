@@ -85,8 +85,11 @@ and the logic takes ``cmp`` on the next rising edge.
      - ``data`` and ``valid`` update in cycle 17, the preamp and vcm source are off, and the
        bootstrap capacitor recharges.
 
-Reset and power-down leave the logic in cycle 17, so the bootstrap capacitor is always
-charged when the first acquisition starts.
+Reset and power-down leave the logic in cycle 17 with ``sample`` low, where the bootstrap
+capacitor is held on vdd, so it is charged when the first acquisition starts however long
+the power-down lasted. Release takes five rising edges to the first acquisition, because
+rst_n and pd pass a two-flop synchroniser. A power-down asserted during a conversion
+abandons it without a ``valid`` strobe.
 
 Capacitor array
 ---------------

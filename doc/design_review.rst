@@ -146,9 +146,8 @@ Second review
      - serious
      - The logic resets into spare cycle 17 with ``sample`` low, and the bootstrap
        capacitor charges for three cycles before the first acquisition.
-     - The first conversion of the convert bench after reset is at 1.000 V, at every
-       corner. A conversion right after a long power-down is not run yet, which
-       ``signoff/pending`` lists.
+     - The convert bench converts 1.000 V first after reset, and again right after a
+       power-down that cut an acquisition short, at every corner.
    * - S4
      - A NAND set-reset latch after a PMOS-input StrongARM, whose outputs reset low, forces
        ``cmp`` at the rising edge on which the logic reads it.

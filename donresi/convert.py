@@ -2,6 +2,7 @@
 
 Run by signoff from the project root as `python3 -m donresi.convert`.
 """
+import math
 import os
 import subprocess
 import sys
@@ -25,24 +26,52 @@ RESET_RELEASE = 140e-9
 # so the first acquisition starts at the fifth rising edge after the release.
 FIRST_ACQUISITION = CLOCK_DELAY + 5 * PERIOD
 INPUT_EDGE = 50e-9
+# A wake-up conversion follows a power-down that aborts the acquisition before it. pd is
+# released in the clock's low phase and, like reset, takes five rising edges to acquisition.
+POWER_DOWN_DELAY = 60e-9
+POWER_DOWN_HOLD = 2e-6
 
 DATA = [f"data{bit}" for bit in range(9, -1, -1)]
 NODES = ["vin", "vin_source", "valid", "xdut.sample", "xdut.xcore.vtop", "xdut.xcore.vhold", *DATA]
 SAVED = [f"v({node})" for node in NODES]
 
 
+def schedule(conversions):
+    """Start of each conversion's acquisition, and the (assert, release) times of pd."""
+    starts, power_downs = [], []
+    start = FIRST_ACQUISITION
+    for index, conversion in enumerate(conversions):
+        if index and conversion.role == "wakeup":
+            assert_time = start + POWER_DOWN_DELAY
+            edges = math.ceil((assert_time + POWER_DOWN_HOLD - CLOCK_DELAY) / PERIOD)
+            release = CLOCK_DELAY + (edges + 0.6) * PERIOD
+            power_downs.append((assert_time, release))
+            start = CLOCK_DELAY + (edges + 5) * PERIOD
+        starts.append(start)
+        start += CYCLES * PERIOD
+    return starts, power_downs
+
+
 def input_wave(conversions):
-    """PWL points: each level is applied in the middle of the conversion before its own."""
+    """PWL points: each level is applied 2.5 us before its acquisition starts."""
+    starts, _ = schedule(conversions)
     points = [(0.0, conversions[0].volts)]
-    for index, conversion in enumerate(conversions[1:], start=1):
-        change = FIRST_ACQUISITION + index * CYCLES * PERIOD - CYCLES * PERIOD / 2
+    for start, conversion in zip(starts[1:], conversions[1:]):
+        change = start - CYCLES * PERIOD / 2
         points.append((change, points[-1][1]))
         points.append((change + INPUT_EDGE, conversion.volts))
     return " ".join(f"{time:.6e} {volts:.6f}" for time, volts in points)
 
 
+def power_down_wave(conversions):
+    points = [(0.0, "0")]
+    for assert_time, release in schedule(conversions)[1]:
+        points += [(assert_time, "0"), (assert_time + 2e-9, "{vdd}"), (release, "{vdd}"), (release + 2e-9, "0")]
+    return " ".join(f"{time:.6e} {level}" for time, level in points)
+
+
 def deck(conversions, header, netlist, waves_file):
-    stop = FIRST_ACQUISITION + len(conversions) * CYCLES * PERIOD + 2 * PERIOD
+    stop = schedule(conversions)[0][-1] + CYCLES * PERIOD + 2 * PERIOD
     data_pins = " ".join(DATA)
     loads = "\n".join(f"cload_{pin} {pin} 0 10f" for pin in [*DATA, "valid"])
     saved = " ".join(SAVED)
@@ -67,7 +96,7 @@ vclk_source clk_source 0 pulse(0 {{vdd}} {CLOCK_DELAY:.3e} 2n 2n {PERIOD / 2 - 2
 rclk clk_source clk 500
 vrst_source rst_source 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 2e-9:.3e} {{vdd}})
 rrst rst_source rst_n 1k
-vpd_source pd_source 0 0
+vpd_source pd_source 0 pwl({power_down_wave(conversions)})
 rpd pd_source pd 1k
 
 xdut vin vref clk rst_n pd {data_pins} valid vdd 0 donresi
@@ -91,11 +120,14 @@ def measure(waves, conversions, vdd):
     if len(middles) != len(conversions):
         raise codes.CodeError(f"{len(middles)} valid strobes for {len(conversions)} conversions")
 
-    # the input at each sampling edge must be the level meant for that conversion
-    edges = codes.falling_edges(time, waves["v(xdut.sample)"], 0.5 * vdd)
-    if len(edges) < len(conversions):
-        raise codes.CodeError(f"{len(edges)} sampling edges for {len(conversions)} conversions")
-    for conversion, edge in zip(conversions, edges):
+    # The input at each sampling edge, the last one before the strobe, must be the level
+    # meant for that conversion. A power-down also ends an acquisition, without a strobe.
+    edges = np.array(codes.falling_edges(time, waves["v(xdut.sample)"], 0.5 * vdd))
+    for conversion, middle in zip(conversions, middles):
+        before = edges[edges < middle]
+        if not before.size:
+            raise codes.CodeError(f"no sampling edge before the strobe at {middle:.4g} s")
+        edge = before[-1]
         applied = float(np.interp(edge, time, waves["v(vin_source)"]))
         if abs(applied - conversion.volts) > 1e-6:
             raise codes.CodeError(f"input at the sampling edge {edge:.4g} s is {applied} V, not {conversion.volts} V")

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from .codes import code_centre
 
-ROLES = ("midscale", "level", "clamp")
+ROLES = ("midscale", "level", "clamp", "wakeup")
 
 
 @dataclass(frozen=True)

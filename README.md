@@ -34,7 +34,7 @@ from xschem, with junction areas and estimated wire loads), never from an extrac
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| conversion_typical | ≤ 2 LSB at tt | 0 LSB (all ten codes exact) | convert bench, schematic | met |
+| conversion_typical | ≤ 2 LSB at tt | 0 LSB (all eleven codes exact) | convert bench, schematic | met |
 | conversion | ≤ 2 LSB at every corner, extracted array | 0 LSB at tt, ss_cold and ff_hot | convert bench, schematic | met on the schematic; the array is not drawn yet |
 | offset | \|mean\| + 3σ ≤ 12 mV, 20 seeds | 8.0 mV | offset bench, schematic, tt | met |
 | comparator_delay | ≤ 20 ns at 1.2 mV, ss_cold, −40 and 125 C | 3.3 ns | comparator bench, schematic | met |
@@ -63,7 +63,7 @@ means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make run` | Builds the netlists and the logic, then converts the ten inputs of `tests/cases/convert_levels.txt` at tt and prints the codes |
+| `make run` | Builds the netlists and the logic, then converts the eleven inputs of `tests/cases/convert_levels.txt` at tt and prints the codes |
 | `make check` | What CI runs: build, pytest, `signoff run` on each configuration in `signoff/`, and the pending list |
 | `make ron-sweep` | Sweeps the input path's on-resistance at ss_cold, −40 and 125 C, into `doc/runs/` |
 
@@ -72,7 +72,7 @@ vlnggen, xschem, Verilator, Icarus, OpenROAD-flow-scripts in `$FLOW_HOME`) and t
 `$PDK_ROOT`. `.ci/run` installs the Python and Debian packages it needs itself. Every package
 the project names is served, so none was replaced.
 
-Measured on the 8-core development machine: the convert bench takes about 4 minutes a corner
+Measured on the 8-core development machine: the convert bench takes about 5 minutes a corner
 on one core, and one whole `signoff run` took 5.8 minutes of wall time and 36 CPU-minutes,
 so a 2-core machine needs about 20 minutes for it.
 
