@@ -52,8 +52,10 @@ from xschem, with junction areas and estimated wire loads), never from an extrac
 The logic runs inside ngspice through d_cosim and draws no supply current, so the power figure
 covers the analog blocks and the kit cells at the logic boundary only. The comparator's noise
 is an estimate from `.noise`, about 0.12 mV rms at vtop at tt, because ngspice's devices are
-silent in a transient. What is still open, and why, is listed in `signoff/pending`, which CI
-prints at the end of every run.
+silent in a transient. At the three crossings recorded in `doc/runs/crossings.txt` (schematic,
+`make crossings`) every row above still holds: all eleven codes exact, comparator delay at
+most 3.4 ns, settling error at most 0.16 LSB, power-down current at most 0.73 µA. What is
+still open, and why, is listed in `signoff/pending`, which CI prints at the end of every run.
 
 ## Use
 
@@ -66,6 +68,7 @@ means that everything that failed is listed in `signoff/pending`.
 | `make run` | Builds the netlists and the logic, then converts the eleven inputs of `tests/cases/convert_levels.txt` at tt and prints the codes |
 | `make check` | What CI runs: build, pytest, `signoff run` on each configuration in `signoff/`, and the pending list |
 | `make ron-sweep` | Sweeps the input path's on-resistance at ss_cold, −40 and 125 C, into `doc/runs/` |
+| `make crossings` | Runs the comparator, settling, power-down and convert benches at three crossings of the ranges (ff at 1.62 V and 125 C; ss transistors with low-resistance, low-capacitance passives at 1.62 V and −40 C; ff transistors with high passives at 1.98 V and 125 C), into `doc/runs/` |
 
 Both need the tools of a SKY130 analog machine on the PATH (ngspice 45 with d_cosim and
 vlnggen, xschem, Verilator, Icarus, OpenROAD-flow-scripts in `$FLOW_HOME`) and the kit in
