@@ -15,8 +15,8 @@ Sample read on floating plates
 Input gates opened too soon after vtop
    With the gates opening about 1 ns after the reset switch, the plates were still
    recovering through 1 kOhm from the reset step, and the error was 1.0 LSB. A longer delay
-   chain in sample_gate now opens them 4 to 7 ns after the edge (3 ns at ff_hot). At about
-   2.5 ns (ff, -40 C) the error was still 0.41 LSB.
+   chain in sample_gate now opens them 3 to 8 ns after the control edge, as the settling
+   bench measures it. At about 2.5 ns (ff, -40 C) the error was still 0.41 LSB.
 
 Reset injection did not cancel
    vtop carried about 80 units in the bench against the 85 that the 32/85 ratio of the

@@ -11,7 +11,7 @@ C {ipin.sym} 160 -160 0 0 {name=p3 lab=sample}
 C {ipin.sym} 240 -160 0 0 {name=p4 lab=bit}
 C {iopin.sym} 320 -160 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 400 -160 0 0 {name=p6 lab=vss}
-T {delay chain: the switch turns on about 5 ns after sample falls, after the input gates have opened} 0 -80 0 0 0.25 0.25 {}
+T {delay chain: the switch turns on 5 to 14 ns after sample falls, after the input gates have opened (2 to 6 ns)} 0 -80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MPD1 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=sample}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 1020 630 0 0 {name=l89 lab=vref}
 C {lab_pin.sym} 980 660 0 0 {name=l91 lab=gate_p}
 C {lab_pin.sym} 1020 690 0 0 {name=l92 lab=bot}
 C {lab_pin.sym} 1020 660 0 0 {name=l93 lab=vref}
-T {lvt, well on vref: 1.2 V of drive; 8u settles in about 1 ns} 1060 650 0 0 0.2 0.2 {}
+T {lvt, well on vref: 1.2 V of drive; 8u within 10% of vref 2.5 to 3.5 ns after bit} 1060 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 780 0 0 {name=MNS L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 750 0 0 {name=l94 lab=bot}
 C {lab_pin.sym} 980 780 0 0 {name=l95 lab=gate_n}

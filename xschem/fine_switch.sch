@@ -28,11 +28,11 @@ C {lab_pin.sym} 320 -30 0 0 {name=l9 lab=vref}
 C {lab_pin.sym} 280 0 0 0 {name=l10 lab=bitb}
 C {lab_pin.sym} 320 30 0 0 {name=l11 lab=bot}
 C {lab_pin.sym} 320 0 0 0 {name=l12 lab=vref}
-T {lvt with its well on vref: only 1.2 V of drive at 1.62 V supply, 8u settles in about 1 ns} 360 -10 0 0 0.2 0.2 {}
+T {lvt with its well on vref: only 1.2 V of drive; 8u within 10% of vref 2.5 to 3.6 ns after bit} 360 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 120 0 0 {name=MN2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 90 0 0 {name=l13 lab=bot}
 C {lab_pin.sym} 280 120 0 0 {name=l14 lab=bitb}
 C {lab_pin.sym} 320 150 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 320 120 0 0 {name=l16 lab=vss}
-T {full gate drive, 8u settles in under 1 ns} 360 110 0 0 0.2 0.2 {}
+T {full gate drive} 360 110 0 0 0.2 0.2 {}
 T {logic PMOS are hvt: an off pfet_01v8 of L = 0.15 leaks 0.15 to 0.4 uA at ff, 125 C, which power-down cannot afford} 0 -260 0 0 0.2 0.2 {}

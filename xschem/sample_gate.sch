@@ -89,7 +89,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=sdly}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=s_n}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {off 2 ns after sample falls} 1240 40 0 0 0.2 0.2 {}
+T {gates open 2 to 6 ns after sample falls} 1240 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CDs model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l17 sig_type=std_logic lab=sdly}
 C {lab_pin.sym} 1600 30 0 0 {name=l18 sig_type=std_logic lab=vss}
@@ -823,7 +823,7 @@ C {lab_pin.sym} 820 1370 0 0 {name=l171 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 780 1400 0 0 {name=l172 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 820 1430 0 0 {name=l173 sig_type=std_logic lab=bot1}
 C {lab_pin.sym} 820 1400 0 0 {name=l174 sig_type=std_logic lab=vss}
-T {8u, 1 fingers of the 8u gate} 840 1440 0 0 0.2 0.2 {}
+T {8u, one finger} 840 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1400 0 0 {name=MPbot1
 W=0.42
 L=0.15
@@ -861,7 +861,7 @@ C {lab_pin.sym} 1620 1370 0 0 {name=l179 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 1580 1400 0 0 {name=l180 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1620 1430 0 0 {name=l181 sig_type=std_logic lab=bot0}
 C {lab_pin.sym} 1620 1400 0 0 {name=l182 sig_type=std_logic lab=vss}
-T {8u, 1 fingers of the 8u gate} 1640 1440 0 0 0.2 0.2 {}
+T {8u, one finger} 1640 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 1400 0 0 {name=MPbot0
 W=0.42
 L=0.15
