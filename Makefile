@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := sample_gate coarse_switch fine_switch reset_switch cap_array preamp strongarm bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist logic test check run signoff pending ron-sweep crossings clean
+.PHONY: all netlist logic test check run signoff pending ron-sweep leakage crossings clean
 
 all: netlist logic
 
@@ -49,6 +49,13 @@ ron-sweep: all
 	{ echo "# Written by make ron-sweep: input path on-resistance, schematic, ss_cold at -40 and 125 C"; \
 	  signoff sim signoff/donresi.toml input_ron --corner ss_cold --at temp=-40,125; } > doc/runs/input_ron_ss_cold.txt
 	cat doc/runs/input_ron_ss_cold.txt
+
+# top-plate drift over cycles 5 to 16, search held still, fast and hot
+leakage: all
+	@mkdir -p doc/runs
+	{ echo "# Written by make leakage: top-plate drift with the search held still, ff_hot (125 C)"; \
+	  signoff sim signoff/donresi.toml leakage --corner ff_hot; } > doc/runs/leakage_ff_hot.txt
+	cat doc/runs/leakage_ff_hot.txt
 
 # each block's shortest bench and the whole converter at the crossings of the ranges
 CROSSINGS := ff_hot_low_supply,ss_cold_fast_passives,ff_hot_slow_passives
