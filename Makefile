@@ -9,9 +9,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := sample_gate coarse_switch fine_switch reset_switch cap_array preamp strongarm bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist logic test check run signoff pending ron-sweep crossings clean
+.PHONY: all netlist logic layout figures test check run signoff pending ron-sweep crossings clean
 
-all: netlist logic
+all: netlist logic layout
 
 # leaf cells
 netlist: $(NETLISTS)
@@ -23,6 +23,23 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@
+
+# drawn capacitor array
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/cap_array.gds
+
+build/layout/cap_array.gds: layout/cap_array.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	CAP_ARRAY_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/cap_array.log 2>&1
+	@test -s $@ || { tail -20 build/layout/cap_array.log; exit 1; }
+	@grep "cap_array:" build/layout/cap_array.log
+
+figures: doc/figures/cap_array.png
+
+doc/figures/cap_array.png: build/layout/cap_array.gds scripts/plot_layout.py
+	$(PYTHON) scripts/plot_layout.py $< $@
 
 include logic/Makefile.inc
 
