@@ -130,6 +130,8 @@ def couplings(pairs, units):
     fringe_vx = sum(between("vx", bottom) for bottom in on_vx) / vx_units
     figures = {"fringe_vtop_ff": fringe_vtop, "fringe_vx_ff": fringe_vx}
     for bottom in BOTTOMS:
+        figures[f"vtop_{bottom}_ff"] = between("vtop", bottom)
+    for bottom in BOTTOMS:
         figures[f"vtop_{bottom}_unratioed_ff"] = between("vtop", bottom) - on_vtop.get(bottom, 0) * fringe_vtop
     for bottom in BOTTOMS:
         figures[f"vhold_{bottom}_ff"] = between("vhold", bottom)
@@ -146,6 +148,7 @@ def totals(pairs, ports):
     for port in ("vtop", "vx", "vhold"):
         figures[f"{port}_wiring_ff"] = sum(value for pair, value in pairs.items() if port in pair) * 1e15
     figures["vx_vss_ff"] = pairs[frozenset(("vx", "vss"))] * 1e15
+    figures["vhold_vtop_ff"] = pairs[frozenset(("vhold", "vtop"))] * 1e15
     return figures
 
 

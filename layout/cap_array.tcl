@@ -41,6 +41,11 @@ set vtop_pin_gap 11
 # how far a strap reaches past the last unit of its run: vtop's carries a via4 at the gap's centre
 array set stub {vtop 3.29 vx 2.85 vhold 2.85}
 
+# Under the DAC block (these columns, its ring included) metal2 is a vss sheet over the bottom-plate
+# tracks, so that vtop's fringe reaches no track. Elsewhere each cell has a metal2 plate on its own
+# bottom net, which takes vx's fringe that would otherwise land on the substrate.
+set sheet_columns {6 16}
+
 # grid pitch and the track slots under a column (um)
 set pitch 5.4
 set slots {-1.35 -0.85 -0.35 0.15 0.65 1.15}
@@ -86,8 +91,9 @@ for {set row 0} {$row < $rows} {incr row} {
         rect m4 [expr {$x - 1.305}] [expr {$y - 1.305}] [expr {$x + 1.305}] [expr {$y + 1.305}]
         rect m3 [expr {$x - 1.7}] [expr {$y - 1.7}] [expr {$x + 1.7}] [expr {$y + 1.7}]
         rect m3 [expr {$x - 2.28}] [expr {$y - 0.6}] [expr {$x - 1.7}] [expr {$y + 0.6}]
-        if {$t ne "br"} {
-            rect via2 [expr {$x - 2.2}] [expr {$y - 0.5}] [expr {$x - 1.92}] [expr {$y - 0.22}]
+        rect via2 [expr {$x - 2.2}] [expr {$y - 0.5}] [expr {$x - 1.92}] [expr {$y - 0.22}]
+        if {$column < [lindex $sheet_columns 0] || $column > [lindex $sheet_columns 1]} {
+            rect m2 [expr {$x - 2.55}] [expr {$y - 2.55}] [expr {$x + 2.55}] [expr {$y + 2.55}]
         }
         # A dummy's plates meet through a tab on its lower side, clear of the straps in the gaps.
         if {$t eq "dd"} {
@@ -137,9 +143,12 @@ foreach net {vtop vx vhold} {
         set y [expr {$row * $pitch}]
         rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
     }
+    # vtop's bars run on to the middle of the dummy rows, so that the first and last rows of units
+    # see them on both sides too.
     set rows_used [lsort -integer $strap_rows($net)]
-    set bottom($net) [expr {[lindex $rows_used 0] * $pitch - 0.8}]
-    set top($net) [expr {[lindex $rows_used end] * $pitch + 0.8}]
+    set reach [expr {$net eq "vtop" ? $pitch : 0.8}]
+    set bottom($net) [expr {[lindex $rows_used 0] * $pitch - $reach}]
+    set top($net) [expr {[lindex $rows_used end] * $pitch + $reach}]
     foreach gap $bar_gaps($net) {
         set x [expr {$gap * $pitch + $half}]
         rect m5 [expr {$x - 0.8}] $bottom($net) [expr {$x + 0.8}] $top($net)
@@ -212,6 +221,7 @@ foreach net $buses {
 foreach net $buses {
     set bus_end($net) $left_edge
 }
+set vss_tracks {}
 for {set column 0} {$column < $columns} {incr column} {
     set x [expr {$column * $pitch}]
     set nets {}
@@ -240,6 +250,9 @@ for {set column 0} {$column < $columns} {incr column} {
         set ty [expr {$highest($net) * $pitch - 0.2}]
         rect m1 [expr {$tx - 0.16}] [expr {$by - 0.25}] [expr {$tx + 0.16}] $ty
         rect via1 [expr {$tx - 0.13}] [expr {$by - 0.13}] [expr {$tx + 0.13}] [expr {$by + 0.13}]
+        if {$net eq "vss"} {
+            lappend vss_tracks $tx
+        }
         if {$tx + 0.3 > $bus_end($net)} {
             set bus_end($net) [expr {$tx + 0.3}]
         }
@@ -252,6 +265,21 @@ for {set column 0} {$column < $columns} {incr column} {
         }
     }
 }
+# the vss sheet: one strip over each gap between rows, tied to every vss track it crosses
+lassign $sheet_columns first last
+set sheet_x0 [expr {$first * $pitch - 2.55}]
+set sheet_x1 [expr {$last * $pitch + 2.55}]
+for {set row -1} {$row < $rows - 1} {incr row} {
+    set y0 [expr {$row < 0 ? [lindex $bus_y 0] + 0.55 : $row * $pitch + 0.15}]
+    set y1 [expr {($row + 1) * $pitch - 0.85}]
+    rect m2 $sheet_x0 $y0 $sheet_x1 $y1
+    foreach tx $vss_tracks {
+        if {$tx > $sheet_x0 && $tx < $sheet_x1} {
+            rect via1 [expr {$tx - 0.13}] [expr {($y0 + $y1) / 2 - 0.13}] [expr {$tx + 0.13}] [expr {($y0 + $y1) / 2 + 0.13}]
+        }
+    }
+}
+
 foreach net $buses by $bus_y {
     rect m2 $left_edge [expr {$by - 0.25}] $bus_end($net) [expr {$by + 0.25}]
     pin $net m2 $left_edge [expr {$by - 0.25}] [expr {$left_edge + 0.5}] [expr {$by + 0.25}]
