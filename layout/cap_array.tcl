@@ -189,6 +189,7 @@ set y $bridge_y
 # so that vx crosses no dummy.
 rect m4 [expr {$x - 2.85}] [expr {$y - 0.6}] [expr {$x - 1.305}] [expr {$y + 0.6}]
 rect m4 [expr {$x - 2.85}] $y [expr {$x - 2.45}] [expr {$y + $pitch}]
+
 # vx leaves at the left edge along a gap between rows, where it crosses no dummy's plate
 set x $bar_x(vx)
 set gap_y [expr {$y - $half}]
