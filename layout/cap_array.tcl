@@ -266,6 +266,7 @@ for {set column 0} {$column < $columns} {incr column} {
         }
     }
 }
+
 # the vss sheet: one strip over each gap between rows, tied to every vss track it crosses
 lassign $sheet_columns first last
 set sheet_x0 [expr {$first * $pitch - 2.55}]
