@@ -1,8 +1,7 @@
-"""Bit weights of the extracted capacitor array, as the charge each bottom net moves onto a held vtop.
+"""Bit weights of the extracted array, as the charge each bottom net moves onto a held vtop.
 
-Run by signoff as `python3 -m donresi.array_weights`. One LSB is the charge of the 64 input-carrying
-coarse units (bc3, bc2, bc1 and the terminator on bc0) over 1024, and each bit's error is its charge
-in LSB less its ideal weight.
+One LSB is the charge of the 64 input-carrying coarse units (bc3, bc2, bc1 and the terminator on
+bc0) over 1024, with vx floating, and a bit's error is its charge in LSB less its ideal weight.
 """
 import importlib.util
 import math
@@ -157,7 +156,7 @@ def deck(header, netlist, ports):
     sources = []
     for port in ports:
         if port == "vx":
-            # A DC path only; at 1 MHz it is 10^6 times the array's impedance.
+            # A DC path only, about 10^7 times vx's impedance at 1 MHz.
             sources.append("rvx vx 0 1e13")
         else:
             sources.append(f"v_{port} {port} 0 dc 0 ac 0")
