@@ -54,14 +54,13 @@ Xcomparator vtop vhold vss vss preamp_en ibias cmp vdd vss comparator
 Xbias vref vcm ibias vcm_en pd vdd vss bias
 .include $ROOT/spice/comparator.spice
 
-* estimated wire loads, as in the core
-Cwtop vtop vss 30f
-Cwhold vhold vss 15f
-Cwx vx vss 3f
-Cw3 bc3 vss 20f
-Cw2 bc2 vss 12f
-Cw1 bc1 vss 8f
-Cw0 bc0 vss 8f
+* wires between the array and its neighbours, estimated as in the core
+Cwtop vtop vss 15f
+Cwhold vhold vss 10f
+Cw3 bc3 vss 5f
+Cw2 bc2 vss 5f
+Cw1 bc1 vss 5f
+Cw0 bc0 vss 5f
 
 .control
 set num_threads=1

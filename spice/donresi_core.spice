@@ -30,15 +30,16 @@ xreset vtop vhold vx vcm reset vdd vss reset_switch
 xcomparator vtop vhold clk_cmp compare preamp_en ibias cmp vdd vss comparator
 xbias vref vcm ibias vcm_en pd vdd vss bias
 
+* Wires between the array's pins and its neighbours, estimated until those cells are drawn.
+* The array's own wiring (vx, vx to vtop, the bottom-plate buses) comes from its extraction.
+cwire_vtop vtop vss 15f
+cwire_vhold vhold vss 10f
+cwire_bc3 bc3 vss 5f
+cwire_bc2 bc2 vss 5f
+cwire_bc1 bc1 vss 5f
+cwire_bc0 bc0 vss 5f
+
 * estimated wire loads
-cwire_vtop vtop vss 30f
-cwire_vhold vhold vss 15f
-cwire_vx vx vss 3f
-cwire_vx_vtop vx vtop 0.2f
-cwire_bc3 bc3 vss 20f
-cwire_bc2 bc2 vss 12f
-cwire_bc1 bc1 vss 8f
-cwire_bc0 bc0 vss 8f
 cwire_vref vref vss 60f
 cwire_clk clk_cmp vss 15f
 .ends
