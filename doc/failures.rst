@@ -84,6 +84,30 @@ Attenuation on vtop lower than planned
    0.5 pF. A 64 LSB step gave 45.2 mV at vtop. The comparator's offset and noise grow by the
    same factor at the input. The offset row still holds (8.0 mV against 12 mV).
 
+Capacitor array layout
+----------------------
+
+These came from the array's own configuration (``signoff run signoff/array.toml``) on the
+extracted layout, with nominal devices.
+
+vx too heavy at ff_hot
+   The bit-weight row read 0.32 LSB at ff_hot because vx carried 10.2 fF to ground. Its
+   metal5 exit crossed two dummy plates, and the fringe of the vx plates reached the
+   substrate. The bridge now reaches vx through a metal4 link in the gap beside it, vx
+   leaves along a gap between rows, and each cluster cell has a metal2 plate on its own
+   bottom net. vx fell to 6.4 fF to ground.
+
+Unratioed coupling from vtop
+   Early versions coupled up to 0.27 fF from vtop to single bottom-plate nets (bf7 +0.18 fF,
+   bc0 -0.22 fF). A lone metal5 bar loaded only the two columns beside it, the first and
+   last rows had no bar on one side, and vtop's fringe reached the bottom-plate tracks in
+   the gaps. vtop now has a metal5 bar over every gap, carried on to the dummy rows, and a
+   vss metal2 sheet covers the tracks. The worst fell to 0.09 fF (bc3).
+
+Notch at the bridge
+   KLayout and Magic both flagged met3.1 at a 0.2 um notch beside the bridge's corner tab.
+   The tab was enlarged.
+
 Logic and flow
 --------------
 
