@@ -31,9 +31,18 @@ INPUT_EDGE = 50e-9
 POWER_DOWN_DELAY = 60e-9
 POWER_DOWN_HOLD = 2e-6
 
+INPUT_RESISTANCE = 1e3
+# The clamp current is read once the acquisition has settled, just before the sampling edge,
+# and again in the conversion, while the input gates are off and the level is still applied.
+SETTLED_BEFORE_EDGE = 5e-9
+HOLD_AFTER_EDGE = 3 * PERIOD
+ACQUISITION = 5 * PERIOD
+
 DATA = [f"data{bit}" for bit in range(9, -1, -1)]
-NODES = ["vin", "vin_source", "valid", "xdut.sample", "xdut.xcore.vtop", "xdut.xcore.vhold", *DATA]
-SAVED = [f"v({node})" for node in NODES]
+BOOTSTRAP_TOP = "xdut.xcore.xsample.ctop"
+NODES = ["vin", "vin_source", "vref", "valid", "xdut.sample", "xdut.xcore.vtop", "xdut.xcore.vhold",
+         BOOTSTRAP_TOP, *DATA]
+SAVED = [f"v({node})" for node in NODES] + ["i(vin_source)"]
 
 
 def schedule(conversions):
@@ -114,7 +123,8 @@ wrdata {waves_file} {saved}
 """
 
 
-def measure(waves, conversions, vdd):
+def sampling_edges(waves, conversions, vdd):
+    """Sampling edge and strobe middle of each conversion, in order."""
     time = waves["time"]
     middles = codes.strobes(time, waves["v(valid)"], 0.5 * vdd)
     if len(middles) != len(conversions):
@@ -123,6 +133,7 @@ def measure(waves, conversions, vdd):
     # The input at each sampling edge, the last one before the strobe, must be the level
     # meant for that conversion. A power-down also ends an acquisition, without a strobe.
     edges = np.array(codes.falling_edges(time, waves["v(xdut.sample)"], 0.5 * vdd))
+    found = []
     for conversion, middle in zip(conversions, middles):
         before = edges[edges < middle]
         if not before.size:
@@ -131,9 +142,53 @@ def measure(waves, conversions, vdd):
         applied = float(np.interp(edge, time, waves["v(vin_source)"]))
         if abs(applied - conversion.volts) > 1e-6:
             raise codes.CodeError(f"input at the sampling edge {edge:.4g} s is {applied} V, not {conversion.volts} V")
+        found.append((edge, middle))
+    return found
 
-    results = [codes.read_code(time, [waves[f"v({pin})"] for pin in DATA], middle, vdd) for middle in middles]
-    return results
+
+def measure(waves, conversions, vdd):
+    time = waves["time"]
+    bits = [waves[f"v({pin})"] for pin in DATA]
+    return [codes.read_code(time, bits, middle, vdd) for _, middle in sampling_edges(waves, conversions, vdd)]
+
+
+def input_current(waves, at):
+    """Current into the vin pin, from the probe on the source, checked against the 1 kOhm drop."""
+    time = waves["time"]
+    probe = -float(np.interp(at, time, waves["i(vin_source)"]))
+    drop = float(np.interp(at, time, waves["v(vin_source)"]) - np.interp(at, time, waves["v(vin)"]))
+    if abs(probe - drop / INPUT_RESISTANCE) > 1e-8 + 0.01 * abs(probe):
+        raise codes.CodeError(f"input probe reads {probe:.4g} A at {at:.4g} s but the 1 kOhm drop gives "
+                              f"{drop / INPUT_RESISTANCE:.4g} A")
+    return probe
+
+
+def overrange(waves, conversions, vdd):
+    """Pin voltage, clamp current, bootstrap top plate and vref of each clamp conversion."""
+    time = waves["time"]
+    figures = {}
+    for conversion, (edge, _) in zip(conversions, sampling_edges(waves, conversions, vdd)):
+        if conversion.role != "clamp":
+            continue
+        settled = edge - SETTLED_BEFORE_EDGE
+        acquiring = (time >= edge - ACQUISITION) & (time <= edge)
+        if not acquiring.any():
+            raise codes.CodeError(f"no samples in the acquisition before {edge:.4g} s")
+        figures[f"{conversion.label}_pin_v"] = float(np.interp(settled, time, waves["v(vin)"]))
+        figures[f"{conversion.label}_inject_ua"] = 1e6 * input_current(waves, settled)
+        figures[f"{conversion.label}_hold_inject_ua"] = 1e6 * input_current(waves, edge + HOLD_AFTER_EDGE)
+        figures[f"{conversion.label}_boost_top_v"] = float(waves[f"v({BOOTSTRAP_TOP})"][acquiring].max())
+        figures[f"{conversion.label}_vref_max_v"] = float(waves["v(vref)"][acquiring].max())
+    return figures
+
+
+def recovery_error(results, expected, conversions, offset):
+    """Worst error, offset removed, of the conversions that follow a clamp."""
+    errors = [results[index] - expected[index] - offset for index in range(1, len(conversions))
+              if conversions[index - 1].role == "clamp" and conversions[index].role != "clamp"]
+    if not errors:
+        raise codes.CodeError("no conversion follows a clamp")
+    return max(errors, key=abs)
 
 
 def main():
@@ -146,7 +201,7 @@ def main():
         print(f"convert: {LOGIC} is not built", file=sys.stderr)
         return 2
 
-    conversions = read_levels(LEVELS, vref)
+    conversions = read_levels(LEVELS, vref, vdd)
     waves_file = run_dir / "convert.txt"
     deck_file = run_dir / "convert.sp"
     deck_file.write_text(deck(conversions, header, netlist, waves_file))
@@ -160,13 +215,21 @@ def main():
 
     waves = read_wrdata(waves_file, SAVED)
     results = measure(waves, conversions, vdd)
-    expected = [conversion.code if conversion.role != "clamp" else codes.ideal_code(conversion.volts, vref)
-                for conversion in conversions]
+    expected = [conversion.code for conversion in conversions]
     reference = [conversion.role for conversion in conversions].index("midscale")
     worst, offset = codes.worst_error(results, expected, reference)
 
     for conversion, code in zip(conversions, results):
-        print(f"code_{conversion.role}_{conversion.code} = {code}")
+        print(f"code_{conversion.label} = {code}")
+    for name, value in overrange(waves, conversions, vdd).items():
+        print(f"{name} = {value:.4f}")
+
+    # A clamp has no offset to hide behind, so any other code than its own end of the range
+    # is a miss, and the project's overrange row holds the count at zero.
+    misses = sum(code != conversion.code for conversion, code in zip(conversions, results)
+                 if conversion.role == "clamp")
+    print(f"clamp_misses = {misses}")
+    print(f"recovery_lsb = {abs(recovery_error(results, expected, conversions, offset))}")
     print(f"offset_lsb = {offset}")
     print(f"worst_signed_lsb = {worst}")
     print(f"error_lsb = {abs(worst)}")

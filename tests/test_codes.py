@@ -73,3 +73,9 @@ def test_worst_error_checks_the_clamp_without_offset():
 def test_worst_error_needs_one_code_each():
     with pytest.raises(codes.CodeError):
         codes.worst_error([512, 100], [512, 100, 900], 0)
+
+
+def test_worst_error_holds_code_zero_exactly():
+    # an offset of +3 must not excuse a code 1 for an input below vss
+    assert codes.worst_error([515, 1, 103], [512, 0, 100], 0) == (1, 3)
+    assert codes.worst_error([515, 0, 101], [512, 0, 100], 0) == (-2, 3)
