@@ -202,6 +202,81 @@ every input, and that charge becomes pure offset, as *An Autoranging Switched-Ca
 Analog-to-Digital Converter* (K. Kondoh and K. Watanabe, Section III) describes for switch
 feedthrough.
 
+Inputs outside the range
+------------------------
+
+A sensor channel will see inputs below vss and up to the supply. The code then clamps: an
+input below vss gives 0 and an input above 1.2 V gives 1023, and the conversion after it is
+not affected. The convert bench converts 1.25 V, 0.3 V below vss and vdd, each through the
+1 kOhm source and each followed by an ordinary level, and the project's ``overrange`` row
+holds every such conversion at its end code. At tt, ss_cold and ff_hot all three gave their
+end code and the levels right after them (codes 60, 980 and 130) came out exact (convert
+bench, schematic).
+
+Below vss the n+ diffusions on the input side sit 0.3 V below the substrate: the vin
+terminals of the input NMOS gates and of the bootstrap's input device, and during
+acquisition the bottom plates with the coarse switches' NMOS to vss. At that bias the
+junctions themselves carry little. Most of the current is subthreshold current of the NMOS
+devices whose gates sit at vss, because the input side has become their source. The pin
+does not clamp through 1 kOhm and stays within 0.6 mV of its source.
+
+Above vref the bottom plates follow the input through acquisition, and the p+ drains of the
+coarse switches' vref devices (lvt PMOS in wells tied to vref) rise above their wells. At tt
+the current is mostly channel leakage of these off devices, whose gates sit at vdd. At
+ff_hot their drain junctions forward-bias by about 0.71 V, and the pin clamps at 1.915 V
+with 65 uA from the 1 kOhm source. That current leaves through vref and lifts it by about
+6.5 mV during the acquisition. The schematic has no parasitic PNP, so all of it reaches
+vref here. On silicon part of it will go to the substrate. Once the input gates turn off at
+the sampling edge the current stops.
+
+.. list-table:: Inputs outside the range (convert bench, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt (1.8 V, 27 C)
+     - ss_cold (1.62 V, -40 C)
+     - ff_hot (1.98 V, 125 C)
+   * - Pin with its source at -0.3 V, end of acquisition
+     - -0.300 V
+     - -0.300 V
+     - -0.2995 V
+   * - Current out of the pin, acquisition and conversion
+     - 13 and 14 nA
+     - under 10 nA
+     - 0.53 and 0.60 uA
+   * - Pin with its source at vdd, end of acquisition
+     - 1.799 V
+     - 1.620 V
+     - 1.915 V
+   * - Current into the pin, acquisition and conversion
+     - 0.82 uA and 0.1 nA
+     - 0.9 nA and 0
+     - 65 uA and 0.05 uA
+   * - Bootstrap top plate at vin = vdd
+     - 3.40 V
+     - 3.10 V
+     - 3.63 V
+   * - Codes of -0.3 V and the level after it
+     - 0, 980
+     - 0, 980
+     - 0, 980
+   * - Codes of vdd and the level after it
+     - 1023, 130
+     - 1023, 130
+     - 1023, 130
+
+At vin = vdd the bootstrap capacitor's top plate is the highest voltage in the design. In
+the gate-stress bench (``benches/gate_stress.sp``, schematic) the bootstrapped NMOS gates
+then sit 3.14 V (ss_cold) to 3.65 V (ff_hot) above the substrate, but their channels are
+formed, so the oxide sees about the capacitor's voltage from gate to channel. The bench
+prints the largest voltage across any gate oxide of sample_gate, coarse_switch and
+reset_switch over acquisition and the sampling edge, raw and with gate to bulk counted only
+while a device's gate is less than 1.1 V beyond its nearer diffusion. Counted that way the
+worst is 2.30 V at tt, 2.39 V at ss_cold and 2.50 V at ff_hot, in every case above the
+corner's supply. It has no row yet, because the kit documents its 1.8 V devices only up to
+1.95 V (*SkyWater SKY130 PDK*, Device Details, 1.8V NMOS FET and 1.8V PMOS FET, Operating
+Voltages where SPICE models are valid), which is below the 1.98 V supply.
+
 Curves
 ------
 
