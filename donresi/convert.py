@@ -182,6 +182,18 @@ def overrange(waves, conversions, vdd):
     return figures
 
 
+def clamp_misses(conversions, results):
+    """Clamp conversions whose code is not their own end of the range.
+
+    A clamp has no offset to hide behind, so a miss of even 1 LSB counts, and the project's
+    overrange row holds the count at zero.
+    """
+    if len(results) != len(conversions):
+        raise codes.CodeError(f"{len(results)} codes for {len(conversions)} conversions")
+    return sum(code != conversion.code for conversion, code in zip(conversions, results)
+               if conversion.role == "clamp")
+
+
 def recovery_error(results, expected, conversions, offset):
     """Worst error, offset removed, of the conversions that follow a clamp."""
     errors = [results[index] - expected[index] - offset for index in range(1, len(conversions))
@@ -224,11 +236,7 @@ def main():
     for name, value in overrange(waves, conversions, vdd).items():
         print(f"{name} = {value:.4f}")
 
-    # A clamp has no offset to hide behind, so any other code than its own end of the range
-    # is a miss, and the project's overrange row holds the count at zero.
-    misses = sum(code != conversion.code for conversion, code in zip(conversions, results)
-                 if conversion.role == "clamp")
-    print(f"clamp_misses = {misses}")
+    print(f"clamp_misses = {clamp_misses(conversions, results)}")
     print(f"recovery_lsb = {abs(recovery_error(results, expected, conversions, offset))}")
     print(f"offset_lsb = {offset}")
     print(f"worst_signed_lsb = {worst}")

@@ -133,3 +133,13 @@ def test_recovery_error_keeps_the_worst_after_a_clamp_in_either_order():
 def test_recovery_error_needs_a_conversion_after_a_clamp():
     with pytest.raises(CodeError, match="no conversion follows a clamp"):
         convert.recovery_error([512, 1023], [512, 1023], CONVERSIONS[::2], 0)
+
+
+def test_clamp_misses_count_any_code_off_its_end():
+    assert convert.clamp_misses(OVERRANGE, [512, 0, 100, 1023, 900]) == 0
+    assert convert.clamp_misses(OVERRANGE, [512, 1, 100, 1023, 900]) == 1
+    assert convert.clamp_misses(OVERRANGE, [512, 0, 100, 1022, 900]) == 1
+    # an error on an ordinary level is error_lsb's, not a clamp miss
+    assert convert.clamp_misses(OVERRANGE, [512, 3, 110, 1000, 900]) == 2
+    with pytest.raises(CodeError, match="4 codes for 5 conversions"):
+        convert.clamp_misses(OVERRANGE, [512, 0, 100, 1023])
