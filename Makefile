@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := sample_gate coarse_switch fine_switch reset_switch cap_array preamp strongarm bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist logic layout figures test check run signoff pending ron-sweep leakage crossings clean
+.PHONY: all netlist logic layout figures test check run signoff pending ron-sweep leakage crossings offset-corners offset-blocks clean
 
 all: netlist logic layout
 
@@ -81,6 +81,37 @@ crossings: all
 	{ echo "# Written by make crossings: schematic, corners $(CROSSINGS)"; \
 	  signoff sim tests/cases/crossings.toml comparator settling powerdown convert --corner $(CROSSINGS) -j 4; } > doc/runs/crossings.txt
 	cat doc/runs/crossings.txt
+
+# whole-conversion offset, 20 mismatch samples a corner, with each sample's code and the statistics
+OFFSET_CORNERS := tt ss_cold ff_hot
+OFFSET_RUNS := build/signoff/donresi.sim.offset/spec/offset
+OFFSET_JOBS ?= 2
+offset-corners: all
+	@mkdir -p doc/runs
+	echo "# Written by make offset-corners: offset bench, comparator and switches as schematics, extracted array (parasitics c), 20 mismatch samples at $(OFFSET_CORNERS)" > build/offset_corners.txt
+	for corner in $(OFFSET_CORNERS); do \
+	  /usr/bin/time -f "$$corner CPU time: %U s user, %S s system, %e s wall" -a -o build/offset_corners.txt \
+	    signoff sim signoff/donresi.toml offset --corner $$corner --samples 20 -j $(OFFSET_JOBS) >> build/offset_corners.txt || exit 1; \
+	  grep -H "^offset_mv" $(OFFSET_RUNS)/$${corner}_sample_*/post.log | sed 's|.*/\([a-z_]*sample_[0-9]*\)/post.log:| \1: |' \
+	    > build/offset_$$corner.txt || exit 1; \
+	  awk -v corner=$$corner '{ sum += $$NF; square += $$NF * $$NF; count++ } END { mean = sum / count; \
+	    sigma = sqrt((square - count * mean * mean) / (count - 1)); \
+	    printf "%s offset_mv over %d samples: mean %.3f, sigma %.3f, |mean| + 3 sigma %.3f\n", \
+	      corner, count, mean, sigma, (mean < 0 ? -mean : mean) + 3 * sigma }' \
+	    build/offset_$$corner.txt >> build/offset_corners.txt || exit 1; \
+	done
+	cat build/offset_tt.txt build/offset_ss_cold.txt build/offset_ff_hot.txt >> build/offset_corners.txt
+	mv build/offset_corners.txt doc/runs/offset_corners.txt
+	cat doc/runs/offset_corners.txt
+
+# offset of each block alone: comparator, its preamp and its latch at vtop, and the reset step
+OFFSET_BLOCKS := comparator_offset preamp_offset latch_offset injection
+OFFSET_BLOCK_CORNERS := tt,ss_cold,ff_hot
+offset-blocks: all
+	@mkdir -p doc/runs
+	{ echo "# Written by make offset-blocks: block benches, comparator as schematic loaded by the extracted array (parasitics c), 20 mismatch samples at $(OFFSET_BLOCK_CORNERS), figures in mV at vtop"; \
+	  signoff sim signoff/donresi.toml $(OFFSET_BLOCKS) --corner $(OFFSET_BLOCK_CORNERS) --samples 20 -j $(OFFSET_JOBS); } > doc/runs/offset_blocks.txt
+	cat doc/runs/offset_blocks.txt
 
 clean:
 	rm -rf build
