@@ -70,7 +70,7 @@ ron-sweep: all
 # top-plate drift over cycles 5 to 16, search held still, fast and hot
 leakage: all
 	@mkdir -p doc/runs
-	{ echo "# Written by make leakage: top-plate drift with the search held still, ff_hot (125 C)"; \
+	{ echo "# Written by make leakage: top-plate drift with the search held still, extracted array, switches and comparator as schematics, ff_hot (125 C)"; \
 	  signoff sim signoff/donresi.toml leakage --corner ff_hot; } > doc/runs/leakage_ff_hot.txt
 	cat doc/runs/leakage_ff_hot.txt
 
@@ -78,7 +78,7 @@ leakage: all
 CROSSINGS := ff_hot_low_supply,ss_cold_fast_passives,ff_hot_slow_passives
 crossings: all
 	@mkdir -p doc/runs
-	{ echo "# Written by make crossings: schematic, corners $(CROSSINGS)"; \
+	{ echo "# Written by make crossings: extracted array, other cells as schematics, corners $(CROSSINGS)"; \
 	  signoff sim tests/cases/crossings.toml comparator settling powerdown convert --corner $(CROSSINGS) -j 4; } > doc/runs/crossings.txt
 	cat doc/runs/crossings.txt
 

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, and reviewed again later from the
 requirements and the plan alone. The cases were worked by hand, and nothing was simulated
-in either review. Each case below changed the design. The table gives the case that fails without the fix,
+in either review. A third review, of the array layout and the model plan, worked its cases
+on small trial cells drawn and extracted in Magic. The last table holds what running the
+first build on its schematics showed. Each case below changed the design. The table gives the case that fails without the fix,
 what we did about it, and the bench, row or recorded run that now covers it. Rows named
 "not built" wait for a part that is listed in ``signoff/pending``.
 
@@ -156,3 +158,99 @@ Second review
        the clock's high phase.
      - The comparator bench checks ``cmp`` over the 10 ns after the rising edge and
        100 ns later.
+
+Array layout and model review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * -
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Nothing limited the coupling from vtop to a bottom-plate net. Any coupling there adds
+       to that group's weight, about 0.81 LSB per fF. In a trial 4 x 4 vx cluster the
+       bridge's metal3 plate coupled 0.30 fF to bf3, and the vx bits' error went from
+       +0.17 to -0.28 LSB.
+     - serious
+     - Unratioed coupling from vtop to any one bottom net stays under 0.1 fF. The bridge
+       sits on the cluster's edge facing the DAC block with dummies beside it, vtop has a
+       metal5 bar over every gap, and a vss metal2 sheet covers the bottom-plate tracks.
+     - The array row ``array_bit_weight``, whose bench prints every unratioed vtop
+       coupling (worst 0.090 fF to bc3 on the extracted layout), and the planted layout
+       fault ``vx_beside_vtop`` (1.64 to 2.24 LSB, caught).
+   * - L2
+     - A limit of 0.4 fF from vx to vtop can't be met by any layout, because each unit's
+       metal4 top plate has about 0.9 fF of fringe to its own metal3 rim, and for the
+       bridge that is vx to vtop. Judged by that limit the array fails, while the weights
+       solved from the whole matrix give +0.17 LSB.
+     - serious
+     - The array row is the bit-weight error computed from the whole extracted
+       capacitance matrix as charge weights. The fF limits apply to unratioed coupling
+       only.
+     - ``array_bit_weight``: 0.119 LSB at tt, 0.102 at ss_cold and 0.140 at ff_hot on the
+       extracted layout, with vx to vtop 1.30 fF printed beside it.
+   * - L3
+     - A capacitor fault planted in the schematic generator stops reaching the benches
+       once the array is drawn, because every bench then simulates the extraction.
+     - serious
+     - The coarse-unit fault patches the schematic generator and the layout script
+       together, and its build redraws and re-extracts the array.
+     - ``tests/faults/coarse_unit_dropped.patch`` moves the array row to 8.05 LSB at tt
+       with LVS still matching. Its fault entry against ``model_dnl`` waits for the model
+       bench (not built).
+   * - L4
+     - A sampling-error run for every mismatch sample does not fit the model bench. The
+       settling deck takes 47 to 53 s at ss_cold, and two slopes in all 120 model runs
+       add about 100 CPU-minutes.
+     - serious
+     - The sampling error is recorded once a corner by a make target and carried by the
+       model as a fitted term, or as zero with its bound.
+     - Not built.
+   * - L5
+     - The comparator's noise in the DNL ramp reads as DNL. 0.22 LSB rms at the input
+       gives a histogram spread of 0.41 LSB worst at 16 ramp steps a code.
+     - minor
+     - DNL from a ramp with the noise off, SNDR with it on.
+     - Not built (``model_dnl``, ``model_sndr``).
+
+First build
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * -
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - OFFSET_B1_CASE
+     - serious
+     - OFFSET_B1_FIX
+     - OFFSET_B1_COVERED
+   * - B2
+     - No input outside 0 to 1.25 V was converted. A sensor channel sees inputs below
+       ground and up to the supply. At vin = vdd the bootstrap lifts its capacitor's top
+       plate to nearly twice the supply, and below vss the input gates' junctions
+       forward-bias.
+     - serious
+     - The convert bench converts an input 0.3 V below vss and one at vdd through the
+       1 kOhm source, each followed by a conversion that must be exact. A gate-stress
+       bench prints the largest voltage across any gate oxide of the input path in those
+       cases and at 1.2 V.
+     - The project row ``overrange`` (every clamp code exact at every corner) and the rows
+       ``gate_oxide`` and ``gate_oxide_fast``.
+   * - B3
+     - Hot top-plate leakage was argued, not shown. Leakage sets the smallest unit, and no
+       run showed vtop's drift over a conversion at ff_hot.
+     - minor
+     - A recorded run of the drift of vtop - vhold over cycles 5 to 16 at ff_hot, 125 C,
+       on the extracted array, with the unit-size argument in the datasheet.
+     - ``make leakage`` (``doc/runs/leakage_ff_hot.txt``).
