@@ -231,10 +231,17 @@ First build
      - Fix
      - Covered by
    * - B1
-     - OFFSET_B1_CASE
+     - The offset had little margin at the hot corner, and CI measured it at tt only. With
+       20 samples, 7.98 mV at tt, 8.09 mV at ss_cold and 9.85 mV at ff_hot against 12 mV on
+       the schematic array. The 3 sigma estimate of 20 samples is itself uncertain by about
+       16%, and the extracted array adds load on vtop (11.07 mV at tt once it was in).
      - serious
-     - OFFSET_B1_FIX
-     - OFFSET_B1_COVERED
+     - Block runs with the mismatch of one block at a time found the comparator's preamp
+       pair and StrongARM dominant. The comparator was resized (see the failure notes) to
+       bring every corner to 8 mV or less, which is 1.5 times margin.
+     - The ``offset`` row at every corner in CI, ``make offset-corners``
+       (``doc/runs/offset_corners.txt``) and ``make offset-blocks``
+       (``doc/runs/offset_blocks.txt``).
    * - B2
      - No input outside 0 to 1.25 V was converted. A sensor channel sees inputs below
        ground and up to the supply. At vin = vdd the bootstrap lifts its capacitor's top
