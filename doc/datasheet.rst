@@ -133,9 +133,76 @@ vx and vhold.
      - vss
 
 Only the 64 coarse units carry the input, so loads on vtop attenuate the signal without
-changing the gain. On the schematic vtop moves by about 0.61 of the input, not the 0.78 of
-the array alone, because the preamp's input pair adds about 0.5 pF. The comparator's offset
-and noise are divided by that figure when they are referred to the input.
+changing the gain. On the schematic array vtop moved by about 0.61 of the input, not the
+0.78 of the array alone, because the preamp's input pair adds about 0.5 pF. With the
+extracted array an LSB moves vtop by 774 uV with the input at 0 V and 635 uV at 1.2 V
+(0.66 and 0.54 of an LSB, ``make leakage`` at ff_hot), because the pair's capacitance
+grows as vtop falls. The comparator's offset and noise are divided by that figure when they
+are referred to the input.
+
+Layout
+~~~~~~
+
+The array is drawn by ``layout/cap_array.tcl`` in Magic from the kit's ``cap_mim_m3_1``
+device on a 5.4 um grid, and ``make layout`` writes its GDS into ``build/layout/``. It
+measures 118.8 by 74.3 um (8835.8 um2, the ``array_area`` figure). The 79 units on vtop
+form one 9 by 9 common-centroid block: the coarse groups are placed symmetrically about
+its centre, and the fine bits on vtop run along its middle row and column. The vx cluster
+(the 15 units behind the bridge) sits on its own to the left, with the bridge on the
+cluster's edge that faces the DAC block. The 32 hold units form their own 4 by 8 block on
+the right. A ring of dummies with both plates on vss surrounds every block. The bottom
+plates leave on metal2 tracks to buses below the array, and the top plates join on metal5.
+
+Three wiring rules keep the weights ratioed. vtop has a metal5 bar over every gap of its
+block, so each vtop unit sees the same neighbours, and a vss metal2 sheet covers the
+bottom-plate tracks under the block. vx stays inside its cluster. vhold's wiring crosses no
+DAC unit and no DAC bottom-plate wire.
+
+.. list-table:: Extracted array, nominal devices (``signoff run signoff/array.toml``, tt)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Worst bit-weight error over every coarse and fine bit (tt, ss_cold, ff_hot)
+     - 0.119, 0.102, 0.140 LSB (row ``array_bit_weight``, at most 0.3)
+   * - vtop wiring, of which to vss
+     - 167.3 fF, 69.5 fF
+   * - Worst unratioed coupling from vtop to one bottom-plate net
+     - 0.090 fF (bc3)
+   * - vx to vss, vx to vtop beyond the bridge's own fringe
+     - 6.43 fF, -0.12 fF
+   * - vhold to the DAC nets, to vtop
+     - 0.000 fF, 0.054 fF
+
+Magic writes every unit as its own device, so each keeps its own mismatch draw in the
+mismatch runs. Every bench simulates this extraction in place of the schematic array. The
+wires between the array's pins and the cells beside it are not drawn yet, so the analog
+core still carries estimated loads for them (15 fF on vtop, 10 fF on vhold and 5 fF on each
+coarse bottom net).
+
+.. figure:: figures/cap_array.png
+
+   The drawn array (``make figures`` with ``scripts/plot_layout.py``): DAC block in the
+   middle, vx cluster on the left, hold block on the right, buses below.
+
+Unit size
+~~~~~~~~~
+
+A 3 x 3 um unit is about 19.8 fF. Two effects set how small it may be. The first is kT/C.
+vtop carries about 2.2 pF and vhold about 1.2 pF with the preamp's input, so their reset
+noise is about 43 and 59 uV rms at 27 C. Referred to the input through the attenuation this
+is about 0.1 LSB rms, against 0.29 LSB of quantisation noise. Halving the unit would double
+that noise power. The second is leakage on the top plate while the search runs. With the
+search held still after sampling, vtop - vhold drifts by 0.0035 LSB over cycles 5 to 16 with
+the input at 0 V and by -0.014 LSB at 1.2 V, at ff_hot and 125 C on the extracted array
+(``make leakage``, ``doc/runs/leakage_ff_hot.txt``), against a budget of 0.25 LSB. Leakage
+scales with the switches, not the units, so a smaller unit would raise the drift in
+proportion. The reset switch is long-channel standard-Vt for this reason.
+
+At 3 x 3 um both effects sit far inside their budgets. The unit is still not made smaller,
+because the preamp's 0.5 pF on vtop would take a larger share and the attenuation, which
+divides the comparator's offset and noise, would fall to about 0.45 at 2 x 2 um. The kit's
+mismatch model gives a 3 x 3 um unit about 0.16%, which is 0.1 LSB at mid-scale.
 
 Blocks
 ------
