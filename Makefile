@@ -104,13 +104,15 @@ offset-corners: all
 	mv build/offset_corners.txt doc/runs/offset_corners.txt
 	cat doc/runs/offset_corners.txt
 
-# offset of each block alone: comparator, its preamp and its latch at vtop, and the reset step
+# offset of each block alone: comparator, its preamp and its latch at vtop, and the reset step, then
+# the nominal attenuation to vtop and preamp gain
 OFFSET_BLOCKS := comparator_offset preamp_offset latch_offset injection
 OFFSET_BLOCK_CORNERS := tt,ss_cold,ff_hot
 offset-blocks: all
 	@mkdir -p doc/runs
-	{ echo "# Written by make offset-blocks: block benches, comparator as schematic loaded by the extracted array (parasitics c), 20 mismatch samples at $(OFFSET_BLOCK_CORNERS), figures in mV at vtop"; \
-	  signoff sim signoff/donresi.toml $(OFFSET_BLOCKS) --corner $(OFFSET_BLOCK_CORNERS) --samples 20 -j $(OFFSET_JOBS); } > doc/runs/offset_blocks.txt
+	{ echo "# Written by make offset-blocks: block benches, comparator as schematic loaded by the extracted array (parasitics c), 20 mismatch samples at $(OFFSET_BLOCK_CORNERS), offsets in mV at vtop, then attenuation and preamp gain with nominal devices"; \
+	  signoff sim signoff/donresi.toml $(OFFSET_BLOCKS) --corner $(OFFSET_BLOCK_CORNERS) --samples 20 -j $(OFFSET_JOBS) && \
+	  signoff sim signoff/donresi.toml attenuation --corner $(OFFSET_BLOCK_CORNERS) --samples 0 -j $(OFFSET_JOBS); } > doc/runs/offset_blocks.txt
 	cat doc/runs/offset_blocks.txt
 
 clean:
