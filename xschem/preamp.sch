@@ -4,13 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {input pair: W*L = 96 um2 each, Avt = 10.89 mV*um, sigma(pair) = 10.89*sqrt(2/96) = 1.57 mV} -120 -120 0 0 0.2 0.2 {}
+T {input pair 160/1.2: twice the old area, so sigma(pair) = 10.89 mV*um * sqrt(2/192) = 1.11 mV. Its gate capacitance on vtop lowers the attenuation, and the input-referred offset is flat beyond about three times the old area} -120 -120 0 0 0.2 0.2 {}
 T {own n-well on the common source} -120 -95 0 0 0.2 0.2 {}
-T {30 kOhm loads, 10 uA a side, output common mode near 0.3 V} -120 360 0 0 0.2 0.2 {}
+T {39 kOhm loads, 10 uA a side, output common mode 0.23 to 0.52 V over the corners: gain 4.1 to 5.8, so the latch offset counts less} -120 360 0 0 0.2 0.2 {}
 T {tail: four units of the bias diode (5 uA each)} 0 -420 0 0 0.2 0.2 {}
 T {series switch, no static current when en is low} 1200 -420 0 0 0.2 0.2 {}
 T {minimum inverter for en} 1460 60 0 0 0.2 0.2 {}
-T {100 fF each: limits the noise bandwidth to about 40 MHz} 560 360 0 0 0.2 0.2 {}
+T {100 fF each: with the loads and the latch input the bandwidth is 12 to 16 MHz, which limits the noise} 560 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 270 0 1 {name=l43 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 600 330 0 1 {name=l44 sig_type=std_logic lab=vss}
@@ -26,9 +26,9 @@ C {ipin.sym} -600 -150 0 0 {name=p6 lab=en}
 C {iopin.sym} -600 -100 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -600 -50 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1
-W=80
+W=160
 L=1.2
-nf=16
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -44,9 +44,9 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M2
-W=80
+W=160
 L=1.2
-nf=16
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -63,7 +63,7 @@ C {lab_pin.sym} 320 30 0 1 {name=l7 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=R1
 W=1
-L=91
+L=118
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 0 330 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 300 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 300 300 0 0 {name=R2
 W=1
-L=91
+L=118
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -7,9 +7,9 @@ E {}
 T {evaluate only while clk is low and compare is high} -40 -720 0 0 0.2 0.2 {}
 T {small gate: clk inverter and NAND drive the tail and four reset devices} -40 -680 0 0 0.2 0.2 {}
 T {tail 6/0.35, full current while evaluating} -120 -60 0 0 0.2 0.2 {}
-T {cross-coupled pair, short NMOS for fast regeneration} -120 960 0 0 0.2 0.2 {}
+T {cross-coupled pairs at four times the area of 3/0.35 and 1/0.15 with the same W/L, for matching} -120 960 0 0 0.2 0.2 {}
 T {cmp drives one kit buffer} 2960 960 0 0 0.2 0.2 {}
-T {PMOS pair for the preamp's 0.2 to 0.4 V output, sigma 5.856*sqrt(2/6) = 3.4 mV, 0.8 to 1.1 mV at the input after the preamp gain of 3.2 to 4.5} -120 180 0 0 0.2 0.2 {}
+T {PMOS pair for the preamp's 0.23 to 0.52 V output, 24/1 so sigma = 5.856 mV*um * sqrt(2/24) = 1.7 mV, 0.3 to 0.4 mV at the input after the preamp gain of 4.1 to 5.8} -120 180 0 0 0.2 0.2 {}
 T {every node resets low} 560 180 0 0 0.2 0.2 {}
 T {every PMOS at L >= 0.35 to keep power-down leakage down at ff, 125 C} -40 -760 0 0 0.2 0.2 {}
 T {strong PMOS, weak NMOS: the trip point sits above the latch's common-mode bump} 1160 480 0 0 0.2 0.2 {}
@@ -149,9 +149,9 @@ C {lab_pin.sym} -20 0 0 0 {name=lM7g sig_type=std_logic lab=gate}
 C {lab_pin.sym} 20 30 0 1 {name=lM7d sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=lM7b sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M8
-W=12
-L=0.5
-nf=4
+W=24
+L=1
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -167,9 +167,9 @@ C {lab_pin.sym} -20 300 0 0 {name=lM8g sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 330 0 1 {name=lM8d sig_type=std_logic lab=first}
 C {lab_pin.sym} 20 300 0 1 {name=lM8b sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=M9
-W=12
-L=0.5
-nf=4
+W=24
+L=1
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -185,8 +185,8 @@ C {lab_pin.sym} 280 300 0 0 {name=lM9g sig_type=std_logic lab=inn}
 C {lab_pin.sym} 320 330 0 1 {name=lM9d sig_type=std_logic lab=second}
 C {lab_pin.sym} 320 300 0 1 {name=lM9b sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M10
-W=3
-L=0.35
+W=6
+L=0.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -203,8 +203,8 @@ C {lab_pin.sym} -20 600 0 0 {name=lM10g sig_type=std_logic lab=dp}
 C {lab_pin.sym} 20 630 0 1 {name=lM10d sig_type=std_logic lab=dn}
 C {lab_pin.sym} 20 600 0 1 {name=lM10b sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=M11
-W=3
-L=0.35
+W=6
+L=0.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -221,8 +221,8 @@ C {lab_pin.sym} 280 600 0 0 {name=lM11g sig_type=std_logic lab=dn}
 C {lab_pin.sym} 320 630 0 1 {name=lM11d sig_type=std_logic lab=dp}
 C {lab_pin.sym} 320 600 0 1 {name=lM11b sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M12
-W=1
-L=0.15
+W=2
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -239,8 +239,8 @@ C {lab_pin.sym} -20 900 0 0 {name=lM12g sig_type=std_logic lab=dp}
 C {lab_pin.sym} 20 930 0 1 {name=lM12d sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 900 0 1 {name=lM12b sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=M13
-W=1
-L=0.15
+W=2
+L=0.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
