@@ -4,13 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {input pair 160/1.2: twice the old area, so sigma(pair) = 10.89 mV*um * sqrt(2/192) = 1.11 mV. Its gate capacitance on vtop lowers the attenuation, and the input-referred offset is flat beyond about three times the old area} -120 -120 0 0 0.2 0.2 {}
+T {input pair 160/1.2: sigma(pair) = 10.89 mV*um * sqrt(2/192) = 1.11 mV. Twice this area lowered the attenuation and raised the converter's offset at ff_hot} -120 -120 0 0 0.2 0.2 {}
 T {own n-well on the common source} -120 -95 0 0 0.2 0.2 {}
-T {39 kOhm loads, 10 uA a side, output common mode 0.23 to 0.52 V over the corners: gain 4.1 to 5.8, so the latch offset counts less} -120 360 0 0 0.2 0.2 {}
+T {39 kOhm loads, 10 uA a side: output common mode 0.23 V (ss_cold) to 0.52 V (ff_hot), gain 3.4 to 4.1} -120 360 0 0 0.2 0.2 {}
 T {tail: four units of the bias diode (5 uA each)} 0 -420 0 0 0.2 0.2 {}
 T {series switch, no static current when en is low} 1200 -420 0 0 0.2 0.2 {}
 T {minimum inverter for en} 1460 60 0 0 0.2 0.2 {}
-T {100 fF each: with the loads and the latch input the bandwidth is 12 to 16 MHz, which limits the noise} 560 360 0 0 0.2 0.2 {}
+T {100 fF each: limits the noise bandwidth} 560 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 270 0 1 {name=l43 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 600 330 0 1 {name=l44 sig_type=std_logic lab=vss}

@@ -9,7 +9,7 @@ T {small gate: clk inverter and NAND drive the tail and four reset devices} -40 
 T {tail 6/0.35, full current while evaluating} -120 -60 0 0 0.2 0.2 {}
 T {cross-coupled pairs at four times the area of 3/0.35 and 1/0.15 with the same W/L, for matching} -120 960 0 0 0.2 0.2 {}
 T {cmp drives one kit buffer} 2960 960 0 0 0.2 0.2 {}
-T {PMOS pair for the preamp's 0.23 to 0.52 V output, 24/1 so sigma = 5.856 mV*um * sqrt(2/24) = 1.7 mV, 0.3 to 0.4 mV at the input after the preamp gain of 4.1 to 5.8} -120 180 0 0 0.2 0.2 {}
+T {PMOS pair for the preamp's 0.23 to 0.52 V output, 24/1: sigma = 5.856 mV*um * sqrt(2/24) = 1.7 mV, 0.33 to 0.60 mV at vtop after the preamp} -120 180 0 0 0.2 0.2 {}
 T {every node resets low} 560 180 0 0 0.2 0.2 {}
 T {every PMOS at L >= 0.35 to keep power-down leakage down at ff, 125 C} -40 -760 0 0 0.2 0.2 {}
 T {strong PMOS, weak NMOS: the trip point sits above the latch's common-mode bump} 1160 480 0 0 0.2 0.2 {}
