@@ -53,14 +53,15 @@ Xcomparator vtop vhold vss vss preamp_en ibias cmp vdd vss comparator
 Xbias vref vcm ibias vcm_en pd vdd vss bias
 .include $ROOT/spice/comparator.spice
 
-* estimated wire loads, as in the core
-Cwtop vtop vss 30f
-Cwhold vhold vss 15f
-Cwx vx vss 3f
-Cw3 bc3 vss 20f
-Cw2 bc2 vss 12f
-Cw1 bc1 vss 8f
-Cw0 bc0 vss 8f
+* Wires between the array's pins and its neighbours, estimated as in the core. vx and the
+* bottom-plate buses inside the array come from its extraction.
+Cwtop vtop vss 15f
+Cwhold vhold vss 10f
+Cw3 bc3 vss 5f
+Cw2 bc2 vss 5f
+Cw1 bc1 vss 5f
+Cw0 bc0 vss 5f
+Cwref vref vss 60f
 
 .control
 set num_threads=1
