@@ -137,6 +137,27 @@ def device_stress(device, waves, window):
     return raw, counted
 
 
+def peak_time(devices, waves, window, found, counted):
+    """Instant of a (volts, device, pair) result, counted or raw."""
+    volts, name, pair = found
+    device = next(d for d in devices if d.name == name)
+
+    def trace(vector):
+        return np.zeros(window.sum()) if vector == "0" else waves[vector][window]
+
+    gate = trace(device.g)
+    other = {"gate-source": device.s, "gate-drain": device.d, "gate-bulk": device.b}[pair]
+    across = np.abs(gate - trace(other))
+    if counted and pair == "gate-bulk":
+        drain, source = trace(device.d), trace(device.s)
+        if device.kind == "nfet":
+            overdrive = gate - np.minimum(drain, source)
+        else:
+            overdrive = np.maximum(drain, source) - gate
+        across = np.where(overdrive < CHANNEL_FORMED, across, 0.0)
+    return float(waves["time"][window][int(across.argmax())])
+
+
 def worst(devices, waves, window):
     """(volts, device, pair) of the largest raw and counted oxide voltage."""
     raw_worst, counted_worst = (-1.0, "", ""), (-1.0, "", "")
@@ -227,8 +248,9 @@ def main():
         raw, counted = worst(devices, waves, window)
         print(f"gate_stress_{name}_v = {counted[0]:.4f}")
         print(f"gate_stress_{name}_raw_v = {raw[0]:.4f}")
-        print(f"gate_stress {name}: counted {counted[0]:.3f} V {counted[2]} of {counted[1]}, "
-              f"raw {raw[0]:.3f} V {raw[2]} of {raw[1]}")
+        at = 1e9 * (peak_time(devices, waves, window, counted, True) - edge)
+        print(f"gate_stress {name}: counted {counted[0]:.3f} V {counted[2]} of {counted[1]} "
+              f"{at:+.1f} ns from the sampling edge, raw {raw[0]:.3f} V {raw[2]} of {raw[1]}")
         for figure, value in pin_figures(name, waves, edge).items():
             print(f"{figure} = {value:.4f}")
         overall_raw = max(overall_raw, raw)

@@ -116,3 +116,13 @@ def test_windows_refuse_a_missing_or_unknown_input():
         gate_stress.windows(acquisitions([1.2, -0.3]), 1.8)
     with pytest.raises(StressError, match="none of"):
         gate_stress.windows(acquisitions([1.2, -0.3, 1.7]), 1.8)
+
+
+def test_peak_time_finds_the_counted_instant():
+    waves = {"time": np.array([0.0, 1.0, 2.0]), "v(g)": np.array([2.6, 3.0, 0.0]),
+             "v(d)": np.array([2.0, 0.5, 0.0]), "v(s)": np.array([2.0, 0.5, 0.0]), "v(b)": np.zeros(3)}
+    nmos = Device("n", "nfet", "v(d)", "v(g)", "v(s)", "v(b)")
+    window = np.array([True, True, True])
+    # at 1 s the channel is formed, so the counted gate-bulk peak is the one at 0 s
+    assert gate_stress.peak_time([nmos], waves, window, (2.6, "n", "gate-bulk"), True) == 0.0
+    assert gate_stress.peak_time([nmos], waves, window, (3.0, "n", "gate-bulk"), False) == 1.0
