@@ -11,44 +11,44 @@ C {ipin.sym} 160 -160 0 0 {name=p3 lab=sample}
 C {ipin.sym} 240 -160 0 0 {name=p4 lab=bit}
 C {iopin.sym} 320 -160 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 400 -160 0 0 {name=p6 lab=vss}
-T {delay chain: the switch turns on 5 to 14 ns after sample falls, after the input gates have opened (2 to 6 ns)} 0 -80 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MPD1 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {delay chain: the switch turns on 6 to 20 ns after sample falls, after the input gates have opened (2 to 6 ns)} 0 -80 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MPD1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=sample}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=delay1}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=MND1 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=MND1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 90 0 0 {name=l5 lab=delay1}
 C {lab_pin.sym} -20 120 0 0 {name=l6 lab=sample}
 C {lab_pin.sym} 20 150 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 120 0 0 {name=l8 lab=vss}
-T {long L, slow stage} 40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 0 0 0 {name=MPD2 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {L = 1 into 18 fF: the capacitor takes the channel charge that a bare L = 2 stage dumped on its output (0.4 V below vss)} 40 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 0 0 0 {name=MPD2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 180 0 0 0 {name=l10 lab=delay1}
 C {lab_pin.sym} 220 30 0 0 {name=l11 lab=delay2}
 C {lab_pin.sym} 220 0 0 0 {name=l12 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 120 0 0 {name=MND2 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 120 0 0 {name=MND2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 90 0 0 {name=l13 lab=delay2}
 C {lab_pin.sym} 180 120 0 0 {name=l14 lab=delay1}
 C {lab_pin.sym} 220 150 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 220 120 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 0 0 0 {name=MPD3 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 0 0 0 {name=MPD3 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=l18 lab=delay2}
 C {lab_pin.sym} 420 30 0 0 {name=l19 lab=delay3}
 C {lab_pin.sym} 420 0 0 0 {name=l20 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 120 0 0 {name=MND3 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 120 0 0 {name=MND3 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 90 0 0 {name=l21 lab=delay3}
 C {lab_pin.sym} 380 120 0 0 {name=l22 lab=delay2}
 C {lab_pin.sym} 420 150 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 420 120 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 0 0 0 {name=MPD4 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 0 0 0 {name=MPD4 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=l26 lab=delay3}
 C {lab_pin.sym} 620 30 0 0 {name=l27 lab=delay4}
 C {lab_pin.sym} 620 0 0 0 {name=l28 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 120 0 0 {name=MND4 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 120 0 0 {name=MND4 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 90 0 0 {name=l29 lab=delay4}
 C {lab_pin.sym} 580 120 0 0 {name=l30 lab=delay3}
 C {lab_pin.sym} 620 150 0 0 {name=l31 lab=vss}
@@ -141,3 +141,16 @@ C {lab_pin.sym} 1020 810 0 0 {name=l96 lab=vss}
 C {lab_pin.sym} 1020 780 0 0 {name=l97 lab=vss}
 T {bot may sit at vin up to 1.25 V while sampling, where the vref device stays off} 1060 770 0 0 0.2 0.2 {}
 T {logic PMOS are hvt: an off pfet_01v8 of L = 0.15 leaks 0.15 to 0.4 uA at ff, 125 C, which power-down cannot afford} 0 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 60 0 0 {name=CD1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 30 0 0 {name=l202 lab=delay1}
+C {lab_pin.sym} 800 90 0 0 {name=l203 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 60 0 0 {name=CD2 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 30 0 0 {name=l204 lab=delay2}
+C {lab_pin.sym} 1000 90 0 0 {name=l205 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 60 0 0 {name=CD3 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 30 0 0 {name=l206 lab=delay3}
+C {lab_pin.sym} 1200 90 0 0 {name=l207 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 60 0 0 {name=CD4 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 30 0 0 {name=l208 lab=delay4}
+C {lab_pin.sym} 1400 90 0 0 {name=l209 lab=vss}
+T {delay node loads, 18 fF each} 800 110 0 0 0.2 0.2 {}

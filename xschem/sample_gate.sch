@@ -882,3 +882,41 @@ C {lab_pin.sym} 2020 1430 0 0 {name=l185 sig_type=std_logic lab=bot0}
 C {lab_pin.sym} 2020 1400 0 0 {name=l186 sig_type=std_logic lab=vdd}
 T {same fingers as NMOS} 2040 1440 0 0 0.2 0.2 {}
 T {logic PMOS are hvt: an off pfet_01v8 of L = 0.15 leaks 0.15 to 0.4 uA at ff, 125 C, which power-down cannot afford} 0 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1000 0 0 {name=MTGF
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 970 0 0 {name=l187 sig_type=std_logic lab=zgate}
+C {lab_pin.sym} 2380 1000 0 0 {name=l188 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 2420 1030 0 0 {name=l189 sig_type=std_logic lab=cbot}
+C {lab_pin.sym} 2420 1000 0 0 {name=l190 sig_type=std_logic lab=vss}
+T {minimum, gate on the boosted node: keeps zgate on cbot once cbot passes vdd - Vth} 2440 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1200 0 0 {name=MTHF
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 1170 0 0 {name=l191 sig_type=std_logic lab=zhold}
+C {lab_pin.sym} 2380 1200 0 0 {name=l192 sig_type=std_logic lab=hgate}
+C {lab_pin.sym} 2420 1230 0 0 {name=l193 sig_type=std_logic lab=cbot}
+C {lab_pin.sym} 2420 1200 0 0 {name=l194 sig_type=std_logic lab=vss}
+T {minimum, as MTGF for zhold} 2440 1240 0 0 0.2 0.2 {}
