@@ -19,12 +19,11 @@ REFERENCE_RESISTANCE = 100.0
 # The sampling edge's window ends this long after sample falls, once every gate has settled.
 AFTER_EDGE = 100e-9
 
-# A formed channel shields the oxide from the bulk, so gate to bulk is counted only while the
-# gate is less than this far beyond its nearer diffusion. 1.1 V is above the threshold of every
-# 1.8 V device here at ss_cold with the body effect of a 1.2 V source, so the rule can only
-# count too much, never too little.
-CHANNEL_FORMED = 1.1
-
+# Gate to bulk is counted only in accumulation (an NMOS gate below its bulk, a PMOS gate above
+# its well), where the accumulated surface sits at the bulk's potential and the whole voltage
+# lies across the oxide. Towards inversion the surface is pinned near the nearer diffusion's
+# potential or depleted, so the oxide holds about the gate-source or gate-drain voltage, which
+# are counted at every instant.
 PAIRS = (("gate-source", "s"), ("gate-drain", "d"), ("gate-bulk", "b"))
 
 
@@ -114,26 +113,24 @@ def instances(deck_text, subckts):
     return devices, repeats
 
 
+def accumulation(device, gate, bulk):
+    """Gate-to-bulk voltage in the accumulating direction, zero towards inversion."""
+    return np.maximum(bulk - gate, 0.0) if device.kind == "nfet" else np.maximum(gate - bulk, 0.0)
+
+
 def device_stress(device, waves, window):
-    """Largest |V| of each terminal pair in the window: raw, and gate to bulk counted only while off."""
+    """Largest |V| of each terminal pair in the window: raw, and gate to bulk counted only in accumulation."""
     def volts(vector):
         return np.zeros(window.sum()) if vector == "0" else waves[vector][window]
 
     gate, drain, source, bulk = volts(device.g), volts(device.d), volts(device.s), volts(device.b)
-    if device.kind == "nfet":
-        overdrive = gate - np.minimum(drain, source)
-    else:
-        overdrive = np.maximum(drain, source) - gate
-    off = overdrive < CHANNEL_FORMED
+    accumulated = accumulation(device, gate, bulk)
     terminals = {"s": source, "d": drain, "b": bulk}
     raw, counted = {}, {}
     for pair, terminal in PAIRS:
         across = np.abs(gate - terminals[terminal])
         raw[pair] = float(across.max())
-        if pair == "gate-bulk":
-            counted[pair] = float(across[off].max()) if off.any() else 0.0
-        else:
-            counted[pair] = raw[pair]
+        counted[pair] = float(accumulated.max()) if pair == "gate-bulk" else raw[pair]
     return raw, counted
 
 
@@ -149,12 +146,7 @@ def peak_time(devices, waves, window, found, counted):
     other = {"gate-source": device.s, "gate-drain": device.d, "gate-bulk": device.b}[pair]
     across = np.abs(gate - trace(other))
     if counted and pair == "gate-bulk":
-        drain, source = trace(device.d), trace(device.s)
-        if device.kind == "nfet":
-            overdrive = gate - np.minimum(drain, source)
-        else:
-            overdrive = np.maximum(drain, source) - gate
-        across = np.where(overdrive < CHANNEL_FORMED, across, 0.0)
+        across = accumulation(device, gate, trace(device.b))
     return float(waves["time"][window][int(across.argmax())])
 
 

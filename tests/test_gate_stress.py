@@ -56,29 +56,34 @@ def bootstrapped(vin, vdd=1.8):
     return waves
 
 
-def test_on_device_counts_its_channel_not_its_bulk():
+def test_device_towards_inversion_counts_its_diffusions_not_its_bulk():
     waves = bootstrapped(1.98)
     nmos = Device("n", "nfet", "v(d)", "v(g)", "v(s)", "v(b)")
     raw, counted = gate_stress.device_stress(nmos, waves, np.array([True, False]))
     assert raw == pytest.approx({"gate-source": 1.8, "gate-drain": 1.8, "gate-bulk": 3.78})
     assert counted["gate-bulk"] == 0.0
     assert counted["gate-source"] == pytest.approx(1.8)
-    # once its gate has fallen to 0 V the device is off and its bulk counts
+    # once its gate has fallen to 0 V the oxide holds the drain voltage
     raw, counted = gate_stress.device_stress(nmos, waves, np.array([True, True]))
     assert counted["gate-bulk"] == pytest.approx(0.0)
     assert counted["gate-drain"] == pytest.approx(1.98)
 
 
-def test_off_device_counts_gate_to_bulk():
-    waves = {"v(g)": np.array([2.6]), "v(d)": np.array([2.0]), "v(s)": np.array([2.0]), "v(b)": np.array([0.0])}
+def test_accumulated_device_counts_gate_to_bulk():
+    # an NMOS gate pulled 0.43 V below its bulk, diffusions at 1.2 V
+    waves = {"v(g)": np.array([-0.43, 0.0]), "v(d)": np.array([1.2, 1.2]), "v(s)": np.array([1.2, 1.2]),
+             "v(b)": np.array([0.0, 0.0]), "v(w)": np.array([1.8, 1.8]), "v(h)": np.array([3.0, 0.0])}
     nmos = Device("n", "nfet", "v(d)", "v(g)", "v(s)", "v(b)")
-    _, counted = gate_stress.device_stress(nmos, waves, np.array([True]))
-    assert counted["gate-bulk"] == pytest.approx(2.6)
-    # a PMOS whose gate sits below its source by more than the rule is on
-    pmos = Device("p", "pfet", "v(d)", "v(b)", "v(s)", "v(g)")
-    _, counted = gate_stress.device_stress(pmos, waves, np.array([True]))
+    _, counted = gate_stress.device_stress(nmos, waves, np.array([True, True]))
+    assert counted["gate-bulk"] == pytest.approx(0.43)
+    assert counted["gate-drain"] == pytest.approx(1.63)
+    # a PMOS gate 1.2 V above its well is accumulated; at 0 V it is towards inversion
+    pmos = Device("p", "pfet", "v(d)", "v(h)", "v(s)", "v(w)")
+    _, counted = gate_stress.device_stress(pmos, waves, np.array([True, False]))
+    assert counted["gate-bulk"] == pytest.approx(1.2)
+    _, counted = gate_stress.device_stress(pmos, waves, np.array([False, True]))
     assert counted["gate-bulk"] == 0.0
-    assert counted["gate-source"] == pytest.approx(2.0)
+    assert counted["gate-source"] == pytest.approx(1.2)
 
 
 def test_worst_names_device_and_pair_in_either_order():
@@ -119,10 +124,10 @@ def test_windows_refuse_a_missing_or_unknown_input():
 
 
 def test_peak_time_finds_the_counted_instant():
-    waves = {"time": np.array([0.0, 1.0, 2.0]), "v(g)": np.array([2.6, 3.0, 0.0]),
+    waves = {"time": np.array([0.0, 1.0, 2.0]), "v(g)": np.array([-0.2, 3.0, -0.4]),
              "v(d)": np.array([2.0, 0.5, 0.0]), "v(s)": np.array([2.0, 0.5, 0.0]), "v(b)": np.zeros(3)}
     nmos = Device("n", "nfet", "v(d)", "v(g)", "v(s)", "v(b)")
     window = np.array([True, True, True])
-    # at 1 s the channel is formed, so the counted gate-bulk peak is the one at 0 s
-    assert gate_stress.peak_time([nmos], waves, window, (2.6, "n", "gate-bulk"), True) == 0.0
+    # the gate is above its bulk at 1 s, so the counted gate-bulk peak is the accumulated one at 2 s
+    assert gate_stress.peak_time([nmos], waves, window, (0.4, "n", "gate-bulk"), True) == 2.0
     assert gate_stress.peak_time([nmos], waves, window, (3.0, "n", "gate-bulk"), False) == 1.0
