@@ -72,7 +72,7 @@ set wr_vecnames
 * the devices from the simulated netlist and refuses a run that lacks one of their nets.
 save v(vin) v(vin_src) v(vref) v(vref_src) v(vdd) v(vss) v(sample) v(boost) v(reset) v(cb2)
 + v(bc3) v(bc2) v(bc1) v(bc0) v(vtop) v(vhold) v(vx) v(vcm) i(vinsrc)
-+ v(xgate.s_n) v(xgate.sdly) v(xgate.s_a) v(xgate.s_b) v(xgate.en_b) v(xgate.en)
++ v(xgate.s_n) v(xgate.sdly) v(xgate.s_a) v(xgate.s_b) v(xgate.en_n) v(xgate.en) v(xgate.en_hi) v(xgate.en_b)
 + v(xgate.b_n) v(xgate.bdly) v(xgate.b_a) v(xgate.b_b) v(xgate.bst_b) v(xgate.bst)
 + v(xgate.ctop) v(xgate.cbot) v(xgate.hgate) v(xgate.gate) v(xgate.zgate) v(xgate.zhold)
 + v(xgate.gmid) v(xgate.hmid)
@@ -96,7 +96,7 @@ tran 0.5n 12.5u 0 0.2n
 
 wrdata gate_stress.txt v(vin) v(vin_src) v(vref) v(vref_src) v(vdd) v(vss) v(sample) v(boost) v(reset) v(cb2)
 + v(bc3) v(bc2) v(bc1) v(bc0) v(vtop) v(vhold) v(vx) v(vcm) i(vinsrc)
-+ v(xgate.s_n) v(xgate.sdly) v(xgate.s_a) v(xgate.s_b) v(xgate.en_b) v(xgate.en)
++ v(xgate.s_n) v(xgate.sdly) v(xgate.s_a) v(xgate.s_b) v(xgate.en_n) v(xgate.en) v(xgate.en_hi) v(xgate.en_b)
 + v(xgate.b_n) v(xgate.bdly) v(xgate.b_a) v(xgate.b_b) v(xgate.bst_b) v(xgate.bst)
 + v(xgate.ctop) v(xgate.cbot) v(xgate.hgate) v(xgate.gate) v(xgate.zgate) v(xgate.zhold)
 + v(xgate.gmid) v(xgate.hmid)

@@ -171,7 +171,7 @@ C {lab_pin.sym} 820 230 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 200 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {minimum inverter} 840 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 200 0 0 {name=MPs3
-W=2
+W=1
 L=0.15
 nf=1
 mult=1
@@ -186,11 +186,11 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1220 170 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 200 0 0 {name=l36 sig_type=std_logic lab=s_b}
-C {lab_pin.sym} 1220 230 0 0 {name=l37 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 1220 230 0 0 {name=l37 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} 1220 200 0 0 {name=l38 sig_type=std_logic lab=vdd}
-T {drives the PMOS gates} 1240 240 0 0 0.2 0.2 {}
+T {light load: s4 and MGO} 1240 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MNs3
-W=1
+W=0.5
 L=0.15
 nf=1
 mult=1
@@ -203,11 +203,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 170 0 0 {name=l39 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 1620 170 0 0 {name=l39 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} 1580 200 0 0 {name=l40 sig_type=std_logic lab=s_b}
 C {lab_pin.sym} 1620 230 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 200 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {drives the PMOS gates} 1640 240 0 0 0.2 0.2 {}
+T {light load} 1640 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 200 0 0 {name=MPs4
 W=1
 L=0.15
@@ -223,7 +223,7 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2020 170 0 0 {name=l43 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1980 200 0 0 {name=l44 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 1980 200 0 0 {name=l44 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} 2020 230 0 0 {name=l45 sig_type=std_logic lab=en}
 C {lab_pin.sym} 2020 200 0 0 {name=l46 sig_type=std_logic lab=vdd}
 T {light load} 2040 240 0 0 0.2 0.2 {}
@@ -242,7 +242,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 20 370 0 0 {name=l47 sig_type=std_logic lab=en}
-C {lab_pin.sym} -20 400 0 0 {name=l48 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} -20 400 0 0 {name=l48 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} 20 430 0 0 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l50 sig_type=std_logic lab=vss}
 T {light load} 40 440 0 0 0.2 0.2 {}
@@ -687,7 +687,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 420 1170 0 0 {name=l143 sig_type=std_logic lab=gmid}
-C {lab_pin.sym} 380 1200 0 0 {name=l144 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 380 1200 0 0 {name=l144 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} 420 1230 0 0 {name=l145 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1200 0 0 {name=l146 sig_type=std_logic lab=vss}
 T {gate off in 0.5 ns} 440 1240 0 0 0.2 0.2 {}
@@ -920,3 +920,60 @@ C {lab_pin.sym} 2380 1200 0 0 {name=l192 sig_type=std_logic lab=hgate}
 C {lab_pin.sym} 2420 1230 0 0 {name=l193 sig_type=std_logic lab=cbot}
 C {lab_pin.sym} 2420 1200 0 0 {name=l194 sig_type=std_logic lab=vss}
 T {minimum, as MTGF for zhold} 2440 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2400 200 0 0 {name=MPL
+W=1
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 170 0 0 {name=l210 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2380 200 0 0 {name=l211 sig_type=std_logic lab=s_b}
+C {lab_pin.sym} 2420 230 0 0 {name=l212 sig_type=std_logic lab=en_hi}
+C {lab_pin.sym} 2420 200 0 0 {name=l213 sig_type=std_logic lab=vdd}
+T {PMOS-gate driver, pull-up} 2440 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=MNL
+W=1
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 370 0 0 {name=l214 sig_type=std_logic lab=en_hi}
+C {lab_pin.sym} 2380 400 0 0 {name=l215 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2420 430 0 0 {name=l216 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 2420 400 0 0 {name=l217 sig_type=std_logic lab=vss}
+T {follower: en_b high is vdd - Vth, so vin at 0.3 V below vss leaves the PMOS oxide under 1.95 V} 2440 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=MNLD
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 570 0 0 {name=l218 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 2380 600 0 0 {name=l219 sig_type=std_logic lab=s_b}
+C {lab_pin.sym} 2420 630 0 0 {name=l220 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2420 600 0 0 {name=l221 sig_type=std_logic lab=vss}
+T {PMOS-gate driver, pull-down} 2440 640 0 0 0.2 0.2 {}
