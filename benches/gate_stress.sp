@@ -53,14 +53,15 @@ Xcomparator vtop vhold vss vss preamp_en ibias cmp vdd vss comparator
 Xbias vref vcm ibias vcm_en pd vdd vss bias
 .include $ROOT/spice/comparator.spice
 
-* estimated wire loads, as in the core
-Cwtop vtop vss 30f
-Cwhold vhold vss 15f
-Cwx vx vss 3f
-Cw3 bc3 vss 20f
-Cw2 bc2 vss 12f
-Cw1 bc1 vss 8f
-Cw0 bc0 vss 8f
+* Wires between the array's pins and its neighbours, estimated as in the core. vx and the
+* bottom-plate buses inside the array come from its extraction.
+Cwtop vtop vss 15f
+Cwhold vhold vss 10f
+Cw3 bc3 vss 5f
+Cw2 bc2 vss 5f
+Cw1 bc1 vss 5f
+Cw0 bc0 vss 5f
+Cwref vref vss 60f
 
 .control
 set num_threads=1
@@ -71,7 +72,7 @@ set wr_vecnames
 * the devices from the simulated netlist and refuses a run that lacks one of their nets.
 save v(vin) v(vin_src) v(vref) v(vref_src) v(vdd) v(vss) v(sample) v(boost) v(reset) v(cb2)
 + v(bc3) v(bc2) v(bc1) v(bc0) v(vtop) v(vhold) v(vx) v(vcm) i(vinsrc)
-+ v(xgate.s_n) v(xgate.sdly) v(xgate.s_a) v(xgate.s_b) v(xgate.en_b) v(xgate.en)
++ v(xgate.s_n) v(xgate.sdly) v(xgate.s_a) v(xgate.s_b) v(xgate.en_n) v(xgate.en) v(xgate.en_hi) v(xgate.en_b)
 + v(xgate.b_n) v(xgate.bdly) v(xgate.b_a) v(xgate.b_b) v(xgate.bst_b) v(xgate.bst)
 + v(xgate.ctop) v(xgate.cbot) v(xgate.hgate) v(xgate.gate) v(xgate.zgate) v(xgate.zhold)
 + v(xgate.gmid) v(xgate.hmid)
@@ -95,7 +96,7 @@ tran 0.5n 12.5u 0 0.2n
 
 wrdata gate_stress.txt v(vin) v(vin_src) v(vref) v(vref_src) v(vdd) v(vss) v(sample) v(boost) v(reset) v(cb2)
 + v(bc3) v(bc2) v(bc1) v(bc0) v(vtop) v(vhold) v(vx) v(vcm) i(vinsrc)
-+ v(xgate.s_n) v(xgate.sdly) v(xgate.s_a) v(xgate.s_b) v(xgate.en_b) v(xgate.en)
++ v(xgate.s_n) v(xgate.sdly) v(xgate.s_a) v(xgate.s_b) v(xgate.en_n) v(xgate.en) v(xgate.en_hi) v(xgate.en_b)
 + v(xgate.b_n) v(xgate.bdly) v(xgate.b_a) v(xgate.b_b) v(xgate.bst_b) v(xgate.bst)
 + v(xgate.ctop) v(xgate.cbot) v(xgate.hgate) v(xgate.gate) v(xgate.zgate) v(xgate.zhold)
 + v(xgate.gmid) v(xgate.hmid)
