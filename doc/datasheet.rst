@@ -215,7 +215,9 @@ Blocks
    * - sample_gate
      - Four transmission gates (nfet_01v8_lvt and pfet_01v8), one per coarse group, built as
        fingers of the 8-unit gate. One bootstrap capacitor lifts the four NMOS gates. The
-       input path measures 0.35 to 0.59 kOhm over 0 to 1.2 V at ss_cold.
+       PMOS gates rise only to vdd - Vth, so an input below vss leaves their oxide inside
+       its limit. The input path measures 0.35 to 0.59 kOhm over 0 to 1.2 V at ss_cold
+       (recorded before that change).
    * - coarse_switch
      - Bottom-plate switch for 8 units (lvt PMOS to vref, NMOS to vss). It stays off until
        its own delay after ``sample`` falls, so it never meets the input gate. The 16 and
@@ -228,11 +230,13 @@ Blocks
    * - cap_array
      - 127 units and the bridge, typed out by a script.
    * - preamp
-     - pfet_01v8_lvt pair (W = 80, L = 1.2) in its own well, res_high_po loads, tail
-       mirrored from the bias cell, gain of about 4, off when ``en`` is low.
+     - pfet_01v8_lvt pair (W = 160, L = 1.2) in its own well, 39 kOhm res_high_po loads,
+       tail mirrored from the bias cell, gain of 3.4 (ss_cold) to 4.1 (tt), off when ``en``
+       is low.
    * - strongarm
-     - PMOS-input StrongARM latch. Its outputs reset low, so both are inverted before a NAND
-       set-reset latch, and ``cmp`` holds through the clock's high phase.
+     - PMOS-input StrongARM latch (input pair W = 24, L = 1; cross-coupled pairs 6/0.7 and
+       2/0.3). Its outputs reset low, so both are inverted before a NAND set-reset latch, and
+       ``cmp`` holds through the clock's high phase.
    * - bias
      - 5 uA reference from a res_high_po resistor, vcm = vdd/3 from a switched divider
        (about 4.4 kOhm at tt), 12.7 pF of vref decoupling, power-down of every path.
@@ -332,17 +336,42 @@ the sampling edge the current stops.
      - 1023, 130
      - 1023, 130
 
-At vin = vdd the bootstrap capacitor's top plate is the highest voltage in the design. In
-the gate-stress bench (``benches/gate_stress.sp``, schematic) the bootstrapped NMOS gates
-then sit 3.14 V (ss_cold) to 3.65 V (ff_hot) above the substrate, but their channels are
-formed, so the oxide sees about the capacitor's voltage from gate to channel. The bench
-prints the largest voltage across any gate oxide of sample_gate, coarse_switch and
-reset_switch over acquisition and the sampling edge, raw and with gate to bulk counted only
-while a device's gate is less than 1.1 V beyond its nearer diffusion. Counted that way the
-worst is 2.30 V at tt, 2.39 V at ss_cold and 2.50 V at ff_hot, in every case above the
-corner's supply. It has no row yet, because the kit documents its 1.8 V devices only up to
-1.95 V (*SkyWater SKY130 PDK*, Device Details, 1.8V NMOS FET and 1.8V PMOS FET, Operating
-Voltages where SPICE models are valid), which is below the 1.98 V supply.
+At vin = vdd the bootstrap capacitor's top plate is the highest voltage in the design, and
+the bootstrapped NMOS gates sit up to 3.16 V (ss_cold) and 3.64 V (ff_hot) above the
+substrate. Their channels are formed then, so the oxide holds about the capacitor's voltage
+from gate to channel. The gate-stress bench (``benches/gate_stress.sp``, extracted array,
+other cells as schematics) prints the largest voltage across any gate oxide of sample_gate,
+coarse_switch and reset_switch over acquisition and the sampling edge: gate to source and
+gate to drain at every instant, gate to bulk in accumulation only. The limit is 1.95 V
+(*SkyWater SKY130 PDK* documentation, Device Details, 1.8V NMOS FET, 1.8V low-VT NMOS FET
+and 1.8V PMOS FET, Operating Voltages where SPICE models are valid).
+
+.. list-table:: Largest gate-oxide voltage, V (gate-stress bench, extracted array)
+   :header-rows: 1
+
+   * - Input through 1 kOhm
+     - tt (1.8 V)
+     - ss_cold (1.62 V)
+     - ff_hot (1.98 V)
+   * - 1.2 V (row ``gate_oxide_in_range``, tt and ss_cold)
+     - 1.93
+     - 1.76
+     - 2.09
+   * - 0.3 V below vss
+     - 2.12
+     - 1.94
+     - 2.30
+   * - vdd
+     - 1.93
+     - 1.81
+     - 2.09
+
+With a 1.2 V input the oxide stays inside the limit at tt and ss_cold. An input 0.3 V below
+vss exceeds it at tt: in cycle 0 the input NMOS gates sit at vdd, and the bootstrap's start
+switch has its gate at vdd while its drain follows the input, so both hold about 2.1 V for
+as long as the input stays there. At ff_hot the 1.98 V supply is itself above 1.95 V, so
+every gate that is on exceeds it. The row ``gate_oxide`` holds every input at every corner
+and is open in ``signoff/pending``.
 
 Curves
 ------
@@ -363,7 +392,9 @@ Both figures are drawn by ``scripts/plot_figures.py`` from those runs.
 Open items
 ----------
 
-The capacitor array is not drawn yet, so no figure comes from an extracted layout. The
-real-number model has a self-checking logic bench but no model bench for DNL and SNDR, so the
-model rows and the model's agreement with the transistors are open. ``signoff/pending`` lists
-every open row, cell and planted fault with its reason.
+The real-number model has a self-checking logic bench but no model bench for DNL and SNDR, so
+the model rows and the model's agreement with the transistors are open. The gate-oxide row
+with an input below vss is open (see above), and the offset at ff_hot stays above the 8 mV
+target that the design aims at, though inside the 12 mV row. The logic runs in d_cosim, so
+the power figures leave it out. ``signoff/pending`` lists every open row, cell and planted
+fault with its reason.

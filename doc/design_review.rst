@@ -139,9 +139,9 @@ Second review
      - serious
      - ``boost`` rises one cycle after ``sample``. In cycle 0 the gates sit at vdd, the
        plates move towards vin, and only then are the gates lifted.
-     - A scratch run at ff_hot, 1.98 V, plates from vss to 1.2 V, gave at most 2.11 V
-       across any device, in switching edges. No bench figure holds it yet, which
-       ``signoff/pending`` lists.
+     - The ``gate_stress`` bench and its rows ``gate_oxide_in_range`` (1.93 V at tt,
+       1.76 V at ss_cold with a 1.2 V input) and ``gate_oxide`` (open: an input below vss
+       meets the gates at vdd in cycle 0, 2.12 V at tt).
    * - S3
      - Reset into cycle 0 acquires with a bootstrap capacitor that leaked empty in reset
        or power-down, so the first code is wrong inside the 0.85 to 1.1 V band.
@@ -234,14 +234,19 @@ First build
      - The offset had little margin at the hot corner, and CI measured it at tt only. With
        20 samples, 7.98 mV at tt, 8.09 mV at ss_cold and 9.85 mV at ff_hot against 12 mV on
        the schematic array. The 3 sigma estimate of 20 samples is itself uncertain by about
-       16%, and the extracted array adds load on vtop (11.07 mV at tt once it was in).
+       16%.
      - serious
-     - Block runs with the mismatch of one block at a time found the comparator's preamp
-       pair and StrongARM dominant. The comparator was resized (see the failure notes) to
-       bring every corner to 8 mV or less, which is 1.5 times margin.
+     - Block runs found the comparator dominant (1.72 mV sigma at vtop at tt, 2.33 mV at
+       ff_hot). Attempt 1 doubled the preamp pair and quadrupled the StrongARM pairs: the
+       comparator fell to 1.03 mV at every corner, and the converter, on the extracted
+       array, to 7.32 mV at tt, 7.12 mV at ss_cold and 8.73 mV at ff_hot. Attempts 2 (a
+       larger preamp pair) and 3 (larger preamp loads) gave 9.41 and 8.63 mV at ff_hot.
+       Attempt 1 is kept; ff_hot stays 0.73 mV above the 8 mV target, with 3.3 mV to the
+       row's 12 mV.
      - The ``offset`` row at every corner in CI, ``make offset-corners``
-       (``doc/runs/offset_corners.txt``) and ``make offset-blocks``
-       (``doc/runs/offset_blocks.txt``).
+       (``doc/runs/offset_corners.txt``), ``make offset-blocks``
+       (``doc/runs/offset_blocks.txt``) and the attempt records
+       ``doc/runs/offset_attempt_*.txt``.
    * - B2
      - No input outside 0 to 1.25 V was converted. A sensor channel sees inputs below
        ground and up to the supply. At vin = vdd the bootstrap lifts its capacitor's top
@@ -252,8 +257,10 @@ First build
        1 kOhm source, each followed by a conversion that must be exact. A gate-stress
        bench prints the largest voltage across any gate oxide of the input path in those
        cases and at 1.2 V.
-     - The project row ``overrange`` (every clamp code exact at every corner) and the rows
-       ``gate_oxide`` and ``gate_oxide_fast``.
+     - The project row ``overrange`` (every clamp code exact at every corner), the row
+       ``gate_oxide_in_range`` (1.2 V input, met at tt and ss_cold) and the row
+       ``gate_oxide`` (every input and corner, open in ``signoff/pending``: 2.12 V at tt
+       with the input 0.3 V below vss).
    * - B3
      - Hot top-plate leakage was argued, not shown. Leakage sets the smallest unit, and no
        run showed vtop's drift over a conversion at ff_hot.

@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each note gives what failed, why, and what we changed. All runs were on the schematics.
+Each note gives what failed, why, and what we changed. Runs were on the schematics until
+the array was drawn, and on the extracted array with the other cells as schematics after
+it; each note of the later kind says so.
 
 Sampling
 --------
@@ -37,6 +39,39 @@ Settling check blind to a PMOS fault
    the plates alone, and the acquisition error stayed at 0.08 LSB. The bench now also checks
    the plates 100 ns after the sampling edge, after vin has stepped to 0 V, where a gate that
    stays on pulls them off their coarse levels.
+
+Gate oxide over its limit in acquisition
+   The gate-stress bench, on the extracted array, read 2.30 V at tt and 2.50 V at ff_hot
+   against the kit's 1.95 V. The start switches of the bootstrap (NMOS with their gates at
+   vdd) could not carry the capacitor's bottom plate above vdd - Vth to the PMOS gates, and
+   the coarse_switch delay chain kicked its nodes 0.43 V below vss. A minimum NMOS with its
+   gate on the lifted node now carries each PMOS gate from there on, and each delay node has
+   an 18 fF MIM capacitor with L = 1 stages. tt fell to 2.15 V.
+
+False oxide peak with trapezoidal integration
+   A first scratch run of the gate-stress deck showed 3.04 V on a bootstrapped gate that
+   ringing in the integrator had made. With Gear integration and a 0.2 ns step limit the
+   same edge gave 1.44 V, and the bench uses both.
+
+Gate to bulk counted in depletion
+   The bench first counted gate to bulk whenever a device's gate was less than 1.1 V beyond
+   its nearer diffusion. That flagged every input gate as its gate rose past its source
+   (2.15 V at tt on the extracted array), where the surface is depleted or pinned by the diffusion and the oxide
+   holds about the gate-source voltage. Gate to bulk now counts in accumulation only;
+   gate-source and gate-drain count at every instant.
+
+Input PMOS gate against an input below vss
+   On the extracted array, with the input 0.3 V below vss, the input PMOS gates sat at vdd,
+   2.13 V across their oxide at tt. Their driver's pull-up now passes an NMOS follower, so they rise to
+   vdd - Vth, which still holds them off for inputs up to vdd. tt fell to 2.12 V, now set by
+   the bootstrap's start switch (gate at vdd, drain following the input).
+
+Gate oxide with the input below vss (open)
+   On the extracted array: in cycle 0 the input gates sit at vdd, and the bootstrap's start switch has its gate at
+   vdd while its drain follows the input, so an input 0.3 V below vss puts 2.1 V across
+   both at tt (2.12 V worst); at ss_cold it is 1.94 V. At ff_hot the 1.98 V supply alone is
+   over 1.95 V. Holding the gates below vdd in cycle 0 changes the lift scheme of the
+   architecture, which needs its own review; the row stays open.
 
 Comparator and bias
 -------------------
@@ -83,6 +118,19 @@ Attenuation on vtop lower than planned
    vtop moves by about 0.61 of the input, not 0.78, because the preamp pair adds about
    0.5 pF. A 64 LSB step gave 45.2 mV at vtop. The comparator's offset and noise grow by the
    same factor at the input. The offset row still holds (8.0 mV against 12 mV).
+
+Offset above the 8 mV target at ff_hot
+   On the extracted array the offset row read 11.07 mV at tt in a CI run whose log was not
+   kept. Block
+   runs (``make offset-blocks``) gave the comparator 1.72 mV sigma at vtop at tt and
+   2.33 mV at ff_hot, the preamp 1.67 mV and the latch 1.4 mV at ff_hot. Attempt 1 doubled
+   the preamp pair to 160/1.2 with 39 kOhm loads and quadrupled the StrongARM pairs: the
+   comparator fell to 1.03 mV and the converter to 7.32 mV at tt, 7.12 mV at ss_cold and
+   8.73 mV at ff_hot. Attempt 2 (pair 320/1.2) cut the comparator to 0.78 mV but lowered
+   the attenuation from 0.66 to 0.62, and ff_hot rose to 9.41 mV. Attempt 3 (50 kOhm loads)
+   gave 8.63 mV. The converter's code offset follows the comparator's residue at vtop
+   (correlation 0.98 over the samples of attempt 2), which is about 1.3 times the block
+   bench's sigma. Attempt 1 is kept; ff_hot stays above 8 mV.
 
 Capacitor array layout
 ----------------------
