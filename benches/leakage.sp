@@ -54,20 +54,26 @@ set num_threads=1
 option reltol=1e-5 vntol=1e-8 abstol=1e-14
 save v(xcore.vtop) v(xcore.vhold)
 
-* vtop sits furthest from vcm at the two ends of the range, so both are run
+* vtop sits furthest from vcm at the two ends of the range, so both are run. The held
+* residue (about 0.28 V) saturates the preamp, whose recovery moves vtop and vhold through
+* its pair's gate charge in the first cycles; the drift over cycles 9 to 16, the fine
+* search, is printed beside the whole one
 alter vin_source dc = 0
 tran 1n 4900n
 let residue = v(xcore.vtop) - v(xcore.vhold)
 meas tran start find residue at=1830n
 meas tran finish find residue at=4760n
 meas tran stepped find residue at=4890n
+meas tran fine_start find residue at=2830n
 let lsb_low = (stepped - finish)/128
 let drift_low = (finish - start)/lsb_low
+let fine_drift_low = (finish - fine_start)/lsb_low
 let drift_low_uv = (finish - start)*1e6
 let lsb_low_uv = lsb_low*1e6
 echo "vtop_lsb_uv_at_0v = $&lsb_low_uv"
 echo "drift_uv_at_0v = $&drift_low_uv"
 echo "drift_lsb_at_0v = $&drift_low"
+echo "fine_drift_lsb_at_0v = $&fine_drift_low"
 
 alter vin_source dc = 1.2
 tran 1n 4900n
@@ -75,13 +81,16 @@ let residue = v(xcore.vtop) - v(xcore.vhold)
 meas tran start find residue at=1830n
 meas tran finish find residue at=4760n
 meas tran stepped find residue at=4890n
+meas tran fine_start find residue at=2830n
 let lsb_high = (stepped - finish)/128
 let drift_high = (finish - start)/lsb_high
+let fine_drift_high = (finish - fine_start)/lsb_high
 let drift_high_uv = (finish - start)*1e6
 let lsb_high_uv = lsb_high*1e6
 echo "vtop_lsb_uv_at_1v2 = $&lsb_high_uv"
 echo "drift_uv_at_1v2 = $&drift_high_uv"
 echo "drift_lsb_at_1v2 = $&drift_high"
+echo "fine_drift_lsb_at_1v2 = $&fine_drift_high"
 .endc
 
 .end
