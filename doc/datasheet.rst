@@ -133,12 +133,14 @@ vx and vhold.
      - vss
 
 Only the 64 coarse units carry the input, so loads on vtop attenuate the signal without
-changing the gain. On the schematic array vtop moved by about 0.61 of the input, not the
-0.78 of the array alone, because the preamp's input pair adds about 0.5 pF. With the
-extracted array an LSB moves vtop by 774 uV with the input at 0 V and 635 uV at 1.2 V
-(0.66 and 0.54 of an LSB, ``make leakage`` at ff_hot), because the pair's capacitance
-grows as vtop falls. The comparator's offset and noise are divided by that figure when they
-are referred to the input.
+changing the gain. On the schematic array, with the first preamp pair (80/1.2), vtop moved by
+about 0.61 of the input, not the 0.78 of the array alone, because the pair adds about
+0.5 pF. With the extracted array and the 160/1.2 pair, a step on the coarse plates moves vtop
+by 0.69 of itself at tt, 0.71 at ss_cold and 0.66 at ff_hot (attenuation bench, nominal
+devices, ``doc/runs/offset_blocks.txt``), and an LSB of the fine DAC moves vtop by 633 uV
+with the input at 0 V and 510 uV at 1.2 V (0.54 and 0.44 of an LSB, ``make leakage`` at
+ff_hot), because the pair's capacitance grows as vtop falls. The comparator's offset and
+noise are divided by that figure when they are referred to the input.
 
 Layout
 ~~~~~~
@@ -189,20 +191,26 @@ Unit size
 ~~~~~~~~~
 
 A 3 x 3 um unit is about 19.8 fF. Two effects set how small it may be. The first is kT/C.
-vtop carries about 2.2 pF and vhold about 1.2 pF with the preamp's input, so their reset
+With the first preamp pair vtop carried about 2.2 pF and vhold about 1.2 pF, so their reset
 noise is about 43 and 59 uV rms at 27 C. Referred to the input through the attenuation this
-is about 0.1 LSB rms, against 0.29 LSB of quantisation noise. Halving the unit would double
-that noise power. The second is leakage on the top plate while the search runs. With the
-search held still after sampling, vtop - vhold drifts by 0.0035 LSB over cycles 5 to 16 with
-the input at 0 V and by -0.014 LSB at 1.2 V, at ff_hot and 125 C on the extracted array
-(``make leakage``, ``doc/runs/leakage_ff_hot.txt``), against a budget of 0.25 LSB. Leakage
-scales with the switches, not the units, so a smaller unit would raise the drift in
-proportion. The reset switch is long-channel standard-Vt for this reason.
+is about 0.1 LSB rms, against 0.29 LSB of quantisation noise. The 160/1.2 pair adds to both
+capacitances and lowers the attenuation, which raises the input-referred figure by roughly
+the square root of the added share; it was not simulated. Halving the unit would double that
+noise power. The second is leakage on the top plate while the search runs. With the search
+held still after sampling, vtop - vhold drifts by -0.008 LSB over cycles 9 to 16 with the
+input at 0 V and by +0.007 LSB at 1.2 V, at ff_hot and 125 C on the extracted array
+(``make leakage``, ``doc/runs/leakage_ff_hot.txt``), against a budget of 0.25 LSB. Over
+cycles 5 to 16 the same run reads -2.2 and -0.36 LSB: the held residue of about 0.28 V
+saturates the preamp, and as it settles in the first few hundred nanoseconds its pair's
+gate charge moves vtop and vhold. A conversion never holds such a residue into the fine
+search, and the convert bench's codes are exact at every corner. Leakage scales with the
+switches, not the units, so a smaller unit would raise the drift in proportion. The reset
+switch is long-channel standard-Vt for this reason.
 
-At 3 x 3 um both effects sit far inside their budgets. The unit is still not made smaller,
-because the preamp's 0.5 pF on vtop would take a larger share and the attenuation, which
-divides the comparator's offset and noise, would fall to about 0.45 at 2 x 2 um. The kit's
-mismatch model gives a 3 x 3 um unit about 0.16%, which is 0.1 LSB at mid-scale.
+At 3 x 3 um both effects sit inside their budgets. The unit is still not made smaller,
+because the preamp's pair on vtop would take a larger share and the attenuation, which
+divides the comparator's offset and noise, would fall further. The kit's mismatch model
+gives a 3 x 3 um unit about 0.16%, which is 0.1 LSB at mid-scale.
 
 Blocks
 ------
@@ -282,7 +290,7 @@ not affected. The convert bench converts 1.25 V, 0.3 V below vss and vdd, each t
 1 kOhm source and each followed by an ordinary level, and the project's ``overrange`` row
 holds every such conversion at its end code. At tt, ss_cold and ff_hot all three gave their
 end code and the levels right after them (codes 60, 980 and 130) came out exact (convert
-bench, schematic).
+bench in ``signoff run``, extracted array, other cells as schematics).
 
 Below vss the n+ diffusions on the input side sit 0.3 V below the substrate: the vin
 terminals of the input NMOS gates and of the bootstrap's input device, and during
@@ -294,13 +302,16 @@ does not clamp through 1 kOhm and stays within 0.6 mV of its source.
 Above vref the bottom plates follow the input through acquisition, and the p+ drains of the
 coarse switches' vref devices (lvt PMOS in wells tied to vref) rise above their wells. At tt
 the current is mostly channel leakage of these off devices, whose gates sit at vdd. At
-ff_hot their drain junctions forward-bias by about 0.71 V, and the pin clamps at 1.915 V
-with 65 uA from the 1 kOhm source. That current leaves through vref and lifts it by about
-6.5 mV during the acquisition. The schematic has no parasitic PNP, so all of it reaches
+ff_hot their drain junctions forward-bias by about 0.71 V, and the pin clamps at 1.917 V
+with 63 uA from the 1 kOhm source. That current leaves through vref and lifts it by about
+6.9 mV during the acquisition. The schematic has no parasitic PNP, so all of it reaches
 vref here. On silicon part of it will go to the substrate. Once the input gates turn off at
-the sampling edge the current stops.
+the sampling edge most of the current stops. The input PMOS gates then sit at vdd - Vth, so
+with the input at vdd they still conduct weakly: 0.15 uA at tt and 1.8 uA at ff_hot flow
+through the conversion and leave through the coarse switches, and the code and the one after
+it are unaffected.
 
-.. list-table:: Inputs outside the range (convert bench, schematic)
+.. list-table:: Inputs outside the range (convert bench, extracted array)
    :header-rows: 1
 
    * - Figure
@@ -312,21 +323,21 @@ the sampling edge the current stops.
      - -0.300 V
      - -0.2995 V
    * - Current out of the pin, acquisition and conversion
-     - 13 and 14 nA
-     - under 10 nA
-     - 0.53 and 0.60 uA
+     - 13 and 8 nA
+     - under 2 nA
+     - 0.55 and 0.60 uA
    * - Pin with its source at vdd, end of acquisition
      - 1.799 V
      - 1.620 V
-     - 1.915 V
+     - 1.917 V
    * - Current into the pin, acquisition and conversion
-     - 0.82 uA and 0.1 nA
-     - 0.9 nA and 0
-     - 65 uA and 0.05 uA
+     - 0.82 and 0.15 uA
+     - 1.9 and 8.2 nA
+     - 63 and 1.8 uA
    * - Bootstrap top plate at vin = vdd
-     - 3.40 V
-     - 3.10 V
-     - 3.63 V
+     - 3.41 V
+     - 3.09 V
+     - 3.61 V
    * - Codes of -0.3 V and the level after it
      - 0, 980
      - 0, 980

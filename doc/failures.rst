@@ -63,8 +63,10 @@ Gate to bulk counted in depletion
 Input PMOS gate against an input below vss
    On the extracted array, with the input 0.3 V below vss, the input PMOS gates sat at vdd,
    2.13 V across their oxide at tt. Their driver's pull-up now passes an NMOS follower, so they rise to
-   vdd - Vth, which still holds them off for inputs up to vdd. tt fell to 2.12 V, now set by
-   the bootstrap's start switch (gate at vdd, drain following the input).
+   vdd - Vth, which holds them off over the input range. With the input at vdd they now
+   conduct weakly through the conversion (0.15 uA at tt, 1.8 uA at ff_hot, convert bench),
+   and the codes stay exact. tt fell to 2.12 V, now set by the bootstrap's start switch
+   (gate at vdd, drain following the input).
 
 Gate oxide with the input below vss (open)
    On the extracted array: in cycle 0 the input gates sit at vdd, and the bootstrap's start switch has its gate at
@@ -130,7 +132,8 @@ Offset above the 8 mV target at ff_hot
    the attenuation from 0.66 to 0.62, and ff_hot rose to 9.41 mV. Attempt 3 (50 kOhm loads)
    gave 8.63 mV. The converter's code offset follows the comparator's residue at vtop
    (correlation 0.98 over the samples of attempt 2), which is about 1.3 times the block
-   bench's sigma. Attempt 1 is kept; ff_hot stays above 8 mV.
+   bench's sigma. Attempt 1 is kept; with the final input path ``make offset-corners`` gives
+   7.05 mV at tt, 6.54 mV at ss_cold and 8.83 mV at ff_hot, so ff_hot stays above 8 mV.
 
 Capacitor array layout
 ----------------------
