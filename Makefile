@@ -63,7 +63,7 @@ check: all test signoff pending
 # input path on-resistance at ss_cold, both temperature ends
 ron-sweep: all
 	@mkdir -p doc/runs
-	{ echo "# Written by make ron-sweep: input path on-resistance, schematic, ss_cold at -40 and 125 C"; \
+	{ echo "# Written by make ron-sweep: input path on-resistance, input switches as schematics, ss_cold at -40 and 125 C"; \
 	  signoff sim signoff/donresi.toml input_ron --corner ss_cold --at temp=-40,125; } > doc/runs/input_ron_ss_cold.txt
 	cat doc/runs/input_ron_ss_cold.txt
 

@@ -224,8 +224,7 @@ Blocks
      - Four transmission gates (nfet_01v8_lvt and pfet_01v8), one per coarse group, built as
        fingers of the 8-unit gate. One bootstrap capacitor lifts the four NMOS gates. The
        PMOS gates rise only to vdd - Vth, so an input below vss leaves their oxide inside
-       its limit. The input path measures 0.35 to 0.59 kOhm over 0 to 1.2 V at ss_cold
-       (recorded before that change).
+       its limit. The input path measures 0.35 to 0.61 kOhm over 0 to 1.2 V at ss_cold.
    * - coarse_switch
      - Bottom-plate switch for 8 units (lvt PMOS to vref, NMOS to vss). It stays off until
        its own delay after ``sample`` falls, so it never meets the input gate. The 16 and
@@ -389,14 +388,16 @@ Curves
 
 .. figure:: figures/conversion_tt.png
 
-   vtop - vhold through the mid-scale conversion of the convert bench at tt, schematic.
+   vtop - vhold through the mid-scale conversion of the convert bench at tt, extracted array,
+   from a ``signoff run``.
    The coarse decisions in cycles 5 to 7 and the fine search from 128 in cycles 9 to 16 show
    as steps that halve towards zero. The preamp turns off in cycle 17.
 
 .. figure:: figures/input_ron_ss_cold.png
 
    On-resistance of the four input gates in parallel, as seen by the 64 coarse units, over
-   the input range at ss_cold, schematic (``make ron-sweep``, recorded in ``doc/runs/``).
+   the input range at ss_cold, switches as schematics (``make ron-sweep``, recorded in
+   ``doc/runs/``).
 
 Both figures are drawn by ``scripts/plot_figures.py`` from those runs.
 

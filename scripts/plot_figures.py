@@ -37,7 +37,7 @@ def conversion_plot(run_folder):
     axis.set_ylim(-200, 200)
     axis.set_xticks(range(0, 21, 2))
     axis.grid(alpha=0.3)
-    axis.set_title("Mid-scale conversion at tt, schematic (convert bench)", fontsize=9)
+    axis.set_title("Mid-scale conversion at tt, extracted array (convert bench)", fontsize=9)
     figure.tight_layout()
     figure.savefig(FIGURES / "conversion_tt.png")
 
@@ -58,7 +58,7 @@ def ron_plot():
     axis.set_ylim(0, 800)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
-    axis.set_title("Input path on-resistance at ss_cold, schematic (make ron-sweep)", fontsize=9)
+    axis.set_title("Input path on-resistance at ss_cold, switches as schematics (make ron-sweep)", fontsize=9)
     figure.tight_layout()
     figure.savefig(FIGURES / "input_ron_ss_cold.png")
 
