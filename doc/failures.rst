@@ -182,3 +182,12 @@ Convert bench too slow
    With ``tran 1n`` ngspice held its step at 1 ns, and ten conversions took 5.5 minutes at
    tt. A 10 ns print step lets the step grow between edges. It gave the same ten codes with
    stand-in input gates, and vtop moved by 0.2 to 0.3 mV, the same at every conversion.
+
+Bootstrap start in the convert bench at ss_cold (open)
+   In one CI run on the extracted array the bootstrap top plate read 1.625 V through the
+   1.25 V and 1.15 V acquisitions at ss_cold, that is no lift, while the codes stayed exact
+   through the input PMOS. Rerunning the same deck by hand lifted both (2.78 and 2.68 V), and
+   so did a run with Gear integration and 0.2 ns steps. The convert bench crosses the start
+   in one 1.3 ns step with trapezoidal ringing, so its bootstrap figures at ss_cold are not
+   trusted; the gate-stress bench, which uses Gear and 0.2 ns steps, lifts at every corner.
+   Why the same deck gave two outcomes was not found.

@@ -28,34 +28,42 @@ design, its timing and what changed from the discrete original are in
 ## Results
 
 Figures come from one `signoff run signoff/donresi.toml` on the development machine, the
-same command that CI runs. No
-block is drawn yet, so every transistor figure is from the schematics (leaf cells netlisted
-from xschem, with junction areas and estimated wire loads), never from an extracted layout.
+same command that CI runs, unless the row names a make target. The capacitor array is drawn
+(`layout/cap_array.tcl`) and every bench simulates its Magic extraction (capacitance, every
+unit its own device); the other cells are schematics netlisted from xschem, with junction
+areas and estimated wire loads between the cells.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| conversion_typical | ≤ 2 LSB at tt | 0 LSB (all eleven codes exact) | convert bench, schematic | met |
-| conversion | ≤ 2 LSB at every corner, extracted array | 0 LSB at tt, ss_cold and ff_hot | convert bench, schematic | met on the schematic; the array is not drawn yet |
-| offset | \|mean\| + 3σ ≤ 12 mV, 20 seeds | 8.0 mV | offset bench, schematic, tt | met |
-| comparator_delay | ≤ 20 ns at 1.2 mV, ss_cold, −40 and 125 C | 3.3 ns | comparator bench, schematic | met |
-| input_settling | ≤ 0.5 LSB, ss_cold, −40 and 125 C | 0.12 LSB | settling bench, schematic | met |
-| power | ≤ 200 µW at tt | 76 µW, logic not included | power bench, schematic | met |
-| powerdown_current (stretch) | ≤ 2 µA at 125 C | 0.73 µA at ff_hot, logic not included | powerdown bench, schematic | met |
+| conversion_typical | ≤ 2 LSB at tt | 0 LSB (all thirteen conversions exact) | convert bench, extracted array | met |
+| conversion | ≤ 2 LSB at every corner, extracted array | 0 LSB at tt, ss_cold and ff_hot | convert bench, extracted array | met |
+| overrange (project) | 0 clamp misses | 0 at tt, ss_cold and ff_hot (1.25 V, 0.3 V below vss, vdd) | convert bench, extracted array | met |
+| offset | \|mean\| + 3σ ≤ 12 mV, 20 seeds | 7.05 mV at tt in CI; 6.54 mV at ss_cold and 8.83 mV at ff_hot | offset bench, extracted array; other corners by `make offset-corners` | met; ff_hot above the 8 mV design target (three attempts recorded) |
+| comparator_delay | ≤ 20 ns at 1.2 mV, ss_cold, −40 and 125 C | 9.2 ns | comparator bench, schematic | met |
+| input_settling | ≤ 0.5 LSB, ss_cold, −40 and 125 C | 0.14 LSB | settling bench, extracted array | met |
+| power | ≤ 200 µW at tt | 77 µW, logic not included | power bench, extracted array | met |
+| powerdown_current (stretch) | ≤ 2 µA at 125 C | 0.73 µA at ff_hot, logic not included | powerdown bench, extracted array | met |
+| gate_oxide_in_range (project) | ≤ 1.95 V, 1.2 V input, tt and ss_cold | 1.93 V at tt, 1.76 V at ss_cold | gate-stress bench, extracted array | met |
+| gate_oxide (project) | ≤ 1.95 V, every input, every corner | 2.12 V at tt, 1.94 V at ss_cold, 2.30 V at ff_hot | gate-stress bench, extracted array | open, in `signoff/pending` |
+| array_bit_weight (array) | ≤ 0.3 LSB at every corner | 0.119 LSB at tt, 0.102 at ss_cold, 0.140 at ff_hot | `signoff run signoff/array.toml`, extracted layout | met |
+| array_area (stretch) | reported | 8835.8 µm² (118.8 × 74.3 µm) | drawn array | reported |
 | model_dnl, model_missing_codes | ±0.9 LSB, no missing codes, 20 seeds | none | model bench | not built |
 | model_sndr | ≥ 56 dB near Nyquist | none | model bench | not built |
 | model_sndr_typical (stretch) | ≥ 58 dB at tt | none | model bench | not built |
 | model_agreement | ≤ 1 LSB | none | convert bench with the model | not built |
 | logic_bench, logic_checks, logic_reset | 0 failures in ≥ 1024, no unknown output | 0 in 1264, 0 unknown | logic bench (Verilator, Icarus) | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, ≥ 0, ≥ 0 | 0, 99.2 ns, 0.19 ns | OpenROAD flow, sky130hd | met |
-| array_area (stretch) | reported | none | array layout | not built |
 
-The logic runs inside ngspice through d_cosim and draws no supply current, so the power figure
-covers the analog blocks and the kit cells at the logic boundary only. The comparator's noise
-is an estimate from `.noise`, about 0.12 mV rms at vtop at tt, because ngspice's devices are
-silent in a transient. At the three crossings recorded in `doc/runs/crossings.txt` (schematic,
-`make crossings`) every row above still holds: all eleven codes exact, comparator delay at
-most 3.4 ns, settling error at most 0.16 LSB, power-down current at most 0.73 µA. What is
-still open, and why, is listed in `signoff/pending`, which CI prints at the end of every run.
+The logic runs inside ngspice through d_cosim and draws no supply current, so the power figures
+cover the analog blocks and the kit cells at the logic boundary only. The comparator's noise
+is an estimate from `.noise`, about 0.12 mV rms at vtop at tt on the schematic, because
+ngspice's devices are silent in a transient. At the three crossings recorded in
+`doc/runs/crossings.txt` (`make crossings`, extracted array) every row above still holds:
+every conversion within 1 LSB, comparator delay at most 10.0 ns, settling error at most
+0.17 LSB, power-down current at most 0.73 µA. The offset attempts are in
+`doc/runs/offset_attempt_*.txt`, the block runs in `doc/runs/offset_blocks.txt` and the
+top-plate leakage in `doc/runs/leakage_ff_hot.txt`. What is still open, and why, is listed in
+`signoff/pending`, which CI prints at the end of every run.
 
 ## Use
 
@@ -65,13 +73,18 @@ means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make run` | Builds the netlists and the logic, then converts the eleven inputs of `tests/cases/convert_levels.txt` at tt and prints the codes |
+| `make run` | Builds the netlists, the logic and the array, then runs the convert bench at tt and prints its codes |
 | `make check` | What CI runs: build, pytest, `signoff run` on each configuration in `signoff/`, and the pending list |
+| `make layout` | Draws the capacitor array in Magic into `build/layout/` |
+| `make figures` | Draws the array's layout plot in `doc/figures/` |
 | `make ron-sweep` | Sweeps the input path's on-resistance at ss_cold, −40 and 125 C, into `doc/runs/` |
+| `make leakage` | Holds the search still after sampling at ff_hot and records the drift of vtop − vhold, into `doc/runs/` |
+| `make offset-corners` | Runs the offset bench with 20 mismatch samples at tt, ss_cold and ff_hot, into `doc/runs/` (`OFFSET_JOBS` sets the parallel runs) |
+| `make offset-blocks` | Runs the comparator, its preamp and latch alone and the reset injection with 20 mismatch samples, then the attenuation, into `doc/runs/` |
 | `make crossings` | Runs the comparator, settling, power-down and convert benches at three crossings of the ranges (ff at 1.62 V and 125 C; ss transistors with low-resistance, low-capacitance passives at 1.62 V and −40 C; ff transistors with high passives at 1.98 V and 125 C), into `doc/runs/` |
 
-Both need the tools of a SKY130 analog machine on the PATH (ngspice 45 with d_cosim and
-vlnggen, xschem, Verilator, Icarus, OpenROAD-flow-scripts in `$FLOW_HOME`) and the kit in
+They need the tools of a SKY130 analog machine on the PATH (ngspice 45 with d_cosim and
+vlnggen, xschem, Magic, Verilator, Icarus, OpenROAD-flow-scripts in `$FLOW_HOME`) and the kit in
 `$PDK_ROOT`. `.ci/run` installs the Python and Debian packages it needs itself. Every package
 the project names is served, so none was replaced.
 
@@ -89,7 +102,8 @@ so a 2-core machine needs about 20 minutes for it.
 | `model/` | Real-number SystemVerilog model |
 | `benches/` | ngspice decks for signoff |
 | `donresi/` | Python measurement code of the benches |
-| `scripts/` | Logic bench and flow scripts |
+| `layout/` | Magic Tcl script that draws the capacitor array |
+| `scripts/` | Logic bench, flow and plotting scripts |
 | `flow/` | OpenROAD-flow-scripts configuration |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, bench inputs (`cases/`) and planted faults (`faults/`) |
