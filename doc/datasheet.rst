@@ -347,7 +347,7 @@ it are unaffected.
      - 1023, 130
 
 At vin = vdd the bootstrap capacitor's top plate is the highest voltage in the design, and
-the bootstrapped NMOS gates sit up to 3.16 V (ss_cold) and 3.64 V (ff_hot) above the
+the bootstrapped NMOS gates sit up to 3.17 V (ss_cold) and 3.64 V (ff_hot) above the
 substrate. Their channels are formed then, so the oxide holds about the capacitor's voltage
 from gate to channel. The gate-stress bench (``benches/gate_stress.sp``, extracted array,
 other cells as schematics) prints the largest voltage across any gate oxide of sample_gate,
@@ -364,22 +364,23 @@ and 1.8V PMOS FET, Operating Voltages where SPICE models are valid).
      - ss_cold (1.62 V)
      - ff_hot (1.98 V)
    * - 1.2 V (row ``gate_oxide_in_range``, tt and ss_cold)
-     - 1.93
-     - 1.76
+     - 1.94
+     - 1.72
      - 2.09
    * - 0.3 V below vss
      - 2.12
      - 1.94
      - 2.30
    * - vdd
-     - 1.93
+     - 1.92
      - 1.81
      - 2.09
 
-With a 1.2 V input the oxide stays inside the limit at tt and ss_cold. An input 0.3 V below
-vss exceeds it at tt: in cycle 0 the input NMOS gates sit at vdd, and the bootstrap's start
-switch has its gate at vdd while its drain follows the input, so both hold about 2.1 V for
-as long as the input stays there. At ff_hot the 1.98 V supply is itself above 1.95 V, so
+With a 1.2 V input the oxide stays inside the limit at tt and ss_cold, with 8 mV to spare at
+tt. An input 0.3 V below vss exceeds it at tt in twelve devices, each a gate held at vdd over
+a terminal at the input's potential: the coarse switches' vref PMOS (their off gates against
+the bottom plates), the input NMOS gates in cycle 0, the bootstrap's two start switches and
+the reset switch's vtop device, 1.97 to 2.12 V for as long as the input stays there. At ff_hot the 1.98 V supply is itself above 1.95 V, so
 every gate that is on exceeds it. The row ``gate_oxide`` holds every input at every corner
 and is open in ``signoff/pending``.
 

@@ -43,7 +43,7 @@ areas and estimated wire loads between the cells.
 | input_settling | ≤ 0.5 LSB, ss_cold, −40 and 125 C | 0.14 LSB | settling bench, extracted array | met |
 | power | ≤ 200 µW at tt | 77 µW, logic not included | power bench, extracted array | met |
 | powerdown_current (stretch) | ≤ 2 µA at 125 C | 0.73 µA at ff_hot, logic not included | powerdown bench, extracted array | met |
-| gate_oxide_in_range (project) | ≤ 1.95 V, 1.2 V input, tt and ss_cold | 1.93 V at tt, 1.76 V at ss_cold | gate-stress bench, extracted array | met |
+| gate_oxide_in_range (project) | ≤ 1.95 V, 1.2 V input, tt and ss_cold | 1.94 V at tt, 1.72 V at ss_cold | gate-stress bench, extracted array | met |
 | gate_oxide (project) | ≤ 1.95 V, every input, every corner | 2.12 V at tt, 1.94 V at ss_cold, 2.30 V at ff_hot | gate-stress bench, extracted array | open, in `signoff/pending` |
 | array_bit_weight (array) | ≤ 0.3 LSB at every corner | 0.119 LSB at tt, 0.102 at ss_cold, 0.140 at ff_hot | `signoff run signoff/array.toml`, extracted layout | met |
 | array_area (stretch) | reported | 8835.8 µm² (118.8 × 74.3 µm) | drawn array | reported |
@@ -88,9 +88,12 @@ vlnggen, xschem, Magic, Verilator, Icarus, OpenROAD-flow-scripts in `$FLOW_HOME`
 `$PDK_ROOT`. `.ci/run` installs the Python and Debian packages it needs itself. Every package
 the project names is served, so none was replaced.
 
-Measured on the 8-core development machine: the convert bench takes about 5 minutes a corner
-on one core, and one whole `signoff run` took 5.8 minutes of wall time and 36 CPU-minutes,
-so a 2-core machine needs about 20 minutes for it.
+Measured on the 8-core development machine: the convert bench, with the extracted array and
+thirteen conversions, takes about 5 minutes a corner on one core (293 to 303 s of wall time
+with every core busy), and one whole `.ci/run` took 6.1 minutes of wall time and 38
+CPU-minutes, so a 2-core machine needs about 20 minutes for it. The make targets outside CI
+took: `make offset-corners` 30 CPU-minutes (6 parallel runs, 6 minutes), `make crossings`
+27 CPU-minutes, `make leakage` 1.2 minutes.
 
 ## Layout of the repository
 
