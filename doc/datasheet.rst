@@ -380,7 +380,7 @@ With a 1.2 V input the oxide stays inside the limit at tt and ss_cold, with 8 mV
 tt. An input 0.3 V below vss exceeds it at tt in twelve devices, each a gate held at vdd over
 a terminal at the input's potential: the coarse switches' vref PMOS (their off gates against
 the bottom plates), the input NMOS gates in cycle 0, the bootstrap's two start switches and
-the reset switch's vtop device, 1.97 to 2.12 V for as long as the input stays there. At ff_hot the 1.98 V supply is itself above 1.95 V, so
+its bottom switch, and the reset switch's vtop device, 1.97 to 2.12 V for as long as the input stays there. At ff_hot the 1.98 V supply is itself above 1.95 V, so
 every gate that is on exceeds it. The row ``gate_oxide`` holds every input at every corner
 and is open in ``signoff/pending``.
 

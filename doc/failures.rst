@@ -71,8 +71,8 @@ Input PMOS gate against an input below vss
 Gate oxide with the input below vss (open)
    On the extracted array, with an input 0.3 V below vss, twelve devices exceed 1.95 V at
    tt, each a gate held at vdd over a terminal at the input's potential: the coarse
-   switches' vref PMOS, the input NMOS in cycle 0, the bootstrap's two start switches and the
-   reset switch's vtop device (1.97 to 2.12 V). At ss_cold the worst is 1.94 V; at ff_hot
+   switches' vref PMOS, the input NMOS in cycle 0, the bootstrap's two start switches and its
+   bottom switch, and the reset switch's vtop device (1.97 to 2.12 V). At ss_cold the worst is 1.94 V; at ff_hot
    the 1.98 V supply alone is over 1.95 V. A limited gate level (vdd - Vth, as for the input
    PMOS) would turn the coarse PMOS on at ss_cold, where it falls to about 0.7 V against
    vref, and holding the input gates below vdd in cycle 0 changes the lift scheme of the
