@@ -39,7 +39,7 @@ areas and estimated wire loads between the cells.
 | conversion | ≤ 2 LSB at every corner, extracted array | 0 LSB at tt, ss_cold and ff_hot | convert bench, extracted array | met |
 | overrange (project) | 0 clamp misses | 0 at tt, ss_cold and ff_hot (1.25 V, 0.3 V below vss, vdd) | convert bench, extracted array | met |
 | offset | \|mean\| + 3σ ≤ 12 mV, 20 seeds | 7.05 mV at tt in CI; 6.54 mV at ss_cold and 8.83 mV at ff_hot | offset bench, extracted array; other corners by `make offset-corners` | met; ff_hot above the 8 mV design target (three attempts recorded) |
-| comparator_delay | ≤ 20 ns at 1.2 mV, ss_cold, −40 and 125 C | 9.2 ns | comparator bench, schematic | met |
+| comparator_delay | ≤ 20 ns at 1.2 mV, ss_cold, −40 and 125 C | 9.2 ns (3.3 ns before the offset resize) | comparator bench, extracted array as its load | met |
 | input_settling | ≤ 0.5 LSB, ss_cold, −40 and 125 C | 0.14 LSB | settling bench, extracted array | met |
 | power | ≤ 200 µW at tt | 77 µW, logic not included | power bench, extracted array | met |
 | powerdown_current (stretch) | ≤ 2 µA at 125 C | 0.73 µA at ff_hot, logic not included | powerdown bench, extracted array | met |
