@@ -137,6 +137,8 @@ Offset above the 8 mV target at ff_hot
    (correlation 0.98 over the samples of attempt 2), which is about 1.3 times the block
    bench's sigma. Attempt 1 is kept; with the final input path ``make offset-corners`` gives
    7.05 mV at tt, 6.54 mV at ss_cold and 8.83 mV at ff_hot, so ff_hot stays above 8 mV.
+   The larger pairs slowed the comparator: its delay at ss_cold, -40 C rose from 3.3 to
+   9.2 ns against the 20 ns row (CI).
 
 Capacitor array layout
 ----------------------
