@@ -200,10 +200,13 @@ noise power. The second is leakage on the top plate while the search runs. With 
 held still after sampling, vtop - vhold drifts by -0.008 LSB over cycles 9 to 16 with the
 input at 0 V and by +0.007 LSB at 1.2 V, at ff_hot and 125 C on the extracted array
 (``make leakage``, ``doc/runs/leakage_ff_hot.txt``), against a budget of 0.25 LSB. Over
-cycles 5 to 16 the same run reads -2.2 and -0.36 LSB: the held residue of about 0.28 V
-saturates the preamp, and as it settles in the first few hundred nanoseconds its pair's
-gate charge moves vtop and vhold. A conversion never holds such a residue into the fine
-search, and the convert bench's codes are exact at every corner. Leakage scales with the
+cycles 5 to 16 the same run reads -2.2 and -0.36 LSB. That part happens within about
+700 ns of the sampling edge, while the held residue of about 0.28 V saturates the preamp,
+and it grew with the preamp's resize (0.0035 LSB with the first pair and loads, -0.77 LSB
+with the first pair and the new loads, in scratch runs not kept), so we read it as the
+preamp settling from that overload and moving vtop and vhold through its pair. A conversion
+never holds such a residue into the fine search, and the convert bench's codes are exact
+at every corner. Leakage scales with the
 switches, not the units, so a smaller unit would raise the drift in proportion. The reset
 switch is long-channel standard-Vt for this reason.
 
