@@ -203,7 +203,7 @@ input at 0 V and by +0.007 LSB at 1.2 V, at ff_hot and 125 C on the extracted ar
 cycles 5 to 16 the same run reads -2.2 and -0.36 LSB. That part happens within about
 700 ns of the sampling edge, while the held residue of about 0.28 V saturates the preamp,
 and it grew with the preamp's resize (0.0035 LSB with the first pair and loads, -0.77 LSB
-with the first pair and the new loads, in scratch runs not kept), so we read it as the
+with the first pair, the new loads and the new latch, in scratch runs not kept), so we read it as the
 preamp settling from that overload and moving vtop and vhold through its pair. A conversion
 never holds such a residue into the fine search, and the convert bench's codes are exact
 at every corner. Leakage scales with the
