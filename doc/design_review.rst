@@ -269,3 +269,82 @@ First build
      - A recorded run of the drift of vtop - vhold over cycles 5 to 16 at ff_hot, 125 C,
        on the extracted array, with the unit-size argument in the datasheet.
      - ``make leakage`` (``doc/runs/leakage_ff_hot.txt``).
+
+Overload oxide review
+---------------------
+
+With the input 0.3 V below vss, twelve devices hold a gate at vdd over a terminal at the
+input's potential (``gate_oxide``, open). The proposed change, not built, was: the input NMOS
+gates at vdd - Vth from an NMOS follower in cycle 0 and joined to the bootstrap capacitor only
+at the lift (P1); the bootstrap's start and bottom switches on the same limited level, lvt and
+wider (P2); the coarse vref switch standard-Vt with a limited off level (P3); and every coarse
+plate back on vss in cycle 17 (P4). It was reviewed from the requirements, the plan and the
+proposal alone, with single-device ngspice runs of the kit's devices. Nothing was run on the
+design's own cells, so every row below waits for the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * -
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - P1 with P4 at ss_cold. The follower holds the input NMOS gates at about 0.93 V in
+       cycle 0, so the NMOS stops passing near 0.3 V, and the PMOS only conducts above about
+       1.05 V. Plates that start on vss reach only 0.31 to 0.48 V for inputs of 0.4 to 1.0 V,
+       and the lift then puts 1.96 to 2.05 V from gate to plate, which also breaks S2.
+     - serious
+     - The cycle-0 level must be at least 1.2 V at ss_cold and at most 1.65 V at tt. No
+       single threshold drop does both, so the level must follow vdd at low supply and clamp
+       near 1.6 V.
+     - Not built. The gate-stress bench at ss_cold with inputs of 0.7 to 1.0 V after a
+       conversion that leaves the plates on vss, printing the gate-to-plate voltage at the
+       lift and each plate's distance from vin.
+   * - O2
+     - P4 alone leaves vtop floating from the sampling edge to cycle 0, so charge is
+       conserved and vtop still ends near -0.25 V after a full-scale conversion followed by
+       -0.3 V. The reset device keeps about 2.03 V.
+     - serious
+     - Assert reset at the start of cycle 17, before the plates drop, and show that vcm
+       recovers by the sampling edge. The reset device then sees about 1.39 V at tt.
+     - Not built. The gate-stress bench at tt after a code-1023 conversion, and the
+       settling bench at ss_cold with reset from cycle 17.
+   * - O3
+     - P1 starts the lift from the follower level instead of vdd, so the lifted gate falls by
+       about 45 to 55 mV and the input path's on-resistance rises by about 6%.
+     - minor
+     - Grow the bootstrap capacitor by about 8%, or precharge the gate node just before the
+       lift.
+     - Not built. ``make ron-sweep`` and the settling bench at ss_cold.
+   * - O4
+     - If the follower's gate falls before the lifted gate node is pulled down, the follower
+       holds about 2.86 V across its oxide for about 2 ns at tt.
+     - serious if en falls first
+     - Hold the follower's gate until the gate node is below about 1.9 V, and list the new
+       devices in the gate-stress bench.
+     - Not built. The gate-stress bench at tt and ff_hot over the sampling edge.
+   * - O5
+     - The follower levels in the proposal are 0.15 to 0.25 V low (0.94 V at ss_cold,
+       1.24 V at tt, 1.55 V at ff_hot in the reviewer's runs), and they creep up by 40 to
+       60 mV per us with nothing pulling them down.
+     - minor
+     - Size P2 and P3 at the low end and check the oxide at the high end of the simulated
+       levels.
+     - Not built. The gate-stress bench prints each follower's level at the end of
+       acquisition.
+   * - O6
+     - P3 gives no width. A standard-Vt vref switch needs about 5.3 times today's width to
+       keep its on-resistance at ss_cold, which slows its off edge through the follower.
+     - minor
+     - Start near 10.6/0.35 for a 32-unit group and check break-before-make against the NMOS
+       to vss.
+     - Not built. A coarse_switch bench at ss_cold printing plate settling, shoot-through
+       current from vref and the vref dip.
+
+P2 held up in the reviewer's runs: a 1/0.15 lvt start switch on the limited level sinks
+about twice the current of the minimum PMOS it must overcome at ss_cold, and the bottom switch
+still empties the bootstrap capacitor within a cycle. P3's off level leaks only picoamperes
+per micron, and the input-at-vdd case is no worse than today.
