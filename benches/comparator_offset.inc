@@ -33,8 +33,11 @@ rtop top_source inp 1k
 vhold_source hold_source 0 {vdd/3}
 rhold hold_source inn 1k
 
-* array as the load: vtop on inp, vhold on inn, every bottom plate and vx on vss
+* array and its estimated wires as the load: vtop on inp, vhold on inn, every bottom plate
+* and vx on vss
 xarray inp 0 inn 0 0 0 0 0 0 0 0 0 0 0 0 0 cap_array
+cwire_vtop inp 0 15f
+cwire_vhold inn 0 10f
 
 xcomparator inp inn clk compare en ibias cmp vdd 0 comparator_under_test
 xbuf_cmp cmp 0 0 vdd vdd cmp_logic sky130_fd_sc_hd__buf_2

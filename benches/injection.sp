@@ -41,11 +41,10 @@ xreset vtop vhold vx vcm reset vdd 0 reset_switch
 xcomparator vtop vhold clk compare en ibias cmp vdd 0 comparator_nominal
 xbias vref vcm ibias vcm_en pd vdd 0 bias_nominal
 
-* the core's estimated wire loads
-cwire_vtop vtop 0 30f
-cwire_vhold vhold 0 15f
-cwire_vx vx 0 3f
-cwire_vx_vtop vx vtop 0.2f
+* wires between the array and its neighbours, estimated as in the core; vx's own wiring
+* comes from the array's extraction
+cwire_vtop vtop 0 15f
+cwire_vhold vhold 0 10f
 
 .save v(vtop) v(vhold) v(reset) v(vdd)
 

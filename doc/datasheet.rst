@@ -226,8 +226,8 @@ Blocks
    * - sample_gate
      - Four transmission gates (nfet_01v8_lvt and pfet_01v8), one per coarse group, built as
        fingers of the 8-unit gate. One bootstrap capacitor lifts the four NMOS gates. The
-       PMOS gates rise only to vdd - Vth, so an input below vss leaves their oxide inside
-       its limit. The input path measures 0.35 to 0.61 kOhm over 0 to 1.2 V at ss_cold.
+       PMOS gates rise only to vdd - Vth, so an input 0.3 V below vss leaves their oxide at
+       1.70 V at tt and 1.39 V at ss_cold (2.02 V at ff_hot, gate-stress bench). The input path measures 0.35 to 0.61 kOhm over 0 to 1.2 V at ss_cold.
    * - coarse_switch
      - Bottom-plate switch for 8 units (lvt PMOS to vref, NMOS to vss). It stays off until
        its own delay after ``sample`` falls, so it never meets the input gate. The 16 and
@@ -367,7 +367,7 @@ and 1.8V PMOS FET, Operating Voltages where SPICE models are valid).
      - ss_cold (1.62 V)
      - ff_hot (1.98 V)
    * - 1.2 V (row ``gate_oxide_in_range``, tt and ss_cold)
-     - 1.94
+     - 1.93
      - 1.72
      - 2.09
    * - 0.3 V below vss
@@ -379,7 +379,7 @@ and 1.8V PMOS FET, Operating Voltages where SPICE models are valid).
      - 1.81
      - 2.09
 
-With a 1.2 V input the oxide stays inside the limit at tt and ss_cold, with 8 mV to spare at
+With a 1.2 V input the oxide stays inside the limit at tt and ss_cold, with 20 mV to spare at
 tt. An input 0.3 V below vss exceeds it at tt in twelve devices, each a gate held at vdd over
 a terminal at the input's potential: the coarse switches' vref PMOS (their off gates against
 the bottom plates), the input NMOS gates in cycle 0, the bootstrap's two start switches and

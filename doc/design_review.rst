@@ -139,7 +139,7 @@ Second review
      - serious
      - ``boost`` rises one cycle after ``sample``. In cycle 0 the gates sit at vdd, the
        plates move towards vin, and only then are the gates lifted.
-     - The ``gate_stress`` bench and its rows ``gate_oxide_in_range`` (1.94 V at tt,
+     - The ``gate_stress`` bench and its rows ``gate_oxide_in_range`` (1.93 V at tt,
        1.72 V at ss_cold with a 1.2 V input) and ``gate_oxide`` (open: an input below vss
        meets the gates at vdd in cycle 0, 2.12 V at tt).
    * - S3

@@ -62,8 +62,9 @@ Gate to bulk counted in depletion
 
 Input PMOS gate against an input below vss
    On the extracted array, with the input 0.3 V below vss, the input PMOS gates sat at vdd,
-   2.13 V across their oxide at tt. Their driver's pull-up now passes an NMOS follower, so they rise to
-   vdd - Vth, which holds them off over the input range. With the input at vdd they now
+   2.13 V across their oxide at tt. Their driver's pull-up now passes an NMOS follower, so
+   they settle at vdd - Vth (1.33 V at tt), which holds them off over the input range and
+   leaves 1.70 V on their oxide at tt. With the input at vdd they now
    conduct weakly through the conversion (0.15 uA at tt, 1.8 uA at ff_hot, convert bench),
    and the codes stay exact. tt fell to 2.12 V, now set by the bootstrap's start switch
    (gate at vdd, drain following the input).
@@ -196,3 +197,12 @@ Bootstrap start in the convert bench at ss_cold (open)
    in one 1.3 ns step with trapezoidal ringing, so its bootstrap figures at ss_cold are not
    trusted; the gate-stress bench, which uses Gear and 0.2 ns steps, lifts at every corner.
    Why the same deck gave two outcomes was not found.
+
+Benches that copied the core
+   The gate-stress bench wired its own copy of the analog core, and the injection bench
+   still carried the core's wire loads from before the array was drawn (30 fF on vtop, and
+   vx loads that the extraction now holds). The gate-stress bench now instantiates
+   ``donresi_core`` and its post script finds the cells at any depth; the injection and
+   comparator-offset benches carry the core's present wire estimates. The gate-stress
+   figure at tt with a 1.2 V input moved from 1.942 to 1.930 V, and the block offsets did
+   not change at the recorded precision.

@@ -15,6 +15,7 @@ CELLS = ("sample_gate", "coarse_switch", "reset_switch")
 WAVES = "gate_stress.txt"
 INPUT_RESISTANCE = 1e3
 REFERENCE_RESISTANCE = 100.0
+BOOTSTRAP_TOP = "xcore.xsample.ctop"
 
 # The sampling edge's window ends this long after sample falls, once every gate has settled.
 AFTER_EDGE = 100e-9
@@ -81,33 +82,71 @@ def read_subckts(text, names):
     return found
 
 
+def deck_subckts(deck_text):
+    """Subcircuits defined in the deck itself, with their ports and lines, and the top-level lines."""
+    defined, top, current = {}, [], None
+    for line in logical_lines(deck_text):
+        tokens = line.split()
+        if tokens[0] == ".subckt":
+            current = tokens[1]
+            defined[current] = (tokens[2:], [])
+        elif tokens[0] == ".ends":
+            current = None
+        elif current:
+            defined[current][1].append(line)
+        else:
+            top.append(line)
+    return defined, top
+
+
 def instances(deck_text, subckts):
-    """Devices of every top-level instance of the cells, with their nets as saved vectors.
+    """Devices of every instance of the cells, at any depth of the deck's own subcircuits,
+    with their nets as saved vectors.
 
     An instance wired exactly like an earlier one of the same cell carries the same
     waveforms and is left out.
     """
+    defined, top = deck_subckts(deck_text)
     devices, seen, repeats = [], set(), []
-    for line in logical_lines(deck_text):
-        tokens = line.split()
-        if not tokens[0].startswith("x") or tokens[-1] not in subckts:
-            continue
-        name, nets, cell = tokens[0], tokens[1:-1], tokens[-1]
-        ports, cell_devices = subckts[cell]
-        if len(nets) != len(ports):
-            raise StressError(f"{name} has {len(nets)} nets, {cell} has {len(ports)} ports")
-        if (cell, tuple(nets)) in seen:
-            repeats.append(name)
-            continue
-        seen.add((cell, tuple(nets)))
-        outside = dict(zip(ports, nets))
 
-        def vector(net):
-            net = outside.get(net, f"{name}.{net}")
-            return "0" if net in ("0", "gnd") else f"v({net})"
+    def walk(lines, prefix, outside, depth):
+        if depth > 8:
+            raise StressError(f"subcircuits nest deeper than 8 levels at {prefix}")
 
-        for device in cell_devices:
-            devices.append(Device(f"{name}.{device.name}", device.kind, *(vector(getattr(device, t)) for t in "dgsb")))
+        def net_name(net):
+            return outside.get(net, f"{prefix}{net}" if net not in ("0", "gnd") else "0")
+
+        for line in lines:
+            tokens = line.split()
+            if not tokens[0].startswith("x"):
+                continue
+            name, nets, cell = prefix + tokens[0], [net_name(n) for n in tokens[1:-1]], tokens[-1]
+            if cell in subckts:
+                ports, cell_devices = subckts[cell]
+            elif cell in defined:
+                ports = defined[cell][0]
+            else:
+                continue
+            if len(nets) != len(ports):
+                raise StressError(f"{name} has {len(nets)} nets, {cell} has {len(ports)} ports")
+            mapped = dict(zip(ports, nets))
+            if cell in defined:
+                walk(defined[cell][1], f"{name}.", mapped, depth + 1)
+                continue
+            if (cell, tuple(nets)) in seen:
+                repeats.append(name)
+                continue
+            seen.add((cell, tuple(nets)))
+
+            def vector(net):
+                net = mapped.get(net, f"{name}.{net}")
+                return "0" if net == "0" else f"v({net})"
+
+            for device in cell_devices:
+                devices.append(Device(f"{name}.{device.name}", device.kind,
+                                      *(vector(getattr(device, t)) for t in "dgsb")))
+
+    walk(top, "", {}, 0)
     if not devices:
         raise StressError("the deck has no instance of " + ", ".join(subckts))
     return devices, repeats
@@ -216,7 +255,7 @@ def pin_figures(name, waves, edge):
         f"{name}_pin_v": value("v(vin)"),
         f"{name}_inject_ua": 1e6 * probe,
         f"{name}_vref_out_ua": 1e6 * (value("v(vref)") - value("v(vref_src)")) / REFERENCE_RESISTANCE,
-        f"{name}_boost_top_v": float(waves["v(xgate.ctop)"][(time <= edge) & (time >= edge - 1.25e-6)].max()),
+        f"{name}_boost_top_v": float(waves[f"v({BOOTSTRAP_TOP})"][(time <= edge) & (time >= edge - 1.25e-6)].max()),
     }
 
 
@@ -232,7 +271,7 @@ def main():
     devices, repeats = instances((run_dir / "run.sp").read_text(), subckts)
     vectors = sorted({v for d in devices for v in (d.d, d.g, d.s, d.b) if v != "0"})
     waves = read_wrdata(run_dir / WAVES, [*vectors, "v(sample)", "v(vin_src)", "v(vin)", "i(vinsrc)",
-                                          "v(vref)", "v(vref_src)"])
+                                          "v(vref)", "v(vref_src)", f"v({BOOTSTRAP_TOP})"])
 
     print(f"gate_stress: {len(devices)} devices; {', '.join(repeats)} wired as earlier instances, left out")
     overall_raw, overall_counted = (-1.0, "", ""), (-1.0, "", "")

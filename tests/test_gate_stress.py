@@ -39,6 +39,28 @@ def test_devices_come_from_the_netlist_with_their_nets():
     assert by_name["xreset.xmtop"].b == "v(vss)"
 
 
+def test_devices_inside_the_decks_own_subcircuits_are_found():
+    deck = """* deck
+.subckt core vin vref sample vdd vss
+Xgate vin bc sample vdd vss sample_gate
+Xcoarse bc vref coarse_switch
+Xcoarse_twin bc vref coarse_switch
+.ends
+Xcore vin vref sample vdd 0 core
+"""
+    subckts = gate_stress.read_subckts(CELLS, gate_stress.CELLS)
+    devices, repeats = gate_stress.instances(deck, subckts)
+    assert repeats == ["xcore.xcoarse_twin"]
+    by_name = {d.name: d for d in devices}
+    # ports map to the deck's nets, inner nets get the instance path, ground stays ground
+    assert by_name["xcore.xgate.xmin"] == Device("xcore.xgate.xmin", "nfet", "v(vin)", "v(xcore.xgate.hgate)",
+                                                 "v(xcore.bc)", "0")
+    assert by_name["xcore.xcoarse.xmps"].s == "v(vref)"
+    with pytest.raises(StressError, match="xcore has 4 nets, core has 5 ports"):
+        gate_stress.instances(deck.replace("Xcore vin vref sample vdd 0 core", "Xcore vin vref sample vdd core"),
+                              subckts)
+
+
 def test_missing_cell_or_miswired_instance_fails():
     with pytest.raises(StressError, match="no subcircuit reset_switch"):
         gate_stress.read_subckts(CELLS.split(".subckt reset_switch")[0], gate_stress.CELLS)

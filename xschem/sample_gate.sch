@@ -957,7 +957,7 @@ C {lab_pin.sym} 2420 370 0 0 {name=l214 sig_type=std_logic lab=en_hi}
 C {lab_pin.sym} 2380 400 0 0 {name=l215 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2420 430 0 0 {name=l216 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 2420 400 0 0 {name=l217 sig_type=std_logic lab=vss}
-T {follower: en_b high is vdd - Vth, so vin at 0.3 V below vss leaves the PMOS oxide under 1.95 V} 2440 440 0 0 0.2 0.2 {}
+T {follower: en_b settles at vdd - Vth (1.02 V ss_cold, 1.33 V tt, 1.67 V ff_hot), so an input 0.3 V below vss puts at most 1.70 V on the PMOS oxide at tt (2.02 V at ff_hot)} 2440 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=MNLD
 W=0.5
 L=0.15
