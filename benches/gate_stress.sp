@@ -1,25 +1,27 @@
-* Donresi gate-oxide stress of the input path, at 1.2 V, 0.3 V below vss and vdd through 1 kOhm
+* Donresi gate-oxide stress of the input path, at 1.2 V, vdd and 0.3 V below vss through 1 kOhm
 
-* three acquisitions, 5 us apart, at 0.5, 5.5 and 10.5 us; each level arrives 2.5 us before its own
-.param ta=500n period=5u
+* three acquisitions, 5 us apart, at 1, 6 and 11 us; each level arrives 2.5 us before its own
+.param ta=1u period=5u
 
 * sources with their real impedance
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vrefsrc vref_src 0 {vref}
 Rref vref_src vref 100
-Vinsrc vin_src 0 PWL(0 1.2 {ta+period-2.5u} 1.2 {ta+period-2.45u} -0.3
-+ {ta+2*period-2.5u} -0.3 {ta+2*period-2.45u} {vdd})
+Vinsrc vin_src 0 PWL(0 1.2 {ta+period-2.5u} 1.2 {ta+period-2.45u} {vdd}
++ {ta+2*period-2.5u} {vdd} {ta+2*period-2.45u} -0.3)
 Rin vin_src vin 1k
 
-* controls as the logic drives them, cycles 0-4 acquire, coarse bits 000 before acquisition and
-* the mid-scale state 100 from cycle 2 to the end of the search
+* controls as the logic drives them: acquisition in cycles 0-4, reset and vcm_en from cycle 17,
+* mid-scale (bit 2 set) from 17->18 to the sampling edge. The 1.2 V and vdd conversions end at
+* code 1023, so bits 1 and 0 are set from cycle 6 to 17; the fine DAC stays at its zero, which
+* leaves vtop lower after them than the logic would.
 Vsample sample_src 0 PULSE(0 {vdd} {ta} 2n 2n 1248n {period})
 Vboost boost_src 0 PULSE(0 {vdd} {ta+250n} 2n 2n 998n {period})
-Vreset reset_src 0 PULSE(0 {vdd} {ta} 2n 2n 1248n {period})
-Vvcmen vcm_en_src 0 PULSE(0 {vdd} {ta} 2n 2n 1248n {period})
+Vreset reset_src 0 PULSE(0 {vdd} {ta-750n} 2n 2n 1998n {period})
+Vvcmen vcm_en_src 0 PULSE(0 {vdd} {ta-750n} 2n 2n 1998n {period})
 Vpreamp preamp_src 0 PULSE(0 {vdd} {ta+1000n} 2n 2n 3248n {period})
-Vcb2 cb2_src 0 PULSE(0 {vdd} {ta+500n} 2n 2n 3748n {period})
+Vcb1 cb1_src 0 PULSE(0 {vdd} {ta+1500n} 2n 2n 2998n {period})
 Vpd pd_src 0 0
 Vlow low 0 0
 Vhigh high 0 {vdd}
@@ -28,10 +30,10 @@ Xbboost boost_src vss vss vdd vdd boost sky130_fd_sc_hd__buf_2
 Xbreset reset_src vss vss vdd vdd reset sky130_fd_sc_hd__buf_2
 Xbvcmen vcm_en_src vss vss vdd vdd vcm_en sky130_fd_sc_hd__buf_2
 Xbpreamp preamp_src vss vss vdd vdd preamp_en sky130_fd_sc_hd__buf_2
-Xbcb2 cb2_src vss vss vdd vdd cb2 sky130_fd_sc_hd__buf_2
+Xbcb2 high vss vss vdd vdd cb2 sky130_fd_sc_hd__buf_2
 Xbpd pd_src vss vss vdd vdd pd sky130_fd_sc_hd__buf_2
-Xbcb1 low vss vss vdd vdd cb1 sky130_fd_sc_hd__buf_2
-Xbcb0 low vss vss vdd vdd cb0 sky130_fd_sc_hd__buf_2
+Xbcb1 cb1_src vss vss vdd vdd cb1 sky130_fd_sc_hd__buf_2
+Xbcb0 cb1_src vss vss vdd vdd cb0 sky130_fd_sc_hd__buf_2
 Xbcompare low vss vss vdd vdd compare sky130_fd_sc_hd__buf_2
 Xbclk low vss vss vdd vdd clk_cmp sky130_fd_sc_hd__buf_2
 
@@ -61,45 +63,45 @@ set wr_vecnames
 save v(vin) v(vin_src) v(vref) v(vref_src) v(vdd) v(vss) v(sample) v(boost) v(reset) v(cb2) v(cb1) v(cb0)
 + v(xcore.bc3) v(xcore.bc2) v(xcore.bc1) v(xcore.bc0) v(xcore.vtop) v(xcore.vhold) v(xcore.vx) v(xcore.vcm) i(vinsrc)
 + v(xcore.xsample.s_n) v(xcore.xsample.sdly) v(xcore.xsample.s_a) v(xcore.xsample.s_b) v(xcore.xsample.en_n) v(xcore.xsample.en) v(xcore.xsample.en_hi) v(xcore.xsample.en_b)
-+ v(xcore.xsample.b_n) v(xcore.xsample.bdly) v(xcore.xsample.b_a) v(xcore.xsample.b_b) v(xcore.xsample.bst_b) v(xcore.xsample.bst)
++ v(xcore.xsample.b_n) v(xcore.xsample.pre) v(xcore.xsample.start) v(xcore.xsample.start_mid) v(xcore.xsample.pre_off) v(xcore.xsample.pre_mid) v(xcore.xsample.bst_l) v(xcore.xsample.bstb_l) v(xcore.xsample.bdly) v(xcore.xsample.b_a) v(xcore.xsample.b_b) v(xcore.xsample.bst_b) v(xcore.xsample.bst)
 + v(xcore.xsample.ctop) v(xcore.xsample.cbot) v(xcore.xsample.hgate) v(xcore.xsample.gate) v(xcore.xsample.zgate) v(xcore.xsample.zhold)
 + v(xcore.xsample.gmid) v(xcore.xsample.hmid)
 + v(xcore.xcoarse2a.delay1) v(xcore.xcoarse2a.delay2) v(xcore.xcoarse2a.delay3) v(xcore.xcoarse2a.delay4)
 + v(xcore.xcoarse2a.enable_mid) v(xcore.xcoarse2a.enable) v(xcore.xcoarse2a.enable_b) v(xcore.xcoarse2a.gate_p)
-+ v(xcore.xcoarse2a.nand_mid) v(xcore.xcoarse2a.nor_mid) v(xcore.xcoarse2a.gate_n)
++ v(xcore.xcoarse2a.nand_mid) v(xcore.xcoarse2a.nor_mid) v(xcore.xcoarse2a.gate_n) v(xcore.xcoarse2a.gate_hi)
 + v(xcore.xcoarse1a.delay1) v(xcore.xcoarse1a.delay2) v(xcore.xcoarse1a.delay3) v(xcore.xcoarse1a.delay4)
 + v(xcore.xcoarse1a.enable_mid) v(xcore.xcoarse1a.enable) v(xcore.xcoarse1a.enable_b) v(xcore.xcoarse1a.gate_p)
-+ v(xcore.xcoarse1a.nand_mid) v(xcore.xcoarse1a.nor_mid) v(xcore.xcoarse1a.gate_n)
++ v(xcore.xcoarse1a.nand_mid) v(xcore.xcoarse1a.nor_mid) v(xcore.xcoarse1a.gate_n) v(xcore.xcoarse1a.gate_hi)
 + v(xcore.xcoarse0.delay1) v(xcore.xcoarse0.delay2) v(xcore.xcoarse0.delay3) v(xcore.xcoarse0.delay4)
 + v(xcore.xcoarse0.enable_mid) v(xcore.xcoarse0.enable) v(xcore.xcoarse0.enable_b) v(xcore.xcoarse0.gate_p)
-+ v(xcore.xcoarse0.nand_mid) v(xcore.xcoarse0.nor_mid) v(xcore.xcoarse0.gate_n)
++ v(xcore.xcoarse0.nand_mid) v(xcore.xcoarse0.nor_mid) v(xcore.xcoarse0.gate_n) v(xcore.xcoarse0.gate_hi)
 + v(xcore.xterminator.delay1) v(xcore.xterminator.delay2) v(xcore.xterminator.delay3) v(xcore.xterminator.delay4)
 + v(xcore.xterminator.enable_mid) v(xcore.xterminator.enable) v(xcore.xterminator.enable_b) v(xcore.xterminator.gate_p)
-+ v(xcore.xterminator.nand_mid) v(xcore.xterminator.nor_mid) v(xcore.xterminator.gate_n)
++ v(xcore.xterminator.nand_mid) v(xcore.xterminator.nor_mid) v(xcore.xterminator.gate_n) v(xcore.xterminator.gate_hi)
 
 * Trapezoidal integration rang on the floating cascode midpoints of sample_gate and left one
 * at 2.8 V, above every node around it. Gear integration with a 0.2 ns step limit does not.
 option method=gear
-tran 0.5n 12.5u 0 0.2n
+tran 0.5n 13u 0 0.2n
 
 wrdata gate_stress.txt v(vin) v(vin_src) v(vref) v(vref_src) v(vdd) v(vss) v(sample) v(boost) v(reset) v(cb2) v(cb1) v(cb0)
 + v(xcore.bc3) v(xcore.bc2) v(xcore.bc1) v(xcore.bc0) v(xcore.vtop) v(xcore.vhold) v(xcore.vx) v(xcore.vcm) i(vinsrc)
 + v(xcore.xsample.s_n) v(xcore.xsample.sdly) v(xcore.xsample.s_a) v(xcore.xsample.s_b) v(xcore.xsample.en_n) v(xcore.xsample.en) v(xcore.xsample.en_hi) v(xcore.xsample.en_b)
-+ v(xcore.xsample.b_n) v(xcore.xsample.bdly) v(xcore.xsample.b_a) v(xcore.xsample.b_b) v(xcore.xsample.bst_b) v(xcore.xsample.bst)
++ v(xcore.xsample.b_n) v(xcore.xsample.pre) v(xcore.xsample.start) v(xcore.xsample.start_mid) v(xcore.xsample.pre_off) v(xcore.xsample.pre_mid) v(xcore.xsample.bst_l) v(xcore.xsample.bstb_l) v(xcore.xsample.bdly) v(xcore.xsample.b_a) v(xcore.xsample.b_b) v(xcore.xsample.bst_b) v(xcore.xsample.bst)
 + v(xcore.xsample.ctop) v(xcore.xsample.cbot) v(xcore.xsample.hgate) v(xcore.xsample.gate) v(xcore.xsample.zgate) v(xcore.xsample.zhold)
 + v(xcore.xsample.gmid) v(xcore.xsample.hmid)
 + v(xcore.xcoarse2a.delay1) v(xcore.xcoarse2a.delay2) v(xcore.xcoarse2a.delay3) v(xcore.xcoarse2a.delay4)
 + v(xcore.xcoarse2a.enable_mid) v(xcore.xcoarse2a.enable) v(xcore.xcoarse2a.enable_b) v(xcore.xcoarse2a.gate_p)
-+ v(xcore.xcoarse2a.nand_mid) v(xcore.xcoarse2a.nor_mid) v(xcore.xcoarse2a.gate_n)
++ v(xcore.xcoarse2a.nand_mid) v(xcore.xcoarse2a.nor_mid) v(xcore.xcoarse2a.gate_n) v(xcore.xcoarse2a.gate_hi)
 + v(xcore.xcoarse1a.delay1) v(xcore.xcoarse1a.delay2) v(xcore.xcoarse1a.delay3) v(xcore.xcoarse1a.delay4)
 + v(xcore.xcoarse1a.enable_mid) v(xcore.xcoarse1a.enable) v(xcore.xcoarse1a.enable_b) v(xcore.xcoarse1a.gate_p)
-+ v(xcore.xcoarse1a.nand_mid) v(xcore.xcoarse1a.nor_mid) v(xcore.xcoarse1a.gate_n)
++ v(xcore.xcoarse1a.nand_mid) v(xcore.xcoarse1a.nor_mid) v(xcore.xcoarse1a.gate_n) v(xcore.xcoarse1a.gate_hi)
 + v(xcore.xcoarse0.delay1) v(xcore.xcoarse0.delay2) v(xcore.xcoarse0.delay3) v(xcore.xcoarse0.delay4)
 + v(xcore.xcoarse0.enable_mid) v(xcore.xcoarse0.enable) v(xcore.xcoarse0.enable_b) v(xcore.xcoarse0.gate_p)
-+ v(xcore.xcoarse0.nand_mid) v(xcore.xcoarse0.nor_mid) v(xcore.xcoarse0.gate_n)
++ v(xcore.xcoarse0.nand_mid) v(xcore.xcoarse0.nor_mid) v(xcore.xcoarse0.gate_n) v(xcore.xcoarse0.gate_hi)
 + v(xcore.xterminator.delay1) v(xcore.xterminator.delay2) v(xcore.xterminator.delay3) v(xcore.xterminator.delay4)
 + v(xcore.xterminator.enable_mid) v(xcore.xterminator.enable) v(xcore.xterminator.enable_b) v(xcore.xterminator.gate_p)
-+ v(xcore.xterminator.nand_mid) v(xcore.xterminator.nor_mid) v(xcore.xterminator.gate_n)
++ v(xcore.xterminator.nand_mid) v(xcore.xterminator.nor_mid) v(xcore.xterminator.gate_n) v(xcore.xterminator.gate_hi)
 
 .endc
 

@@ -37,7 +37,8 @@ xbuf_clk clock_pad 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 * driven node, so the step depends only on the plate capacitances.
 xarray vtop vx vhold 0 0 0 0 0 0 0 0 0 0 0 0 vss_array cap_array
 vss_array vss_array 0 0
-xreset vtop vhold vx vcm reset vdd 0 reset_switch
+* the vx device takes reset here, because sample falls on the same edge
+xreset vtop vhold vx vcm reset reset vdd 0 reset_switch
 xcomparator vtop vhold clk compare en ibias cmp vdd 0 comparator_nominal
 xbias vref vcm ibias vcm_en pd vdd 0 bias_nominal
 

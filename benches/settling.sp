@@ -12,12 +12,13 @@ Vinsrc vin_src 0 PWL(0 0 {ta} 0 {ta+2n} {vstep} {tsmp+15n} {vstep} {tsmp+17n} 0)
 Rin vin_src vin 1k
 
 * controls as the logic drives them, cycles 0-4 acquire
-* The coarse bits sit at 000 before acquisition, so every plate starts on vss, and take the
+* Reset and vcm_en come on 500 ns before acquisition, later than the logic's cycle 17
+* (750 ns), which leaves the vcm source less time. The coarse bits sit at 000 before acquisition, so every plate starts on vss, and take the
 * mid-scale state 100 halfway through, while the coarse switches are off.
 Vsample sample_src 0 PULSE(0 {vdd} {ta} 2n 2n 1248n 10u)
 Vboost boost_src 0 PULSE(0 {vdd} {ta+250n} 2n 2n 998n 10u)
-Vreset reset_src 0 PULSE(0 {vdd} {ta} 2n 2n 1248n 10u)
-Vvcmen vcm_en_src 0 PULSE(0 {vdd} {ta} 2n 2n 1248n 10u)
+Vreset reset_src 0 PULSE(0 {vdd} 0 2n 2n {ta+1248n} 10u)
+Vvcmen vcm_en_src 0 PULSE(0 {vdd} 0 2n 2n {ta+1248n} 10u)
 Vpreamp preamp_src 0 PULSE(0 {vdd} {ta+1000n} 2n 2n 10u 20u)
 Vcb2 cb2_src 0 PULSE(0 {vdd} {ta+500n} 2n 2n 10u 20u)
 Vpd pd_src 0 0
@@ -49,7 +50,7 @@ Xfine2 bf2 vref vss vdd vss fine_switch
 Xfine1 bf1 vref vss vdd vss fine_switch
 Xfine0 bf0 vref vss vdd vss fine_switch
 Xarray vtop vx vhold bc3 bc2 bc1 bc0 bf7 bf6 bf5 bf4 bf3 bf2 bf1 bf0 vss cap_array
-Xreset vtop vhold vx vcm reset vdd vss reset_switch
+Xreset vtop vhold vx vcm reset sample vdd vss reset_switch
 Xcomparator vtop vhold vss vss preamp_en ibias cmp vdd vss comparator
 Xbias vref vcm ibias vcm_en pd vdd vss bias
 .include $ROOT/spice/comparator.spice

@@ -220,19 +220,22 @@ def case_name(volts, vdd):
 
 
 def windows(waves, vdd):
-    """Each acquisition from sample's rise to AFTER_EDGE past its fall, named by its input."""
+    """Each acquisition, from reset's rise before it to AFTER_EDGE past its sampling edge, named by its input."""
     time = waves["time"]
     rises, falls = crossings(time, waves["v(sample)"], 0.5 * vdd)
+    reset_rises, _ = crossings(time, waves["v(reset)"], 0.5 * vdd)
     found = {}
     for rise in rises:
         later = falls[falls > rise]
         if not later.size:
             raise StressError(f"the acquisition from {rise:.4g} s has no sampling edge")
         edge = later[0]
+        earlier = reset_rises[reset_rises <= rise]
+        start = earlier[-1] if earlier.size else rise
         name = case_name(float(np.interp(edge, time, waves["v(vin_src)"])), vdd)
         if name in found:
             raise StressError(f"two acquisitions at {name}")
-        found[name] = (edge, (time >= rise) & (time <= edge + AFTER_EDGE))
+        found[name] = (edge, (time >= start) & (time <= edge + AFTER_EDGE))
     missing = [name for name in ("1v2", "below_vss", "vdd") if name not in found]
     if missing:
         raise StressError(f"no acquisition at {', '.join(missing)}")
@@ -270,7 +273,7 @@ def main():
     subckts = read_subckts((run_dir / "cells.spice").read_text(), CELLS)
     devices, repeats = instances((run_dir / "run.sp").read_text(), subckts)
     vectors = sorted({v for d in devices for v in (d.d, d.g, d.s, d.b) if v != "0"})
-    waves = read_wrdata(run_dir / WAVES, [*vectors, "v(sample)", "v(vin_src)", "v(vin)", "i(vinsrc)",
+    waves = read_wrdata(run_dir / WAVES, [*vectors, "v(sample)", "v(reset)", "v(vin_src)", "v(vin)", "i(vinsrc)",
                                           "v(vref)", "v(vref_src)", f"v({BOOTSTRAP_TOP})"])
 
     print(f"gate_stress: {len(devices)} devices; {', '.join(repeats)} wired as earlier instances, left out")

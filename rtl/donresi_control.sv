@@ -62,6 +62,8 @@ module donresi_control (
     end
 
     // Phase outputs, decoded from the next cycle
+    // Reset comes on in cycle 17, before the plates return to mid-scale at
+    // 17->18, so vtop is on vcm then and never below vss when reset rises.
     always_ff @(posedge clk or negedge core_rst_n) begin
         if (!core_rst_n) begin
             sample    <= 1'b0;
@@ -73,8 +75,8 @@ module donresi_control (
         end else begin
             sample    <= next_cycle <= 5'd4;
             boost     <= next_cycle >= 5'd1 && next_cycle <= 5'd4;
-            reset     <= next_cycle <= 5'd4;
-            vcm_en    <= next_cycle <= 5'd4;
+            reset     <= next_cycle <= 5'd4 || next_cycle >= SPARE_CYCLE;
+            vcm_en    <= next_cycle <= 5'd4 || next_cycle >= SPARE_CYCLE;
             preamp_en <= next_cycle >= 5'd4 && next_cycle <= 5'd16;
             compare   <= (next_cycle >= 5'd5 && next_cycle <= 5'd7)
                       || (next_cycle >= 5'd9 && next_cycle <= 5'd16);

@@ -26,7 +26,7 @@ xfine0 bf0 vref fb0 vdd vss fine_switch
 
 * array, reset, comparator, bias
 xarray vtop vx vhold bc3 bc2 bc1 bc0 bf7 bf6 bf5 bf4 bf3 bf2 bf1 bf0 vss cap_array
-xreset vtop vhold vx vcm reset vdd vss reset_switch
+xreset vtop vhold vx vcm reset sample vdd vss reset_switch
 xcomparator vtop vhold clk_cmp compare preamp_en ibias cmp vdd vss comparator
 xbias vref vcm ibias vcm_en pd vdd vss bias
 

@@ -10,6 +10,7 @@ C {iopin.sym} -300 40 0 0 {name=p2 lab=vhold}
 C {iopin.sym} -300 80 0 0 {name=p3 lab=vx}
 C {iopin.sym} -300 120 0 0 {name=p4 lab=vcm}
 C {ipin.sym} -300 160 0 0 {name=p5 lab=reset}
+C {ipin.sym} -300 280 0 0 {name=p8 lab=sample}
 C {iopin.sym} -300 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 240 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MTOP
@@ -65,7 +66,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=vx}
-C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=reset}
+C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=sample}
 C {lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {vx to vss, low leakage} 840 40 0 0 0.2 0.2 {}
+T {vx to vss in acquisition only: from cycle 17 the fine bits still fall and pull vx below vss} 840 40 0 0 0.2 0.2 {}

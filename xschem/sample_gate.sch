@@ -496,7 +496,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 770 0 0 {name=l103 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 770 0 0 {name=l103 sig_type=std_logic lab=pre}
 C {lab_pin.sym} 1180 800 0 0 {name=l104 sig_type=std_logic lab=hgate}
 C {lab_pin.sym} 1220 830 0 0 {name=l105 sig_type=std_logic lab=ctop}
 C {lab_pin.sym} 1220 800 0 0 {name=l106 sig_type=std_logic lab=ctop}
@@ -539,8 +539,8 @@ C {lab_pin.sym} 1980 800 0 0 {name=l112 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 2020 830 0 0 {name=l113 sig_type=std_logic lab=zgate}
 C {lab_pin.sym} 2020 800 0 0 {name=l114 sig_type=std_logic lab=ctop}
 T {minimum, turns MTG off} 2040 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MTGI
-W=0.42
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=MTGI
+W=1
 L=0.15
 nf=1
 mult=1
@@ -550,14 +550,14 @@ as=\"'int((nf+2)/2) * W/nf * 0.29'\"
 ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
 nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 20 970 0 0 {name=l115 sig_type=std_logic lab=zgate}
-C {lab_pin.sym} -20 1000 0 0 {name=l116 sig_type=std_logic lab=en}
+C {lab_pin.sym} -20 1000 0 0 {name=l116 sig_type=std_logic lab=start}
 C {lab_pin.sym} 20 1030 0 0 {name=l117 sig_type=std_logic lab=cbot}
 C {lab_pin.sym} 20 1000 0 0 {name=l118 sig_type=std_logic lab=vss}
-T {minimum, holds Vgs of MTG} 40 1040 0 0 0.2 0.2 {}
+T {lvt, high in cycle 0 only, while cbot sits on vss} 40 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MTH
 W=0.42
 L=0.15
@@ -579,7 +579,7 @@ C {lab_pin.sym} 420 1000 0 0 {name=l122 sig_type=std_logic lab=ctop}
 T {minimum, light load} 440 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1000 0 0 {name=MTHO
 W=0.42
-L=0.15
+L=1
 nf=1
 mult=1
 ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
@@ -595,9 +595,9 @@ C {lab_pin.sym} 820 970 0 0 {name=l123 sig_type=std_logic lab=ctop}
 C {lab_pin.sym} 780 1000 0 0 {name=l124 sig_type=std_logic lab=hgate}
 C {lab_pin.sym} 820 1030 0 0 {name=l125 sig_type=std_logic lab=zhold}
 C {lab_pin.sym} 820 1000 0 0 {name=l126 sig_type=std_logic lab=ctop}
-T {minimum, turns MTH off} 840 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=MTHI
-W=0.42
+T {L = 1: weak, so MTHI on its limited gate wins at the lift} 840 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1000 0 0 {name=MTHI
+W=2
 L=0.15
 nf=1
 mult=1
@@ -607,14 +607,14 @@ as=\"'int((nf+2)/2) * W/nf * 0.29'\"
 ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
 nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 970 0 0 {name=l127 sig_type=std_logic lab=zhold}
-C {lab_pin.sym} 1180 1000 0 0 {name=l128 sig_type=std_logic lab=bst}
+C {lab_pin.sym} 1180 1000 0 0 {name=l128 sig_type=std_logic lab=bst_l}
 C {lab_pin.sym} 1220 1030 0 0 {name=l129 sig_type=std_logic lab=cbot}
 C {lab_pin.sym} 1220 1000 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {minimum, holds Vgs of MTH} 1240 1040 0 0 0.2 0.2 {}
+T {lvt, W = 2: overcomes MTHO at ss_cold on its limited gate} 1240 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1000 0 0 {name=MIN
 W=1
 L=0.15
@@ -634,7 +634,7 @@ C {lab_pin.sym} 1580 1000 0 0 {name=l132 sig_type=std_logic lab=hgate}
 C {lab_pin.sym} 1620 1030 0 0 {name=l133 sig_type=std_logic lab=cbot}
 C {lab_pin.sym} 1620 1000 0 0 {name=l134 sig_type=std_logic lab=vss}
 T {lvt, cbot to vin in 10 ns} 1640 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1000 0 0 {name=MBOT
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1000 0 0 {name=MBOT
 W=1
 L=0.15
 nf=1
@@ -645,14 +645,14 @@ as=\"'int((nf+2)/2) * W/nf * 0.29'\"
 ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
 nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2020 970 0 0 {name=l135 sig_type=std_logic lab=cbot}
-C {lab_pin.sym} 1980 1000 0 0 {name=l136 sig_type=std_logic lab=bst_b}
+C {lab_pin.sym} 1980 1000 0 0 {name=l136 sig_type=std_logic lab=bstb_l}
 C {lab_pin.sym} 2020 1030 0 0 {name=l137 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 1000 0 0 {name=l138 sig_type=std_logic lab=vss}
-T {empties CB in hold} 2040 1040 0 0 0.2 0.2 {}
+T {lvt, gate limited to vdd - Vth} 2040 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MGC
 W=1
 L=0.15
@@ -673,7 +673,7 @@ C {lab_pin.sym} 20 1230 0 0 {name=l141 sig_type=std_logic lab=gmid}
 C {lab_pin.sym} 20 1200 0 0 {name=l142 sig_type=std_logic lab=vss}
 T {cascode, limits Vgd} 40 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MGO
-W=1
+W=0.5
 L=0.15
 nf=1
 mult=1
@@ -690,7 +690,7 @@ C {lab_pin.sym} 420 1170 0 0 {name=l143 sig_type=std_logic lab=gmid}
 C {lab_pin.sym} 380 1200 0 0 {name=l144 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} 420 1230 0 0 {name=l145 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1200 0 0 {name=l146 sig_type=std_logic lab=vss}
-T {gate off in 0.5 ns} 440 1240 0 0 0.2 0.2 {}
+T {W = 0.5: its turn-off charge pulled the gates 0.15 V below vss at W = 1} 440 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MHC
 W=0.42
 L=0.15
@@ -977,3 +977,216 @@ C {lab_pin.sym} 2380 600 0 0 {name=l219 sig_type=std_logic lab=s_b}
 C {lab_pin.sym} 2420 630 0 0 {name=l220 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 600 0 0 {name=l221 sig_type=std_logic lab=vss}
 T {PMOS-gate driver, pull-down} 2440 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MCP
+W=1
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 -30 0 0 {name=l300 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2780 0 0 0 {name=l301 sig_type=std_logic lab=pre_off}
+C {lab_pin.sym} 2820 30 0 0 {name=l302 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 2820 0 0 0 {name=l303 sig_type=std_logic lab=vdd}
+T {precharge off from sample rising until en has fallen, so cycle 0 takes its gate level from CB by sharing and no precharge current flows while the input gates close} 2840 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 400 0 0 {name=MNPB
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 370 0 0 {name=l308 sig_type=std_logic lab=bst}
+C {lab_pin.sym} 2780 400 0 0 {name=l309 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2820 430 0 0 {name=l310 sig_type=std_logic lab=bst_l}
+C {lab_pin.sym} 2820 400 0 0 {name=l311 sig_type=std_logic lab=vss}
+T {pass, bst_l high at vdd - Vth} 2840 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=MNPBB
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 570 0 0 {name=l312 sig_type=std_logic lab=bst_b}
+C {lab_pin.sym} 2780 600 0 0 {name=l313 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2820 630 0 0 {name=l314 sig_type=std_logic lab=bstb_l}
+C {lab_pin.sym} 2820 600 0 0 {name=l315 sig_type=std_logic lab=vss}
+T {pass, bstb_l high at vdd - Vth} 2840 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3200 0 0 0 {name=MPST1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3220 -30 0 0 {name=l320 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3180 0 0 0 {name=l321 sig_type=std_logic lab=bst}
+C {lab_pin.sym} 3220 30 0 0 {name=l322 sig_type=std_logic lab=start_mid}
+C {lab_pin.sym} 3220 0 0 0 {name=l323 sig_type=std_logic lab=vdd}
+T {start = nor(en_n, bst)} 3240 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3200 200 0 0 {name=MPST2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3220 170 0 0 {name=l324 sig_type=std_logic lab=start_mid}
+C {lab_pin.sym} 3180 200 0 0 {name=l325 sig_type=std_logic lab=en_n}
+C {lab_pin.sym} 3220 230 0 0 {name=l326 sig_type=std_logic lab=start}
+C {lab_pin.sym} 3220 200 0 0 {name=l327 sig_type=std_logic lab=vdd}
+T {minimum} 3240 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 400 0 0 {name=MNST1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3220 370 0 0 {name=l328 sig_type=std_logic lab=start}
+C {lab_pin.sym} 3180 400 0 0 {name=l329 sig_type=std_logic lab=en_n}
+C {lab_pin.sym} 3220 430 0 0 {name=l330 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3220 400 0 0 {name=l331 sig_type=std_logic lab=vss}
+T {minimum} 3240 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 600 0 0 {name=MNST2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3220 570 0 0 {name=l332 sig_type=std_logic lab=start}
+C {lab_pin.sym} 3180 600 0 0 {name=l333 sig_type=std_logic lab=bst}
+C {lab_pin.sym} 3220 630 0 0 {name=l334 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3220 600 0 0 {name=l335 sig_type=std_logic lab=vss}
+T {minimum} 3240 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3600 0 0 0 {name=MPPO1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 -30 0 0 {name=l340 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3580 0 0 0 {name=l341 sig_type=std_logic lab=s_n}
+C {lab_pin.sym} 3620 30 0 0 {name=l342 sig_type=std_logic lab=pre_off}
+C {lab_pin.sym} 3620 0 0 0 {name=l343 sig_type=std_logic lab=vdd}
+T {pre_off = nand(s_n, en_n)} 3640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3600 200 0 0 {name=MPPO2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 170 0 0 {name=l344 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3580 200 0 0 {name=l345 sig_type=std_logic lab=en_n}
+C {lab_pin.sym} 3620 230 0 0 {name=l346 sig_type=std_logic lab=pre_off}
+C {lab_pin.sym} 3620 200 0 0 {name=l347 sig_type=std_logic lab=vdd}
+T {minimum} 3640 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 400 0 0 {name=MNPO1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 370 0 0 {name=l348 sig_type=std_logic lab=pre_off}
+C {lab_pin.sym} 3580 400 0 0 {name=l349 sig_type=std_logic lab=s_n}
+C {lab_pin.sym} 3620 430 0 0 {name=l350 sig_type=std_logic lab=pre_mid}
+C {lab_pin.sym} 3620 400 0 0 {name=l351 sig_type=std_logic lab=vss}
+T {minimum} 3640 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 600 0 0 {name=MNPO2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 570 0 0 {name=l352 sig_type=std_logic lab=pre_mid}
+C {lab_pin.sym} 3580 600 0 0 {name=l353 sig_type=std_logic lab=en_n}
+C {lab_pin.sym} 3620 630 0 0 {name=l354 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3620 600 0 0 {name=l355 sig_type=std_logic lab=vss}
+T {minimum} 3640 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 0 0 0 {name=CS model=cap_mim_m3_1 W=1.7 L=1.7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4000 -30 0 0 {name=l360 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 4000 30 0 0 {name=l361 sig_type=std_logic lab=cbot}
+T {sets the cycle-0 gate level: CB shares with the gates and CS to 0.87 vdd; on cbot, so the lift keeps its charge} 4040 40 0 0 0.2 0.2 {}
