@@ -82,8 +82,11 @@ and the logic takes ``cmp`` on the next rising edge.
      - The fine register is loaded with 128 at the 8-9 edge, then bits 7 ... 0 are decided.
    * - 17-19
      - Spare
-     - ``data`` and ``valid`` update in cycle 17, the preamp and vcm source are off, and the
-       bootstrap capacitor recharges.
+     - ``data`` and ``valid`` update in cycle 17, the preamp is off, and the bootstrap
+       capacitor recharges. ``reset`` and the vcm source come on in cycle 17, so vtop sits on
+       vcm before the plates return to mid-scale at the 17-18 edge and never lies below vss
+       when the reset switch closes. vx is held on vss in cycles 0 to 4 only, because the
+       fine bits on vx still fall at 17-18.
 
 Reset and power-down leave the logic in cycle 17 with ``sample`` low, where the bootstrap
 capacitor is held on vdd, so it is charged when the first acquisition starts however long
@@ -225,18 +228,22 @@ Blocks
      - Contents
    * - sample_gate
      - Four transmission gates (nfet_01v8_lvt and pfet_01v8), one per coarse group, built as
-       fingers of the 8-unit gate. One bootstrap capacitor lifts the four NMOS gates. The
-       PMOS gates rise only to vdd - Vth, so an input 0.3 V below vss leaves their oxide at
-       1.70 V at tt and 1.39 V at ss_cold (2.02 V at ff_hot, gate-stress bench). The input path measures 0.35 to 0.61 kOhm over 0 to 1.2 V at ss_cold.
+       fingers of the 8-unit gate. One bootstrap capacitor lifts the four NMOS gates. Its
+       precharge is off through acquisition, so in cycle 0 the NMOS gates take about
+       0.87 vdd from it by charge sharing, and the lift starts from there. The PMOS gates,
+       the lift's start switch and the bottom switch rise only to vdd - Vth, and the gate
+       start switch is high in cycle 0 only, so no gate sits at vdd over an input below vss. The input path measures 0.35 to 0.61 kOhm over 0 to 1.2 V at ss_cold.
    * - coarse_switch
-     - Bottom-plate switch for 8 units (lvt PMOS to vref, NMOS to vss). It stays off until
+     - Bottom-plate switch for 8 units (lvt PMOS to vref, NMOS to vss). The PMOS gate
+       rises to vdd - Vth through a follower. It stays off until
        its own delay after ``sample`` falls, so it never meets the input gate. The 16 and
        32-unit groups use two and four of them.
    * - fine_switch
      - Bottom-plate switch to vref or vss with its driver.
    * - reset_switch
-     - Long-channel nfet_01v8 switches, vtop and vhold to vcm (the vhold device is 32/85 of
-       the vtop device, so their injection cancels) and vx to vss.
+     - Long-channel nfet_01v8 switches, vtop and vhold to vcm on ``reset`` (the vhold device
+       is 32/85 of the vtop device, so their injection cancels) and vx to vss on
+       ``sample``.
    * - cap_array
      - 127 units and the bridge, typed out by a script.
    * - preamp
@@ -301,17 +308,16 @@ junctions themselves carry little. Most of the current is subthreshold current o
 devices whose gates sit at vss, because the input side has become their source. The pin
 does not clamp through 1 kOhm and stays within 0.6 mV of its source.
 
-Above vref the bottom plates follow the input through acquisition, and the p+ drains of the
-coarse switches' vref devices (lvt PMOS in wells tied to vref) rise above their wells. At tt
-the current is mostly channel leakage of these off devices, whose gates sit at vdd. At
-ff_hot their drain junctions forward-bias by about 0.71 V, and the pin clamps at 1.917 V
-with 63 uA from the 1 kOhm source. That current leaves through vref and lifts it by about
-6.9 mV during the acquisition. The schematic has no parasitic PNP, so all of it reaches
-vref here. On silicon part of it will go to the substrate. Once the input gates turn off at
-the sampling edge most of the current stops. The input PMOS gates then sit at vdd - Vth, so
-with the input at vdd they still conduct weakly: 0.15 uA at tt and 1.8 uA at ff_hot flow
-through the conversion and leave through the coarse switches, and the code and the one after
-it are unaffected.
+Above vref the bottom plates follow the input through acquisition. The coarse switches'
+vref devices (lvt PMOS in wells tied to vref) have their gates at vdd - Vth, so once the
+plates rise past that level by a threshold the devices conduct from the plates into vref:
+40 uA at tt, 21 uA at ss_cold and 75 uA at ff_hot from the 1 kOhm source. The current leaves
+through vref and lifts it by up to 8 mV during that acquisition (convert bench). The
+schematic has no parasitic PNP, so all of it reaches vref here. On silicon part of it will
+go to the substrate. Once the input gates turn off at the sampling edge most of the current
+stops. The input PMOS gates then sit at vdd - Vth, so with the input at vdd they still
+conduct weakly (0.15 uA at tt, 1.8 uA at ff_hot) through the conversion, and the code and
+the one after it are unaffected.
 
 .. list-table:: Inputs outside the range (convert bench, extracted array)
    :header-rows: 1
@@ -323,23 +329,23 @@ it are unaffected.
    * - Pin with its source at -0.3 V, end of acquisition
      - -0.300 V
      - -0.300 V
-     - -0.2995 V
+     - -0.2993 V
    * - Current out of the pin, acquisition and conversion
-     - 13 and 8 nA
+     - 14 and 6 nA
      - under 2 nA
-     - 0.55 and 0.60 uA
+     - 0.69 and 0.61 uA
    * - Pin with its source at vdd, end of acquisition
-     - 1.799 V
-     - 1.620 V
-     - 1.917 V
+     - 1.760 V
+     - 1.599 V
+     - 1.905 V
    * - Current into the pin, acquisition and conversion
-     - 0.82 and 0.15 uA
-     - 1.9 and 8.2 nA
-     - 63 and 1.8 uA
+     - 40 and 0.15 uA
+     - 21 uA and 8.2 nA
+     - 75 and 1.8 uA
    * - Bootstrap top plate at vin = vdd
-     - 3.41 V
-     - 3.09 V
-     - 3.61 V
+     - 3.18 V
+     - 2.91 V
+     - 3.32 V
    * - Codes of -0.3 V and the level after it
      - 0, 980
      - 0, 980
@@ -349,15 +355,17 @@ it are unaffected.
      - 1023, 130
      - 1023, 130
 
-At vin = vdd the bootstrap capacitor's top plate is the highest voltage in the design, and
-the bootstrapped NMOS gates sit up to 3.17 V (ss_cold) and 3.64 V (ff_hot) above the
+At vin = vdd the bootstrap capacitor's top plate is the highest voltage in the design. The
+bootstrapped NMOS gates then sit up to 2.91 V (ss_cold) and 3.32 V (ff_hot) above the
 substrate. Their channels are formed then, so the oxide holds about the capacitor's voltage
 from gate to channel. The gate-stress bench (``benches/gate_stress.sp``, extracted array,
 other cells as schematics) prints the largest voltage across any gate oxide of sample_gate,
-coarse_switch and reset_switch over acquisition and the sampling edge: gate to source and
-gate to drain at every instant, gate to bulk in accumulation only. The limit is 1.95 V
-(*SkyWater SKY130 PDK* documentation, Device Details, 1.8V NMOS FET, 1.8V low-VT NMOS FET
-and 1.8V PMOS FET, Operating Voltages where SPICE models are valid).
+coarse_switch and reset_switch from the rise of ``reset`` in cycle 17 through acquisition and
+the sampling edge: gate to source and gate to drain at every instant, gate to bulk in
+accumulation only. Its inputs come in the order 1.2 V, vdd, 0.3 V below vss, so the last
+acquisition follows an overrange conversion. The limit is 1.95 V (*SkyWater SKY130 PDK*
+documentation, Device Details, 1.8V NMOS FET, 1.8V low-VT NMOS FET and 1.8V PMOS FET,
+Operating Voltages where SPICE models are valid).
 
 .. list-table:: Largest gate-oxide voltage, V (gate-stress bench, extracted array)
    :header-rows: 1
@@ -367,25 +375,29 @@ and 1.8V PMOS FET, Operating Voltages where SPICE models are valid).
      - ss_cold (1.62 V)
      - ff_hot (1.98 V)
    * - 1.2 V (row ``gate_oxide_in_range``, tt and ss_cold)
-     - 1.93
-     - 1.72
+     - 1.89
+     - 1.74
+     - 2.09
+   * - vdd
+     - 1.91
+     - 1.74
      - 2.09
    * - 0.3 V below vss
-     - 2.12
-     - 1.94
-     - 2.30
-   * - vdd
-     - 1.92
-     - 1.81
+     - 1.90
+     - 1.74
      - 2.09
 
-With a 1.2 V input the oxide stays inside the limit at tt and ss_cold, with 20 mV to spare at
-tt. An input 0.3 V below vss exceeds it at tt in twelve devices, each a gate held at vdd over
-a terminal at the input's potential: the coarse switches' vref PMOS (their off gates against
-the bottom plates), the input NMOS gates in cycle 0, the bootstrap's two start switches and
-its bottom switch, and the reset switch's vtop device, 1.97 to 2.12 V for as long as the input stays there. At ff_hot the 1.98 V supply is itself above 1.95 V, so
-every gate that is on exceeds it. The row ``gate_oxide`` holds every input at every corner
-and is open in ``signoff/pending``.
+Every input stays inside the limit at tt and ss_cold. The largest figures at tt are the
+terminator's vss switch as the plates return to mid-scale at the 17-18 edge, its plate
+kicked briefly below vss (1.91 V), and the coarse switches' delay-chain devices at the
+sampling edge (1.89 V). Several things keep every gate off vdd over the input. In cycle 0
+the input NMOS gates take about 0.87 vdd from the bootstrap capacitor by charge sharing
+(1.53 to 1.58 V at tt, 1.40 to 1.43 V at ss_cold). The start switches are high only while
+their source is on vss, or limited to vdd - Vth. The vref switches' gates rise only to
+vdd - Vth. Reset comes on in cycle 17, before vtop can be pushed below vss. At ff_hot the
+1.98 V supply is itself above 1.95 V, so every gate that is on exceeds the limit there. The
+row ``gate_oxide`` holds every input at every corner and stays open in ``signoff/pending``
+for ff_hot alone.
 
 Curves
 ------
@@ -410,7 +422,7 @@ Open items
 
 The real-number model has a self-checking logic bench but no model bench for DNL and SNDR, so
 the model rows and the model's agreement with the transistors are open. The gate-oxide row
-with an input below vss is open (see above), and the offset at ff_hot stays above the 8 mV
+is open at ff_hot alone, where the supply itself is above the limit (see above), and the offset at ff_hot stays above the 8 mV
 target that the design aims at, though inside the 12 mV row. The logic runs in d_cosim, so
 the power figures leave it out. ``signoff/pending`` lists every open row, cell and planted
 fault with its reason.

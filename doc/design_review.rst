@@ -260,8 +260,8 @@ First build
        cases and at 1.2 V.
      - The project row ``overrange`` (every clamp code exact at every corner), the row
        ``gate_oxide_in_range`` (1.2 V input, met at tt and ss_cold) and the row
-       ``gate_oxide`` (every input and corner, open in ``signoff/pending``: 2.12 V at tt
-       with the input 0.3 V below vss).
+       ``gate_oxide`` (every input and corner: met at tt and ss_cold after the change of
+       the second overload review, open at ff_hot, where vdd is 1.98 V).
    * - B3
      - Hot top-plate leakage was argued, not shown. Leakage sets the smallest unit, and no
        run showed vtop's drift over a conversion at ff_hot.
@@ -279,8 +279,9 @@ gates at vdd - Vth from an NMOS follower in cycle 0 and joined to the bootstrap 
 at the lift (P1); the bootstrap's start and bottom switches on the same limited level, lvt and
 wider (P2); the coarse vref switch standard-Vt with a limited off level (P3); and every coarse
 plate back on vss in cycle 17 (P4). It was reviewed from the requirements, the plan and the
-proposal alone, with single-device ngspice runs of the kit's devices. Nothing was run on the
-design's own cells, so every row below waits for the change.
+proposal alone, with single-device ngspice runs of the kit's devices. This proposal was not
+built. The second proposal below replaced it, and its "Covered by" column says where each
+finding ended up.
 
 .. list-table::
    :header-rows: 1
@@ -348,3 +349,70 @@ P2 held up in the reviewer's runs: a 1/0.15 lvt start switch on the limited leve
 about twice the current of the minimum PMOS it must overcome at ss_cold, and the bottom switch
 still empties the bootstrap capacitor within a cycle. P3's off level leaks only picoamperes
 per micron, and the input-at-vdd case is no worse than today.
+
+Overload oxide, second review
+-----------------------------
+
+The second proposal took the cycle-0 level from the bootstrap capacitor by charge sharing
+(the precharge switch off through acquisition), put the start and bottom switches on
+vdd - Vth levels, pulled the vref gates up to vref and asserted reset from cycle 17. It was
+reviewed from the requirements, the plan and the proposal alone, with 17 ngspice runs of
+the bootstrap, a coarse switch and the reset switch built from the kit's devices (sizes the
+proposal did not give were the reviewer's guesses). The built change answers every finding
+below. The rows ``gate_oxide`` and ``gate_oxide_in_range`` on the whole core and the convert
+and settling benches cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * -
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - At ss_cold the start switches on a 0.92 V gate fight their PMOS keepers for about
+       10 ns, and the keepers' current drains the capacitor, which is now cut off from vdd.
+       The cycle-0 level falls to 0.91 to 1.00 V and the lift at vin = vdd never completes.
+     - serious
+     - The gate start switch takes a full-swing pulse in cycle 0 only, nor(en_n, bst), while
+       cbot is on vss. The lift's start switch stays on its limited gate, lvt with W = 2,
+       against a keeper of L = 1.
+     - Gate-stress bench at ss_cold: cycle-0 level 1.40 to 1.43 V, lift to 2.90 V at vdd.
+   * - Q2
+     - The precharge switch gated by ``sample`` turns on before the input gates open and
+       kicks charge onto the plates: +1.9 LSB at 0 V at ss_cold, +2.2 LSB at 0 V at ff_hot.
+     - serious
+     - Gate it from nand(s_n, en_n), so it waits for en to fall.
+     - Convert bench at every corner. ff_hot read 5 to 9 LSB high before this and the Q5
+       fix and is exact after them.
+   * - Q3
+     - The cycle-0 load on the capacitor is larger than estimated, so shrinking CB would
+       leave 1.42 V at tt and starve settling at ss_cold.
+     - minor
+     - CB keeps 7 x 7 um. A 1.7 x 1.7 um capacitor from the gate node to cbot sets the
+       level to about 0.87 vdd, sized from the simulated level at tt and ss_cold.
+     - Gate-stress bench: 1.53 to 1.58 V at tt, 1.40 to 1.43 V at ss_cold; settling bench
+       at ss_cold 0.14 LSB.
+   * - Q4
+     - Reset from cycle 17 also puts vx on vss before the fine bits 3 to 0 fall at 17-18.
+       vx dips to -0.96 V and the vx device holds 2.76 V.
+     - serious
+     - The vx device takes ``sample`` (cycles 0 to 4) instead of ``reset``. Both fall on
+       the sampling edge, so vx is still released with vtop and vhold.
+     - Gate-stress bench (reset_switch's devices listed), convert bench.
+   * - Q5
+     - With its gate at vref the lvt vref switch leaks 0.49 uA per um at ff_hot: a
+       code-dependent drop on vref and 3.9 uA in power-down.
+     - minor
+     - The vref gate is pulled up through an NMOS follower from vdd (vdd - Vth, about
+       1.3 V at tt and 1.7 V at ff_hot) and no longer to vref.
+     - Convert bench at ff_hot, powerdown bench.
+   * - Q6
+     - Above vref the vref switches now conduct from the plates into vref: 89 uA at tt
+       with vin = 1.8 V.
+     - minor
+     - With the follower level the current is 38 uA at tt, 21 uA at ss_cold and 74 uA at
+       ff_hot. The datasheet states it.
+     - Gate-stress bench (``vdd_vref_out_ua``).

@@ -69,15 +69,56 @@ Input PMOS gate against an input below vss
    and the codes stay exact. tt fell to 2.12 V, now set by the bootstrap's start switch
    (gate at vdd, drain following the input).
 
-Gate oxide with the input below vss (open)
-   On the extracted array, with an input 0.3 V below vss, twelve devices exceed 1.95 V at
-   tt, each a gate held at vdd over a terminal at the input's potential: the coarse
-   switches' vref PMOS, the input NMOS in cycle 0, the bootstrap's two start switches and its
-   bottom switch, and the reset switch's vtop device (1.97 to 2.12 V). At ss_cold the worst is 1.94 V; at ff_hot
-   the 1.98 V supply alone is over 1.95 V. A limited gate level (vdd - Vth, as for the input
-   PMOS) would turn the coarse PMOS on at ss_cold, where it falls to about 0.7 V against
-   vref, and holding the input gates below vdd in cycle 0 changes the lift scheme of the
-   architecture, which needs its own review. The row stays open.
+Gate oxide with the input below vss
+   On the extracted array, with an input 0.3 V below vss, twelve devices exceeded 1.95 V at
+   tt, each a gate held at vdd over a terminal at the input's potential (1.97 to 2.12 V): the
+   coarse switches' vref PMOS, the input NMOS in cycle 0, the bootstrap's two start switches
+   and its bottom switch, and the reset switch's vtop device. A first fix with a follower
+   level for the cycle-0 gates failed its review (too low at ss_cold). The built fix takes
+   the cycle-0 level from the bootstrap capacitor by charge sharing, fires the gate start
+   switch only in cycle 0, limits the lift and bottom switches to vdd - Vth, drives the vref
+   gates through a follower and asserts reset from cycle 17. The gate-stress bench then
+   gave 1.91 V at tt and 1.74 V at ss_cold. The items below were met on the way.
+
+Bootstrap capacitor drained in cycle 0
+   With the precharge off through acquisition, the gate start switch on its limited level
+   fought its PMOS keeper for tens of ns at ss_cold, and the keeper's current emptied the
+   capacitor into the floating bottom plate. The cycle-0 gate level fell to 0.73 V and the
+   lift failed (gate-stress bench, ss_cold). The start switch now takes a full-swing pulse,
+   nor(en_n, bst), which is high in cycle 0 only, while the bottom plate sits on vss.
+
+Lift lost at ss_cold
+   The lift's start switch on its limited gate (about 1.0 V at ss_cold) could not overcome
+   its keeper MTHO, so hgate went below vss and the capacitor emptied into cbot. MTHO is now
+   L = 1 and the start switch lvt with W = 2. The lift reaches 2.95 V at ss_cold with the
+   input at vdd.
+
+Gates pulled below vss in cycle 0
+   The discharge device MGO (W = 1) left its turn-off charge on the gate node and its
+   cascode's source when en_n fell, 0.15 V below vss, which put 1.95 V on the cascode at tt.
+   MGO is now W = 0.5.
+
+Codes off by 5 to 9 LSB at ff_hot
+   With the vref device's gate pulled up to vref itself, the lvt PMOS leaked microamperes
+   at ff_hot into the plates and the input path, and the precharge switch, gated by
+   ``sample``, turned on before the input gates had opened and kicked charge onto the
+   plates (review finding Q2). The convert bench at ff_hot read 69 for 60 and 139 for 130.
+   Both were mended together: the vref gate now rises to vdd - Vth through a follower, and
+   the precharge waits for en to fall (nand of s_n and en_n). The same bench then gave every
+   code exact.
+
+Cycle-0 level too high at tt
+   With the start switch on its cycle-0 pulse the capacitor no longer lost charge, and the
+   shared level rose to 0.915 vdd. The input NMOS then held 1.948 V with the input at -0.3 V.
+   A 1.7 x 1.7 um MIM capacitor from the gate node to cbot brings the level to about
+   0.87 vdd. It sits on cbot, so the lift keeps its charge.
+
+Low codes one LSB high at ss_cold (open)
+   After the oxide change the convert bench at ss_cold read 61 for 60, 131 for 130 and 214
+   for 213, where it was exact before (the row allows 2 LSB). tt and ff_hot stay exact, and
+   the settling bench at ss_cold gives 0.14 LSB as before. Two changes act on low inputs at
+   ss_cold: the lift now starts from 0.87 vdd instead of vdd, and the precharge switch
+   turns on as the input gates close. Neither has been isolated yet.
 
 Comparator and bias
 -------------------

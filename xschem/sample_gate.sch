@@ -481,7 +481,7 @@ T {light load} 440 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 800 0 0 {name=CB model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 770 0 0 {name=l101 sig_type=std_logic lab=ctop}
 C {lab_pin.sym} 800 830 0 0 {name=l102 sig_type=std_logic lab=cbot}
-T {lifts gates by 0.92 vdd} 840 840 0 0 0.2 0.2 {}
+T {gives the gates about 0.87 vdd in cycle 0, then lifts them by vin} 840 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=MCH
 W=1
 L=0.15
