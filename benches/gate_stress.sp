@@ -1,6 +1,6 @@
 * Donresi gate-oxide stress of the input path, at 1.2 V, vdd and 0.3 V below vss through 1 kOhm
 
-* three acquisitions, 5 us apart, at 1, 6 and 11 us; each level arrives 2.5 us before its own
+* three conversions, 5 us apart, from 1, 6 and 11 us; each level arrives 2.5 us before its own
 .param ta=1u period=5u
 
 * sources with their real impedance
@@ -14,14 +14,18 @@ Rin vin_src vin 1k
 
 * controls as the logic drives them: acquisition in cycles 0-4, reset and vcm_en from cycle 17,
 * mid-scale (bit 2 set) from 17->18 to the sampling edge. The 1.2 V and vdd conversions end at
-* code 1023, so bits 1 and 0 are set from cycle 6 to 17; the fine DAC stays at its zero, which
-* leaves vtop lower after them than the logic would.
+* code 1023, so coarse bits 1 and 0 are set from cycle 6 and every fine bit from cycle 9, all
+* until 17->18, where the fine DAC returns to its zero (64) and pulls vx below vss. The -0.3 V
+* conversion stays at mid-scale, so no plate moves at its own 17->18 edge.
 Vsample sample_src 0 PULSE(0 {vdd} {ta} 2n 2n 1248n {period})
 Vboost boost_src 0 PULSE(0 {vdd} {ta+250n} 2n 2n 998n {period})
 Vreset reset_src 0 PULSE(0 {vdd} {ta-750n} 2n 2n 1998n {period})
 Vvcmen vcm_en_src 0 PULSE(0 {vdd} {ta-750n} 2n 2n 1998n {period})
 Vpreamp preamp_src 0 PULSE(0 {vdd} {ta+1000n} 2n 2n 3248n {period})
-Vcb1 cb1_src 0 PULSE(0 {vdd} {ta+1500n} 2n 2n 2998n {period})
+Vcb1 cb1_src 0 PWL(0 0 {ta+1500n} 0 {ta+1502n} {vdd} {ta+4500n} {vdd} {ta+4502n} 0
++ {ta+period+1500n} 0 {ta+period+1502n} {vdd} {ta+period+4500n} {vdd} {ta+period+4502n} 0)
+Vfine fine_src 0 PWL(0 0 {ta+2250n} 0 {ta+2252n} {vdd} {ta+4500n} {vdd} {ta+4502n} 0
++ {ta+period+2250n} 0 {ta+period+2252n} {vdd} {ta+period+4500n} {vdd} {ta+period+4502n} 0)
 Vpd pd_src 0 0
 Vlow low 0 0
 Vhigh high 0 {vdd}
@@ -37,15 +41,15 @@ Xbcb0 cb1_src vss vss vdd vdd cb0 sky130_fd_sc_hd__buf_2
 Xbcompare low vss vss vdd vdd compare sky130_fd_sc_hd__buf_2
 Xbclk low vss vss vdd vdd clk_cmp sky130_fd_sc_hd__buf_2
 
-* fine DAC at its zero, code 64
-Xbfb7 low vss vss vdd vdd fb7 sky130_fd_sc_hd__buf_2
+* fine DAC, 64 at rest and 255 at the end of a 1023 search
+Xbfb7 fine_src vss vss vdd vdd fb7 sky130_fd_sc_hd__buf_2
 Xbfb6 high vss vss vdd vdd fb6 sky130_fd_sc_hd__buf_2
-Xbfb5 low vss vss vdd vdd fb5 sky130_fd_sc_hd__buf_2
-Xbfb4 low vss vss vdd vdd fb4 sky130_fd_sc_hd__buf_2
-Xbfb3 low vss vss vdd vdd fb3 sky130_fd_sc_hd__buf_2
-Xbfb2 low vss vss vdd vdd fb2 sky130_fd_sc_hd__buf_2
-Xbfb1 low vss vss vdd vdd fb1 sky130_fd_sc_hd__buf_2
-Xbfb0 low vss vss vdd vdd fb0 sky130_fd_sc_hd__buf_2
+Xbfb5 fine_src vss vss vdd vdd fb5 sky130_fd_sc_hd__buf_2
+Xbfb4 fine_src vss vss vdd vdd fb4 sky130_fd_sc_hd__buf_2
+Xbfb3 fine_src vss vss vdd vdd fb3 sky130_fd_sc_hd__buf_2
+Xbfb2 fine_src vss vss vdd vdd fb2 sky130_fd_sc_hd__buf_2
+Xbfb1 fine_src vss vss vdd vdd fb1 sky130_fd_sc_hd__buf_2
+Xbfb0 fine_src vss vss vdd vdd fb0 sky130_fd_sc_hd__buf_2
 
 * the analog core itself, with its estimated wires
 .include $ROOT/spice/comparator.spice
@@ -82,7 +86,7 @@ save v(vin) v(vin_src) v(vref) v(vref_src) v(vdd) v(vss) v(sample) v(boost) v(re
 * Trapezoidal integration rang on the floating cascode midpoints of sample_gate and left one
 * at 2.8 V, above every node around it. Gear integration with a 0.2 ns step limit does not.
 option method=gear
-tran 0.5n 13u 0 0.2n
+tran 0.5n 16u 0 0.2n
 
 wrdata gate_stress.txt v(vin) v(vin_src) v(vref) v(vref_src) v(vdd) v(vss) v(sample) v(boost) v(reset) v(cb2) v(cb1) v(cb0)
 + v(xcore.bc3) v(xcore.bc2) v(xcore.bc1) v(xcore.bc0) v(xcore.vtop) v(xcore.vhold) v(xcore.vx) v(xcore.vcm) i(vinsrc)

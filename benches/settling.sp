@@ -13,8 +13,9 @@ Rin vin_src vin 1k
 
 * controls as the logic drives them, cycles 0-4 acquire
 * Reset and vcm_en come on 500 ns before acquisition, later than the logic's cycle 17
-* (750 ns), which leaves the vcm source less time. The coarse bits sit at 000 before acquisition, so every plate starts on vss, and take the
-* mid-scale state 100 halfway through, while the coarse switches are off.
+* (750 ns), which leaves the vcm source less time. The coarse bits sit at 000 before
+* acquisition, so every plate starts on vss, and take the mid-scale state 100 halfway
+* through, while the coarse switches are off.
 Vsample sample_src 0 PULSE(0 {vdd} {ta} 2n 2n 1248n 10u)
 Vboost boost_src 0 PULSE(0 {vdd} {ta+250n} 2n 2n 998n 10u)
 Vreset reset_src 0 PULSE(0 {vdd} 0 2n 2n {ta+1248n} 10u)

@@ -84,8 +84,8 @@ and the logic takes ``cmp`` on the next rising edge.
      - Spare
      - ``data`` and ``valid`` update in cycle 17, the preamp is off, and the bootstrap
        capacitor recharges. ``reset`` and the vcm source come on in cycle 17, so vtop sits on
-       vcm before the plates return to mid-scale at the 17-18 edge and never lies below vss
-       when the reset switch closes. vx is held on vss in cycles 0 to 4 only, because the
+       vcm before the plates return to mid-scale at the 17-18 edge, and the reset switch
+       does not close over a vtop that an overrange input left below vss. vx is held on vss in cycles 0 to 4 only, because the
        fine bits on vx still fall at 17-18.
 
 Reset and power-down leave the logic in cycle 17 with ``sample`` low, where the bootstrap
@@ -360,10 +360,12 @@ bootstrapped NMOS gates then sit up to 2.91 V (ss_cold) and 3.32 V (ff_hot) abov
 substrate. Their channels are formed then, so the oxide holds about the capacitor's voltage
 from gate to channel. The gate-stress bench (``benches/gate_stress.sp``, extracted array,
 other cells as schematics) prints the largest voltage across any gate oxide of sample_gate,
-coarse_switch and reset_switch from the rise of ``reset`` in cycle 17 through acquisition and
-the sampling edge: gate to source and gate to drain at every instant, gate to bulk in
-accumulation only. Its inputs come in the order 1.2 V, vdd, 0.3 V below vss, so the last
-acquisition follows an overrange conversion. The limit is 1.95 V (*SkyWater SKY130 PDK*
+coarse_switch and reset_switch over each whole conversion, from its acquisition to the next
+one, so the conversion's own return to mid-scale and the reset after it count against its
+input: gate to source and gate to drain at every instant, gate to bulk in accumulation only.
+Its inputs come in the order 1.2 V, vdd, 0.3 V below vss, so the last acquisition follows an
+overrange conversion, and the first two end at code 1023 with every bit set, as the logic
+leaves them. The limit is 1.95 V (*SkyWater SKY130 PDK*
 documentation, Device Details, 1.8V NMOS FET, 1.8V low-VT NMOS FET and 1.8V PMOS FET,
 Operating Voltages where SPICE models are valid).
 
@@ -375,29 +377,31 @@ Operating Voltages where SPICE models are valid).
      - ss_cold (1.62 V)
      - ff_hot (1.98 V)
    * - 1.2 V (row ``gate_oxide_in_range``, tt and ss_cold)
+     - 1.99
+     - 1.79
+     - 2.18
+   * - vdd
+     - 1.99
+     - 1.79
+     - 2.18
+   * - 0.3 V below vss
      - 1.89
      - 1.74
      - 2.09
-   * - vdd
-     - 1.91
-     - 1.74
-     - 2.09
-   * - 0.3 V below vss
-     - 1.90
-     - 1.74
-     - 2.09
 
-Every input stays inside the limit at tt and ss_cold. The largest figures at tt are the
-terminator's vss switch as the plates return to mid-scale at the 17-18 edge, its plate
-kicked briefly below vss (1.91 V), and the coarse switches' delay-chain devices at the
-sampling edge (1.89 V). Several things keep every gate off vdd over the input. In cycle 0
-the input NMOS gates take about 0.87 vdd from the bootstrap capacitor by charge sharing
-(1.53 to 1.58 V at tt, 1.40 to 1.43 V at ss_cold). The start switches are high only while
-their source is on vss, or limited to vdd - Vth. The vref switches' gates rise only to
-vdd - Vth. Reset comes on in cycle 17, before vtop can be pushed below vss. At ff_hot the
-1.98 V supply is itself above 1.95 V, so every gate that is on exceeds the limit there. The
-row ``gate_oxide`` holds every input at every corner and stays open in ``signoff/pending``
-for ff_hot alone.
+Through acquisition and the sampling edge every input stays inside the limit at tt and
+ss_cold. Several things keep every gate off vdd over the input there. In cycle 0 the input
+NMOS gates take about 0.87 vdd from the bootstrap capacitor by charge sharing (1.53 to
+1.58 V at tt, 1.40 to 1.43 V at ss_cold). The start switches are high only while their
+source is on vss, or limited to vdd - Vth. The vref switches' gates rise only to vdd - Vth.
+Reset comes on in cycle 17, before vtop can be pushed below vss.
+
+The figure at tt is set at the end of a conversion instead. When a code-1023 conversion
+returns to mid-scale at the 17-18 edge, vtop steps down by about 0.5 V and kicks the
+terminator's bottom plate 0.19 V below vss for about a nanosecond, while its vss switch's
+gate sits at vdd: 1.99 V at tt. This happens for in-range inputs, so ``gate_oxide_in_range``
+is open at tt as well as ``gate_oxide``, and both are listed in ``signoff/pending``. At ff_hot
+the 1.98 V supply is itself above 1.95 V, so every gate that is on exceeds the limit there.
 
 Curves
 ------
@@ -421,8 +425,9 @@ Open items
 ----------
 
 The real-number model has a self-checking logic bench but no model bench for DNL and SNDR, so
-the model rows and the model's agreement with the transistors are open. The gate-oxide row
-is open at ff_hot alone, where the supply itself is above the limit (see above), and the offset at ff_hot stays above the 8 mV
+the model rows and the model's agreement with the transistors are open. Both gate-oxide rows
+are open at tt (the return to mid-scale after code 1023) and ``gate_oxide`` also at ff_hot,
+where the supply itself is above the limit (see above), and the offset at ff_hot stays above the 8 mV
 target that the design aims at, though inside the 12 mV row. The logic runs in d_cosim, so
 the power figures leave it out. ``signoff/pending`` lists every open row, cell and planted
 fault with its reason.

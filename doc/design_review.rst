@@ -260,8 +260,9 @@ First build
        cases and at 1.2 V.
      - The project row ``overrange`` (every clamp code exact at every corner), the row
        ``gate_oxide_in_range`` (1.2 V input, met at tt and ss_cold) and the row
-       ``gate_oxide`` (every input and corner: met at tt and ss_cold after the change of
-       the second overload review, open at ff_hot, where vdd is 1.98 V).
+       ``gate_oxide`` (every input and corner: met at ss_cold after the change of the second
+       overload review, open at tt from the return to mid-scale after code 1023 and at
+       ff_hot, where vdd is 1.98 V).
    * - B3
      - Hot top-plate leakage was argued, not shown. Leakage sets the smallest unit, and no
        run showed vtop's drift over a conversion at ff_hot.
@@ -401,7 +402,8 @@ and settling benches cover it.
      - serious
      - The vx device takes ``sample`` (cycles 0 to 4) instead of ``reset``. Both fall on
        the sampling edge, so vx is still released with vtop and vhold.
-     - Gate-stress bench (reset_switch's devices listed), convert bench.
+     - Gate-stress bench with the fine DAC returned at 17-18 as the logic does (vx falls
+       to -0.03 V at tt with its device off), convert bench.
    * - Q5
      - With its gate at vref the lvt vref switch leaks 0.49 uA per um at ff_hot: a
        code-dependent drop on vref and 3.9 uA in power-down.

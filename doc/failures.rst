@@ -78,7 +78,9 @@ Gate oxide with the input below vss
    the cycle-0 level from the bootstrap capacitor by charge sharing, fires the gate start
    switch only in cycle 0, limits the lift and bottom switches to vdd - Vth, drives the vref
    gates through a follower and asserts reset from cycle 17. The gate-stress bench then
-   gave 1.91 V at tt and 1.74 V at ss_cold. The items below were met on the way.
+   gave 1.91 V at tt and 1.74 V at ss_cold, with the fine DAC held at its zero. Returning
+   the fine DAC as the logic does later showed an end-of-conversion case at tt (below).
+   The items below were met on the way.
 
 Bootstrap capacitor drained in cycle 0
    With the precharge off through acquisition, the gate start switch on its limited level
@@ -112,6 +114,13 @@ Cycle-0 level too high at tt
    shared level rose to 0.915 vdd. The input NMOS then held 1.948 V with the input at -0.3 V.
    A 1.7 x 1.7 um MIM capacitor from the gate node to cbot brings the level to about
    0.87 vdd. It sits on cbot, so the lift keeps its charge.
+
+Plate below vss at the return to mid-scale (open)
+   Once the gate-stress bench set every fine bit at the end of a code-1023 search and
+   returned them at 17-18, as the logic does, and counted each conversion's own end against
+   its input, tt read 1.99 V for the 1.2 V input. The plates that fall at that edge step
+   vtop down by about 0.5 V, and the terminator's bottom plate, held on vss by a switch
+   whose gate is at vdd, is kicked 0.19 V below vss. ss_cold reads 1.79 V. Not mended yet.
 
 Low codes one LSB high at ss_cold (open)
    After the oxide change the convert bench at ss_cold read 61 for 60, 131 for 130 and 214

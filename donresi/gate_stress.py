@@ -17,9 +17,6 @@ INPUT_RESISTANCE = 1e3
 REFERENCE_RESISTANCE = 100.0
 BOOTSTRAP_TOP = "xcore.xsample.ctop"
 
-# The sampling edge's window ends this long after sample falls, once every gate has settled.
-AFTER_EDGE = 100e-9
-
 # Gate to bulk is counted only in accumulation (an NMOS gate below its bulk, a PMOS gate above
 # its well), where the accumulated surface sits at the bulk's potential and the whole voltage
 # lies across the oxide. Towards inversion the surface is pinned near the nearer diffusion's
@@ -220,22 +217,23 @@ def case_name(volts, vdd):
 
 
 def windows(waves, vdd):
-    """Each acquisition, from reset's rise before it to AFTER_EDGE past its sampling edge, named by its input."""
+    """Each conversion, from its acquisition's start to the next one's (the first from the run's
+    start, the last to its end), named by its input. A window so holds the conversion's own
+    return to mid-scale and the reset that follows it."""
     time = waves["time"]
     rises, falls = crossings(time, waves["v(sample)"], 0.5 * vdd)
-    reset_rises, _ = crossings(time, waves["v(reset)"], 0.5 * vdd)
     found = {}
-    for rise in rises:
+    for index, rise in enumerate(rises):
         later = falls[falls > rise]
         if not later.size:
             raise StressError(f"the acquisition from {rise:.4g} s has no sampling edge")
         edge = later[0]
-        earlier = reset_rises[reset_rises <= rise]
-        start = earlier[-1] if earlier.size else rise
+        start = time[0] if index == 0 else rise
+        end = rises[index + 1] if index + 1 < len(rises) else time[-1]
         name = case_name(float(np.interp(edge, time, waves["v(vin_src)"])), vdd)
         if name in found:
             raise StressError(f"two acquisitions at {name}")
-        found[name] = (edge, (time >= start) & (time <= edge + AFTER_EDGE))
+        found[name] = (edge, (time >= start) & ((time < end) if index + 1 < len(rises) else (time <= end)))
     missing = [name for name in ("1v2", "below_vss", "vdd") if name not in found]
     if missing:
         raise StressError(f"no acquisition at {', '.join(missing)}")
@@ -273,7 +271,7 @@ def main():
     subckts = read_subckts((run_dir / "cells.spice").read_text(), CELLS)
     devices, repeats = instances((run_dir / "run.sp").read_text(), subckts)
     vectors = sorted({v for d in devices for v in (d.d, d.g, d.s, d.b) if v != "0"})
-    waves = read_wrdata(run_dir / WAVES, [*vectors, "v(sample)", "v(reset)", "v(vin_src)", "v(vin)", "i(vinsrc)",
+    waves = read_wrdata(run_dir / WAVES, [*vectors, "v(sample)", "v(vin_src)", "v(vin)", "i(vinsrc)",
                                           "v(vref)", "v(vref_src)", f"v({BOOTSTRAP_TOP})"])
 
     print(f"gate_stress: {len(devices)} devices; {', '.join(repeats)} wired as earlier instances, left out")

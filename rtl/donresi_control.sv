@@ -63,7 +63,9 @@ module donresi_control (
 
     // Phase outputs, decoded from the next cycle
     // Reset comes on in cycle 17, before the plates return to mid-scale at
-    // 17->18, so vtop is on vcm then and never below vss when reset rises.
+    // 17->18, so vtop sits on vcm when they move. After an overrange input
+    // the mid-scale step would otherwise leave vtop below vss for reset to
+    // close over.
     always_ff @(posedge clk or negedge core_rst_n) begin
         if (!core_rst_n) begin
             sample    <= 1'b0;

@@ -119,17 +119,15 @@ def test_worst_names_device_and_pair_in_either_order():
         assert counted == pytest.approx((2.0, "second", "gate-drain"))
 
 
-def acquisitions(levels, vdd=1.8, reset_lead=0.75e-6):
+def acquisitions(levels, vdd=1.8):
     time = np.arange(0, 16e-6, 1e-9)
     sample = np.zeros_like(time)
-    reset = np.zeros_like(time)
     source = np.zeros_like(time)
     for index, level in enumerate(levels):
         start = 1e-6 + 5e-6 * index
         sample[(time >= start) & (time < start + 1.25e-6)] = vdd
-        reset[(time >= start - reset_lead) & (time < start + 1.25e-6)] = vdd
         source[time >= start - 2.5e-6] = level
-    return {"time": time, "v(sample)": sample, "v(reset)": reset, "v(vin_src)": source}
+    return {"time": time, "v(sample)": sample, "v(vin_src)": source}
 
 
 def test_windows_name_each_acquisition_by_its_input():
@@ -137,15 +135,17 @@ def test_windows_name_each_acquisition_by_its_input():
     assert list(found) == ["1v2", "vdd", "below_vss"]
     edge, window = found["below_vss"]
     assert edge == pytest.approx(12.25e-6, abs=2e-9)
-    assert window.sum() == pytest.approx(2100, abs=2)
+    assert window.sum() == pytest.approx(5000, abs=2)
 
 
-def test_windows_start_where_reset_rises():
-    early = gate_stress.windows(acquisitions([1.2, 1.8, -0.3]), 1.8)["vdd"][1]
-    late = gate_stress.windows(acquisitions([1.2, 1.8, -0.3], reset_lead=0.0), 1.8)["vdd"][1]
+def test_windows_cover_each_conversion_to_the_next():
+    found = gate_stress.windows(acquisitions([1.2, 1.8, -0.3]), 1.8)
     time = np.arange(0, 16e-6, 1e-9)
-    assert time[early][0] == pytest.approx(5.25e-6, abs=2e-9)
-    assert time[late][0] == pytest.approx(6e-6, abs=2e-9)
+    first, second = time[found["1v2"][1]], time[found["vdd"][1]]
+    assert first[0] == 0.0
+    assert first[-1] == pytest.approx(6e-6 - 1e-9, abs=2e-9)
+    assert second[0] == pytest.approx(6e-6, abs=2e-9)
+    assert not np.any(found["1v2"][1] & found["vdd"][1])
 
 
 def test_windows_refuse_a_missing_or_unknown_input():

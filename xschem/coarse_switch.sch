@@ -130,7 +130,7 @@ C {lab_pin.sym} 980 780 0 0 {name=l95 lab=gate_n}
 C {lab_pin.sym} 1020 810 0 0 {name=l96 lab=vss}
 C {lab_pin.sym} 1020 780 0 0 {name=l97 lab=vss}
 T {bot may sit at vin up to 1.25 V while sampling, where the vref device stays off} 1060 770 0 0 0.2 0.2 {}
-T {logic PMOS are hvt: an off pfet_01v8 of L = 0.15 leaks 0.15 to 0.4 uA at ff, 125 C, which power-down cannot afford.} 0 -260 0 0 0.2 0.2 {}
+T {logic PMOS are hvt: an off pfet_01v8 of L = 0.15 leaks 0.15 to 0.4 uA at ff, 125 C, which power-down cannot afford} 0 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 60 0 0 {name=CD1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 30 0 0 {name=l202 lab=delay1}
 C {lab_pin.sym} 800 90 0 0 {name=l203 lab=vss}
@@ -144,7 +144,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 60 0 0 {name=CD4 model=cap_mim_m3_1 W=3 L
 C {lab_pin.sym} 1400 30 0 0 {name=l208 lab=delay4}
 C {lab_pin.sym} 1400 90 0 0 {name=l209 lab=vss}
 T {delay node loads, 18 fF each} 800 110 0 0 0.2 0.2 {}
-T {vref gate pull-up through a follower: high at vdd - Vth (about 1.0 V ss_cold, 1.3 V tt), so the vref device's oxide sees at most 1.6 V with bot 0.3 V below vss at tt} 1400 580 0 0 0.25 0.25 {}
+T {vref gate pull-up through a follower: high at vdd - Vth (1.03 V ss_cold, 1.34 V tt in acquisition), so the vref device holds 1.63 V with bot 0.3 V below vss at tt. The follower slows the off edge: 10 to 90% in 0.4 ns at tt and 1.3 ns at ss_cold, where gate_n is already past half way as gate_p starts, so vref and vss switches overlap for about 1 ns there (gate-stress bench)} 1400 580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 660 0 0 {name=MPH1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1420 630 0 0 {name=l300 lab=vdd}
 C {lab_pin.sym} 1380 660 0 0 {name=l301 lab=enable}

@@ -995,7 +995,7 @@ C {lab_pin.sym} 2820 -30 0 0 {name=l300 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2780 0 0 0 {name=l301 sig_type=std_logic lab=pre_off}
 C {lab_pin.sym} 2820 30 0 0 {name=l302 sig_type=std_logic lab=pre}
 C {lab_pin.sym} 2820 0 0 0 {name=l303 sig_type=std_logic lab=vdd}
-T {precharge off from sample rising until en has fallen, so cycle 0 takes its gate level from CB by sharing and no precharge current flows while the input gates close} 2840 40 0 0 0.2 0.2 {}
+T {precharge off from sample rising until en falls, so cycle 0 takes its gate level from CB by sharing. It turns on as the gate discharge starts} 2840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 400 0 0 {name=MNPB
 W=0.42
 L=0.15

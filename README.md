@@ -43,8 +43,8 @@ areas and estimated wire loads between the cells.
 | input_settling | ≤ 0.5 LSB, ss_cold, −40 and 125 C | 0.14 LSB | settling bench, extracted array | met |
 | power | ≤ 200 µW at tt | 77 µW, logic not included | power bench, extracted array | met |
 | powerdown_current (stretch) | ≤ 2 µA at 125 C | 0.73 µA at ff_hot, logic not included | powerdown bench, extracted array | met |
-| gate_oxide_in_range (project) | ≤ 1.95 V, 1.2 V input, tt and ss_cold | 1.89 V at tt, 1.74 V at ss_cold | gate-stress bench, extracted array | met |
-| gate_oxide (project) | ≤ 1.95 V, every input, every corner | 1.91 V at tt, 1.74 V at ss_cold, 2.09 V at ff_hot | gate-stress bench, extracted array | met at tt and ss_cold; open at ff_hot, where vdd is 1.98 V, in `signoff/pending` |
+| gate_oxide_in_range (project) | ≤ 1.95 V, 1.2 V input, tt and ss_cold | 1.99 V at tt, 1.79 V at ss_cold | gate-stress bench, extracted array | met at ss_cold; open at tt (return to mid-scale after code 1023), in `signoff/pending` |
+| gate_oxide (project) | ≤ 1.95 V, every input, every corner | 1.99 V at tt, 1.79 V at ss_cold, 2.18 V at ff_hot | gate-stress bench, extracted array | met at ss_cold; open at tt and ff_hot, in `signoff/pending` |
 | array_bit_weight (array) | ≤ 0.3 LSB at every corner | 0.119 LSB at tt, 0.102 at ss_cold, 0.140 at ff_hot | `signoff run signoff/array.toml`, extracted layout | met |
 | array_area (stretch) | reported | 8835.8 µm² (118.8 × 74.3 µm) | drawn array | reported |
 | model_dnl, model_missing_codes | ±0.9 LSB, no missing codes, 20 seeds | none | model bench | not built |
