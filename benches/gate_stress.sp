@@ -12,18 +12,18 @@ Vinsrc vin_src 0 PWL(0 1.2 {ta+period-2.5u} 1.2 {ta+period-2.45u} {vdd}
 + {ta+2*period-2.5u} {vdd} {ta+2*period-2.45u} -0.3)
 Rin vin_src vin 1k
 
-* controls as the logic drives them: acquisition in cycles 0-4, reset and vcm_en from cycle 17,
-* mid-scale (bit 2 set) from 17->18 to the sampling edge. The 1.2 V and vdd conversions end at
-* code 1023, so coarse bits 1 and 0 are set from cycle 6 and every fine bit from cycle 9, all
-* until 17->18, where the fine DAC returns to its zero (64) and pulls vx below vss. The -0.3 V
-* conversion stays at mid-scale, so no plate moves at its own 17->18 edge.
+* controls as the logic drives them: acquisition in cycles 0-4, reset and vcm_en from cycle 17.
+* The 1.2 V and vdd conversions end at code 1023: coarse bits 1 and 0 are set from cycle 6 until
+* the next acquisition's 0->1 edge, where they return to mid-scale (bit 2 set) with their
+* switches off; every fine bit is set from cycle 9 until 17->18, where the fine DAC returns to
+* its zero (64) and pulls vx below vss. The -0.3 V conversion stays at mid-scale.
 Vsample sample_src 0 PULSE(0 {vdd} {ta} 2n 2n 1248n {period})
 Vboost boost_src 0 PULSE(0 {vdd} {ta+250n} 2n 2n 998n {period})
 Vreset reset_src 0 PULSE(0 {vdd} {ta-750n} 2n 2n 1998n {period})
 Vvcmen vcm_en_src 0 PULSE(0 {vdd} {ta-750n} 2n 2n 1998n {period})
 Vpreamp preamp_src 0 PULSE(0 {vdd} {ta+1000n} 2n 2n 3248n {period})
-Vcb1 cb1_src 0 PWL(0 0 {ta+1500n} 0 {ta+1502n} {vdd} {ta+4500n} {vdd} {ta+4502n} 0
-+ {ta+period+1500n} 0 {ta+period+1502n} {vdd} {ta+period+4500n} {vdd} {ta+period+4502n} 0)
+Vcb1 cb1_src 0 PWL(0 0 {ta+1500n} 0 {ta+1502n} {vdd} {ta+period+250n} {vdd} {ta+period+252n} 0
++ {ta+period+1500n} 0 {ta+period+1502n} {vdd} {ta+2*period+250n} {vdd} {ta+2*period+252n} 0)
 Vfine fine_src 0 PWL(0 0 {ta+2250n} 0 {ta+2252n} {vdd} {ta+4500n} {vdd} {ta+4502n} 0
 + {ta+period+2250n} 0 {ta+period+2252n} {vdd} {ta+period+4500n} {vdd} {ta+period+4502n} 0)
 Vpd pd_src 0 0

@@ -64,7 +64,8 @@ and the logic takes ``cmp`` on the next rising edge.
      - Acquire
      - Input gates on, vtop and vhold on vcm, vx on vss, fine DAC at its zero (code 64).
        The NMOS gates sit at vdd in cycle 0 and are lifted to vin + vdd from cycle 1.
-       The preamp turns on in cycle 4.
+       The coarse register returns to mid-scale at the 0-1 edge, while its switches are
+       off and the plates sit on vin. The preamp turns on in cycle 4.
    * - edge 4-5
      - Sample
      - The reset switch opens first. The input gates open 2 to 6 ns after ``sample`` falls
@@ -84,9 +85,10 @@ and the logic takes ``cmp`` on the next rising edge.
      - Spare
      - ``data`` and ``valid`` update in cycle 17, the preamp is off, and the bootstrap
        capacitor recharges. ``reset`` and the vcm source come on in cycle 17, so vtop sits on
-       vcm before the plates return to mid-scale at the 17-18 edge, and the reset switch
-       does not close over a vtop that an overrange input left below vss. vx is held on vss in cycles 0 to 4 only, because the
-       fine bits on vx still fall at 17-18.
+       vcm before the fine DAC returns to its zero at the 17-18 edge, and the reset switch
+       does not close over a vtop that an overrange input left below vss. The coarse plates
+       keep the finished code until the next acquisition. vx is held on vss in cycles 0 to 4
+       only, because the fine bits on vx fall at 17-18.
 
 Reset and power-down leave the logic in cycle 17 with ``sample`` low, where the bootstrap
 capacitor is held on vdd, so it is charged when the first acquisition starts however long
@@ -377,31 +379,33 @@ Operating Voltages where SPICE models are valid).
      - ss_cold (1.62 V)
      - ff_hot (1.98 V)
    * - 1.2 V (row ``gate_oxide_in_range``, tt and ss_cold)
-     - 1.99
-     - 1.79
-     - 2.18
+     - 1.89
+     - 1.74
+     - 2.09
    * - vdd
-     - 1.99
-     - 1.79
-     - 2.18
+     - 1.89
+     - 1.74
+     - 2.09
    * - 0.3 V below vss
      - 1.89
      - 1.74
      - 2.09
 
-Through acquisition and the sampling edge every input stays inside the limit at tt and
-ss_cold. Several things keep every gate off vdd over the input there. In cycle 0 the input
+Every input stays inside the limit at tt and ss_cold, over the whole conversion. Several things keep every gate off vdd over the input there. In cycle 0 the input
 NMOS gates take about 0.87 vdd from the bootstrap capacitor by charge sharing (1.53 to
 1.58 V at tt, 1.40 to 1.43 V at ss_cold). The start switches are high only while their
 source is on vss, or limited to vdd - Vth. The vref switches' gates rise only to vdd - Vth.
 Reset comes on in cycle 17, before vtop can be pushed below vss.
 
-The figure at tt is set at the end of a conversion instead. When a code-1023 conversion
-returns to mid-scale at the 17-18 edge, vtop steps down by about 0.5 V and kicks the
-terminator's bottom plate 0.19 V below vss for about a nanosecond, while its vss switch's
-gate sits at vdd: 1.99 V at tt. This happens for in-range inputs, so ``gate_oxide_in_range``
-is open at tt as well as ``gate_oxide``, and both are listed in ``signoff/pending``. At ff_hot
-the 1.98 V supply is itself above 1.95 V, so every gate that is on exceeds the limit there.
+The coarse plates do not move at the end of a conversion: they keep the finished code until
+the input gates take them, and the coarse register returns to mid-scale during acquisition.
+When every plate returned at the 17-18 edge, a code-1023 conversion stepped vtop down by
+about 0.5 V and kicked the terminator's bottom plate 0.19 V below vss under a gate at vdd
+(1.99 V at tt). The fine DAC alone still returns at 17-18. The largest figure at tt and ff_hot
+is now the coarse switches' first delay stage, whose output dips about 0.1 V below vss when
+``sample`` falls; at ss_cold it is a bootstrap device (MHC) as the lift starts in cycle 1. At ff_hot the 1.98 V supply is itself above 1.95 V, so every gate that is
+on exceeds the limit there, and ``gate_oxide`` stays open at that corner alone
+(``signoff/pending``).
 
 Curves
 ------
@@ -425,9 +429,8 @@ Open items
 ----------
 
 The real-number model has a self-checking logic bench but no model bench for DNL and SNDR, so
-the model rows and the model's agreement with the transistors are open. Both gate-oxide rows
-are open at tt (the return to mid-scale after code 1023) and ``gate_oxide`` also at ff_hot,
-where the supply itself is above the limit (see above), and the offset at ff_hot stays above the 8 mV
+the model rows and the model's agreement with the transistors are open. ``gate_oxide`` is
+open at ff_hot alone, where the supply itself is above the limit (see above), and the offset at ff_hot stays above the 8 mV
 target that the design aims at, though inside the 12 mV row. The logic runs in d_cosim, so
 the power figures leave it out. ``signoff/pending`` lists every open row, cell and planted
 fault with its reason.

@@ -260,9 +260,9 @@ First build
        cases and at 1.2 V.
      - The project row ``overrange`` (every clamp code exact at every corner), the row
        ``gate_oxide_in_range`` (1.2 V input, met at tt and ss_cold) and the row
-       ``gate_oxide`` (every input and corner: met at ss_cold after the change of the second
-       overload review, open at tt from the return to mid-scale after code 1023 and at
-       ff_hot, where vdd is 1.98 V).
+       ``gate_oxide`` (every input and corner: met at tt and ss_cold once the coarse plates
+       stopped moving at the end of a conversion, out of reach at ff_hot, where vdd is
+       1.98 V).
    * - B3
      - Hot top-plate leakage was argued, not shown. Leakage sets the smallest unit, and no
        run showed vtop's drift over a conversion at ff_hot.

@@ -115,19 +115,29 @@ Cycle-0 level too high at tt
    A 1.7 x 1.7 um MIM capacitor from the gate node to cbot brings the level to about
    0.87 vdd. It sits on cbot, so the lift keeps its charge.
 
-Plate below vss at the return to mid-scale (open)
+Plate below vss at the return to mid-scale
    Once the gate-stress bench set every fine bit at the end of a code-1023 search and
    returned them at 17-18, as the logic does, and counted each conversion's own end against
    its input, tt read 1.99 V for the 1.2 V input. The plates that fall at that edge step
    vtop down by about 0.5 V, and the terminator's bottom plate, held on vss by a switch
-   whose gate is at vdd, is kicked 0.19 V below vss. ss_cold reads 1.79 V. Not mended yet.
+   whose gate is at vdd, is kicked 0.19 V below vss. ss_cold read 1.79 V.
+   Three changes were run at tt. Returning the coarse register at 17-18 and the fine one at
+   18-19 halved the kick (1.91 V). Slowing the vss switches' turn-on with L = 1 or L = 2
+   pull-ups in their nor gates made it worse (2.10 and 2.26 V): the weak pull-up lets the
+   plate's swing couple onto the switch gate. The fix keeps the finished coarse code on the
+   plates until the next acquisition and returns the coarse register at 0-1, where its
+   switches are off and the plates sit on vin, so no coarse plate moves at the end of a
+   conversion. The fine DAC still returns at 17-18. Gate-stress bench, extracted array:
+   1.89 V at tt, 1.74 V at ss_cold, 2.09 V at ff_hot.
 
 Low codes one LSB high at ss_cold (open)
    After the oxide change the convert bench at ss_cold read 61 for 60, 131 for 130 and 214
    for 213, where it was exact before (the row allows 2 LSB). tt and ff_hot stay exact, and
    the settling bench at ss_cold gives 0.14 LSB as before. Two changes act on low inputs at
    ss_cold: the lift now starts from 0.87 vdd instead of vdd, and the precharge switch
-   turns on as the input gates close. Neither has been isolated yet.
+   turns on as the input gates close. Neither has been isolated yet. With the coarse plates
+   kept until the next acquisition, ss_cold reads 61 for 60, 214 for 213 and 256 for 255,
+   and 130 exactly.
 
 Comparator and bias
 -------------------

@@ -62,10 +62,10 @@ module donresi_control (
     end
 
     // Phase outputs, decoded from the next cycle
-    // Reset comes on in cycle 17, before the plates return to mid-scale at
-    // 17->18, so vtop sits on vcm when they move. After an overrange input
-    // the mid-scale step would otherwise leave vtop below vss for reset to
-    // close over.
+    // Reset comes on in cycle 17, before the fine DAC returns to its zero at
+    // 17->18, so vtop sits on vcm when its plates move. After an overrange input
+    // vtop ends low, and the step could otherwise take it below vss for reset
+    // to close over.
     always_ff @(posedge clk or negedge core_rst_n) begin
         if (!core_rst_n) begin
             sample    <= 1'b0;
@@ -108,7 +108,10 @@ module donresi_control (
 
     // Coarse and fine search
     // The fine register keeps its final value through cycle 17 and returns
-    // to the DAC zero at the 17->18 edge, together with the coarse register.
+    // to the DAC zero at the 17->18 edge. The coarse register keeps its code
+    // into acquisition and returns to mid-scale at 0->1, where its switches
+    // are off and the plates sit on vin, so that no coarse plate moves at the
+    // return.
     always_ff @(posedge clk or negedge core_rst_n) begin
         if (!core_rst_n) begin
             cbit  <= COARSE_MID;
@@ -134,10 +137,11 @@ module donresi_control (
                     valid <= 1'b1;
                 end
 
-                5'd17: begin
-                    cbit <= COARSE_MID;
+                5'd17:
                     fbit <= FINE_ZERO;
-                end
+
+                5'd0:
+                    cbit <= COARSE_MID;
 
                 default: ;
             endcase

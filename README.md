@@ -36,15 +36,15 @@ areas and estimated wire loads between the cells.
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
 | conversion_typical | ≤ 2 LSB at tt | 0 LSB (all thirteen conversions exact) | convert bench, extracted array | met |
-| conversion | ≤ 2 LSB at every corner, extracted array | 0 LSB at tt, ss_cold and ff_hot | convert bench, extracted array | met |
+| conversion | ≤ 2 LSB at every corner, extracted array | 0 LSB at tt and ff_hot, 1 LSB at ss_cold (60, 213 and 255 read one code high) | convert bench, extracted array | met |
 | overrange (project) | 0 clamp misses | 0 at tt, ss_cold and ff_hot (1.25 V, 0.3 V below vss, vdd) | convert bench, extracted array | met |
 | offset | \|mean\| + 3σ ≤ 12 mV, 20 seeds | 7.05 mV at tt in CI; 6.54 mV at ss_cold and 8.83 mV at ff_hot | offset bench, extracted array; other corners by `make offset-corners` | met; ff_hot above the 8 mV design target (three attempts recorded) |
 | comparator_delay | ≤ 20 ns at 1.2 mV, ss_cold, −40 and 125 C | 9.2 ns (3.3 ns before the offset resize) | comparator bench, extracted array as its load | met |
 | input_settling | ≤ 0.5 LSB, ss_cold, −40 and 125 C | 0.14 LSB | settling bench, extracted array | met |
 | power | ≤ 200 µW at tt | 77 µW, logic not included | power bench, extracted array | met |
 | powerdown_current (stretch) | ≤ 2 µA at 125 C | 0.73 µA at ff_hot, logic not included | powerdown bench, extracted array | met |
-| gate_oxide_in_range (project) | ≤ 1.95 V, 1.2 V input, tt and ss_cold | 1.99 V at tt, 1.79 V at ss_cold | gate-stress bench, extracted array | met at ss_cold; open at tt (return to mid-scale after code 1023), in `signoff/pending` |
-| gate_oxide (project) | ≤ 1.95 V, every input, every corner | 1.99 V at tt, 1.79 V at ss_cold, 2.18 V at ff_hot | gate-stress bench, extracted array | met at ss_cold; open at tt and ff_hot, in `signoff/pending` |
+| gate_oxide_in_range (project) | ≤ 1.95 V, 1.2 V input, tt and ss_cold | 1.89 V at tt, 1.74 V at ss_cold | gate-stress bench, extracted array | met |
+| gate_oxide (project) | ≤ 1.95 V, every input, every corner | 1.89 V at tt, 1.74 V at ss_cold, 2.09 V at ff_hot | gate-stress bench, extracted array | met at tt and ss_cold; out of reach at ff_hot, where the 1.98 V supply is above the limit, in `signoff/pending` |
 | array_bit_weight (array) | ≤ 0.3 LSB at every corner | 0.119 LSB at tt, 0.102 at ss_cold, 0.140 at ff_hot | `signoff run signoff/array.toml`, extracted layout | met |
 | array_area (stretch) | reported | 8835.8 µm² (118.8 × 74.3 µm) | drawn array | reported |
 | model_dnl, model_missing_codes | ±0.9 LSB, no missing codes, 20 seeds | none | model bench | not built |
