@@ -300,8 +300,9 @@ input below vss gives 0 and an input above 1.2 V gives 1023, and the conversion 
 not affected. The convert bench converts 1.25 V, 0.3 V below vss and vdd, each through the
 1 kOhm source and each followed by an ordinary level, and the project's ``overrange`` row
 holds every such conversion at its end code. At tt, ss_cold and ff_hot all three gave their
-end code and the levels right after them (codes 60, 980 and 130) came out exact (convert
-bench in ``signoff run``, extracted array, other cells as schematics).
+end code. The levels right after them (codes 60, 980 and 130) came out exact at tt and
+ff_hot; at ss_cold 60 read 61, as it does after an in-range level there (convert bench, one
+``signoff sim`` a corner, extracted array, other cells as schematics).
 
 Below vss the n+ diffusions on the input side sit 0.3 V below the substrate: the vin
 terminals of the input NMOS gates and of the bootstrap's input device, and during
@@ -313,7 +314,7 @@ does not clamp through 1 kOhm and stays within 0.6 mV of its source.
 Above vref the bottom plates follow the input through acquisition. The coarse switches'
 vref devices (lvt PMOS in wells tied to vref) have their gates at vdd - Vth, so once the
 plates rise past that level by a threshold the devices conduct from the plates into vref:
-40 uA at tt, 21 uA at ss_cold and 75 uA at ff_hot from the 1 kOhm source. The current leaves
+42 uA at tt, 21 uA at ss_cold and 79 uA at ff_hot from the 1 kOhm source. The current leaves
 through vref and lifts it by up to 8 mV during that acquisition (convert bench). The
 schematic has no parasitic PNP, so all of it reaches vref here. On silicon part of it will
 go to the substrate. Once the input gates turn off at the sampling edge most of the current
@@ -335,19 +336,19 @@ the one after it are unaffected.
    * - Current out of the pin, acquisition and conversion
      - 14 and 6 nA
      - under 2 nA
-     - 0.69 and 0.61 uA
+     - 0.69 and 0.60 uA
    * - Pin with its source at vdd, end of acquisition
-     - 1.760 V
+     - 1.758 V
      - 1.599 V
-     - 1.905 V
+     - 1.901 V
    * - Current into the pin, acquisition and conversion
-     - 40 and 0.15 uA
+     - 42 and 0.15 uA
      - 21 uA and 8.2 nA
-     - 75 and 1.8 uA
+     - 79 and 1.8 uA
    * - Bootstrap top plate at vin = vdd
-     - 3.18 V
-     - 2.91 V
-     - 3.32 V
+     - 3.22 V
+     - 2.93 V
+     - 3.33 V
    * - Codes of -0.3 V and the level after it
      - 0, 980
      - 0, 980
@@ -358,7 +359,7 @@ the one after it are unaffected.
      - 1023, 130
 
 At vin = vdd the bootstrap capacitor's top plate is the highest voltage in the design. The
-bootstrapped NMOS gates then sit up to 2.91 V (ss_cold) and 3.32 V (ff_hot) above the
+bootstrapped NMOS gates then sit up to 2.93 V (ss_cold) and 3.33 V (ff_hot) above the
 substrate. Their channels are formed then, so the oxide holds about the capacitor's voltage
 from gate to channel. The gate-stress bench (``benches/gate_stress.sp``, extracted array,
 other cells as schematics) prints the largest voltage across any gate oxide of sample_gate,
