@@ -9,9 +9,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := sample_gate coarse_switch fine_switch reset_switch cap_array preamp strongarm bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist logic layout figures test check run signoff pending ron-sweep leakage crossings offset-corners offset-blocks clean
+.PHONY: all netlist logic layout model figures test check run signoff pending ron-sweep leakage crossings offset-corners offset-blocks clean
 
-all: netlist logic layout
+all: netlist logic layout model
 
 # leaf cells
 netlist: $(NETLISTS)
@@ -44,6 +44,17 @@ doc/figures/cap_array.png: build/layout/cap_array.gds scripts/plot_layout.py
 include logic/Makefile.inc
 
 logic: $(LOGIC_LIBRARY)
+
+# real-number model and its testbench, for the model and convert benches
+MODEL_SOURCES := model/donresi_model_tb.sv model/donresi_model.sv rtl/donresi_control.sv rtl/donresi_combine.sv
+MODEL_BINARY := build/model/Vdonresi_model_tb
+
+model: $(MODEL_BINARY)
+
+$(MODEL_BINARY): $(MODEL_SOURCES)
+	rm -rf build/model
+	verilator --binary --timing -sv --top-module donresi_model_tb -Mdir build/model --build-jobs 2 $(MODEL_SOURCES) > build/model.log 2>&1 || { tail -20 build/model.log; exit 1; }
+	test -x $@
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import codes
+from . import blocks, codes, model
 from .levels import read_levels
 from .waves import read_wrdata
 
@@ -241,6 +241,22 @@ def main():
     print(f"offset_lsb = {offset}")
     print(f"worst_signed_lsb = {worst}")
     print(f"error_lsb = {abs(worst)}")
+
+    # model on the same levels, parameters from this corner's block runs
+    try:
+        work = run_dir / "model"
+        work.mkdir(exist_ok=True)
+        parameters = model.model_parameters(blocks.run_blocks(work), 1, False)
+        predicted = model.run_model(work, "levels", parameters, [conversion.volts for conversion in conversions])
+    except (blocks.BlockError, model.ModelError, ValueError, OSError) as error:
+        print(f"convert: model comparison failed: {error}", file=sys.stderr)
+        return 1
+    for conversion, code in zip(conversions, predicted):
+        print(f"model_{conversion.label} = {code}")
+    differences = [model_code - code for conversion, code, model_code in zip(conversions, results, predicted)
+                   if conversion.role == "level"]
+    print(f"model_diff_signed_lsb = {max(differences, key=abs)}")
+    print(f"model_diff_lsb = {max(abs(difference) for difference in differences)}")
     return 0
 
 

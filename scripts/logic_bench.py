@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = [ROOT / "rtl" / "donresi_control.sv", ROOT / "rtl" / "donresi_combine.sv"]
 MODEL = ROOT / "model" / "donresi_model.sv"
-MODEL_TB = ROOT / "tests" / "logic" / "model_tb.sv"
+MODEL_TB = ROOT / "model" / "donresi_model_tb.sv"
 RESET_TB = ROOT / "tests" / "logic" / "reset_tb.sv"
 COSIM = ROOT / "rtl" / "donresi_cosim.v"
 IDEAL = ROOT / "tests" / "cases" / "model_ideal.txt"
@@ -107,11 +107,11 @@ def model_bench(work, parameters):
     inputs = work / "levels.txt"
     inputs.write_text("".join(f"{vin:.12f}\n" for vin, _ in cases))
 
-    run(["verilator", "--binary", "--timing", "-sv", "--top-module", "model_tb",
+    run(["verilator", "--binary", "--timing", "-sv", "--top-module", "donresi_model_tb",
          "-Mdir", work / "model_obj", "--build-jobs", "2",
          MODEL_TB, MODEL, *RTL], work)
     plusargs = [f"+{name}={value:.12g}" for name, value in sorted(parameters.items())]
-    output = run([work / "model_obj" / "Vmodel_tb", f"+inputs={inputs}", *plusargs], work)
+    output = run([work / "model_obj" / "Vdonresi_model_tb", f"+inputs={inputs}", "+power_down_after=100", *plusargs], work)
     codes = parse_codes(output, len(cases))
 
     failures = 0

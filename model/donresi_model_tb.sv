@@ -1,9 +1,7 @@
 // Model testbench: converts the levels of +inputs=FILE and prints each code
 `timescale 1ns / 1ps
 
-module model_tb;
-
-    localparam int POWER_DOWN_AFTER = 100;
+module donresi_model_tb;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -21,6 +19,7 @@ module model_tb;
     string path;
     int file;
     int count;
+    int power_down_after = -1;
 
     initial begin
         if (!$value$plusargs("inputs=%s", path)) begin
@@ -39,6 +38,8 @@ module model_tb;
             $display("error: no levels in %s", path);
             $fatal(1);
         end
+
+        void'($value$plusargs("power_down_after=%d", power_down_after));
 
         vin = levels[0];
         repeat (3) @(posedge clk);
@@ -61,7 +62,7 @@ module model_tb;
             @(negedge clk);
 
             // Power-down in the middle of one acquisition
-            if (index == POWER_DOWN_AFTER) begin
+            if (index == power_down_after) begin
                 repeat (4) @(negedge clk);
                 pd = 1'b1;
                 repeat (8) @(negedge clk);

@@ -1,0 +1,102 @@
+"""Model bench: block runs at this corner and sample, then the real-number model on a ramp and a sine."""
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from . import blocks, linearity, record, spectrum
+from .codes import FULL_SCALE
+
+ROOT = Path(__file__).resolve().parent.parent
+BINARY = ROOT / "build" / "model" / "Vdonresi_model_tb"
+
+# ramp for DNL, noise off
+RAMP_HITS = 32
+RAMP_MARGIN = 16
+
+# sine for SNDR, noise on
+SINE_POINTS = 4096
+SAMPLE_RATE = 200e3
+SINE_TARGET = 99e3
+SINE_DBFS = -0.5
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def ramp(vref):
+    """Uniform ramp from RAMP_MARGIN LSB below code 0 to as far above code 1023."""
+    lsb = vref / FULL_SCALE
+    points = RAMP_HITS * (FULL_SCALE + 2 * RAMP_MARGIN)
+    low = -RAMP_MARGIN * lsb
+    step = (FULL_SCALE + 2 * RAMP_MARGIN) * lsb / points
+    return [low + (index + 0.5) * step for index in range(points)]
+
+
+def sine(vref, cycles):
+    amplitude = 0.5 * vref * 10 ** (SINE_DBFS / 20)
+    return [0.5 * vref + amplitude * math.sin(2 * math.pi * cycles * index / SINE_POINTS)
+            for index in range(SINE_POINTS)]
+
+
+def run_model(work, name, parameters, levels):
+    """Convert levels with the model; returns the codes."""
+    if not BINARY.is_file():
+        raise ModelError(f"no model binary {BINARY}; run make model")
+    inputs = work / f"{name}_levels.txt"
+    inputs.write_text("".join(f"{level:.12f}\n" for level in levels))
+    plusargs = [f"+{key}={value:.12g}" for key, value in sorted(parameters.items())]
+    result = subprocess.run([str(BINARY), f"+inputs={inputs}", *plusargs],
+                            cwd=work, capture_output=True, text=True)
+    output = work / f"{name}.txt"
+    output.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ModelError(f"model run {name} exited with {result.returncode}, see {output}")
+    _, codes = record.read_record(output)
+    if len(codes) != len(levels):
+        raise ModelError(f"model run {name} gave {len(codes)} codes for {len(levels)} levels")
+    return codes
+
+
+def model_parameters(measured, seed, noise):
+    parameters = dict(measured)
+    parameters["seed"] = seed
+    parameters["ktc_noise"] = 1 if noise else 0
+    if not noise:
+        parameters["noise_rms"] = 0.0
+    return parameters
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model_run")).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    seed = int(os.environ.get("SIGNOFF_SEED", "0") or 0) + 1
+    try:
+        measured = blocks.run_blocks(work)
+        for name, value in sorted(measured.items()):
+            print(f"{name} = {value:.6g}")
+        vref = measured["vref"]
+
+        # DNL and missing codes
+        codes = run_model(work, "ramp", model_parameters(measured, seed, False), ramp(vref))
+        transfer = linearity.code_density(codes)
+        print(f"dnl_lsb = {transfer.worst_dnl:.4f}")
+        print(f"dnl_code = {transfer.worst_dnl_code}")
+        print(f"inl_lsb = {transfer.worst_inl:.4f}")
+        print(f"missing_codes = {len(transfer.missing)}")
+
+        # SNDR near Nyquist
+        cycles = spectrum.coherent_cycles(SINE_POINTS, SAMPLE_RATE, SINE_TARGET)
+        codes = run_model(work, "sine", model_parameters(measured, seed, True), sine(vref, cycles))
+        print(f"sine_frequency_khz = {cycles * SAMPLE_RATE / SINE_POINTS / 1e3:.4f}")
+        print(f"sndr_db = {spectrum.sndr_db(codes, cycles):.3f}")
+    except (blocks.BlockError, ModelError, ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
