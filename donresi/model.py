@@ -54,7 +54,7 @@ def run_model(work, name, parameters, levels):
     output.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise ModelError(f"model run {name} exited with {result.returncode}, see {output}")
-    _, codes = record.read_record(output)
+    _, codes = record.read(output)
     if len(codes) != len(levels):
         raise ModelError(f"model run {name} gave {len(codes)} codes for {len(levels)} levels")
     return codes
@@ -81,17 +81,20 @@ def main():
 
         # DNL and missing codes
         codes = run_model(work, "ramp", model_parameters(measured, seed, False), ramp(vref))
-        transfer = linearity.code_density(codes)
-        print(f"dnl_lsb = {transfer.worst_dnl:.4f}")
+        transfer = linearity.linearity(codes)
+        print(f"dnl_lsb = {abs(transfer.worst_dnl):.4f}")
+        print(f"dnl_signed_lsb = {transfer.worst_dnl:.4f}")
         print(f"dnl_code = {transfer.worst_dnl_code}")
-        print(f"inl_lsb = {transfer.worst_inl:.4f}")
+        print(f"inl_lsb = {abs(transfer.worst_inl):.4f}")
         print(f"missing_codes = {len(transfer.missing)}")
 
         # SNDR near Nyquist
         cycles = spectrum.coherent_cycles(SINE_POINTS, SAMPLE_RATE, SINE_TARGET)
         codes = run_model(work, "sine", model_parameters(measured, seed, True), sine(vref, cycles))
         print(f"sine_frequency_khz = {cycles * SAMPLE_RATE / SINE_POINTS / 1e3:.4f}")
-        print(f"sndr_db = {spectrum.sndr_db(codes, cycles):.3f}")
+        result = spectrum.sndr(codes, cycles)
+        print(f"sndr_db = {result.sndr_db:.3f}")
+        print(f"enob = {result.enob:.3f}")
     except (blocks.BlockError, ModelError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
