@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
-"""Draws the datasheet figures from a convert run and the recorded on-resistance sweep.
+"""Draws the datasheet figures from a convert run, a model run and the recorded on-resistance sweep.
 
-Usage: plot_figures.py CONVERT_RUN_FOLDER
+Usage: plot_figures.py CONVERT_RUN_FOLDER MODEL_RUN_FOLDER
 """
 import re
 import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -15,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from donresi import convert  # noqa: E402
+from donresi import convert, linearity, model, record, spectrum  # noqa: E402
 from donresi.waves import read_wrdata  # noqa: E402
 
 FIGURES = ROOT / "doc" / "figures"
@@ -63,10 +64,51 @@ def ron_plot():
     figure.savefig(FIGURES / "input_ron_ss_cold.png")
 
 
+def linearity_plot(run_folder, label):
+    _, codes = record.read(Path(run_folder) / "ramp.txt")
+    transfer = linearity.linearity(codes)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4), dpi=100, sharex=True)
+    upper.plot(transfer.dnl, linewidth=0.6)
+    upper.set_ylabel("DNL (LSB)")
+    lower.plot(transfer.inl, linewidth=0.6)
+    lower.set_ylabel("INL (LSB)")
+    lower.set_xlabel("code")
+    for axis in (upper, lower):
+        axis.grid(alpha=0.3)
+    upper.set_title(f"Model DNL and INL, {label} (model bench)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(FIGURES / "dnl_inl_tt.png")
+
+
+def spectrum_plot(run_folder, label):
+    _, codes = record.read(Path(run_folder) / "sine.txt")
+    cycles = spectrum.coherent_cycles(model.SINE_POINTS, model.SAMPLE_RATE, model.SINE_TARGET)
+    result = spectrum.sndr(codes, cycles)
+
+    # power of each bin against a full-scale sine's
+    values = np.asarray(codes, dtype=float)
+    bins = np.abs(np.fft.rfft(values - values.mean())) ** 2
+    full_scale = (len(values) * 512 / 2) ** 2
+    frequency = np.arange(len(bins)) * model.SAMPLE_RATE / len(values) / 1e3
+    figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
+    axis.plot(frequency[1:], 10 * np.log10(bins[1:] / full_scale + 1e-20), linewidth=0.5)
+    axis.set_xlabel("frequency (kHz)")
+    axis.set_ylabel("dBFS")
+    axis.set_ylim(-130, 5)
+    axis.grid(alpha=0.3)
+    axis.set_title(f"Model spectrum near Nyquist, {label}, SNDR {result.sndr_db:.1f} dB (model bench)",
+                   fontsize=9)
+    figure.tight_layout()
+    figure.savefig(FIGURES / "spectrum_tt.png")
+
+
 def main():
     FIGURES.mkdir(parents=True, exist_ok=True)
     conversion_plot(sys.argv[1])
     ron_plot()
+    label = Path(sys.argv[2]).name.replace("_", " ")
+    linearity_plot(sys.argv[2], label)
+    spectrum_plot(sys.argv[2], label)
 
 
 if __name__ == "__main__":
