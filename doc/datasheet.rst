@@ -234,7 +234,7 @@ Blocks
        precharge is off through acquisition, so in cycle 0 the NMOS gates take about
        0.87 vdd from it by charge sharing, and the lift starts from there. The PMOS gates,
        the lift's start switch and the bottom switch rise only to vdd - Vth, and the gate
-       start switch is high in cycle 0 only, so no gate sits at vdd over an input below vss. The input path measures 0.35 to 0.61 kOhm over 0 to 1.2 V at ss_cold.
+       start switch is high in cycle 0 only, so no gate sits at vdd over an input below vss. The input path measures 0.43 to 0.52 kOhm over 0 to 1.2 V at ss_cold and -40 C, and 0.62 to 0.72 kOhm at 125 C (``make ron-sweep``, switches as schematics).
    * - coarse_switch
      - Bottom-plate switch for 8 units (lvt PMOS to vref, NMOS to vss). The PMOS gate
        rises to vdd - Vth through a follower. It stays off until
@@ -414,7 +414,7 @@ Curves
 .. figure:: figures/conversion_tt.png
 
    vtop - vhold through the mid-scale conversion of the convert bench at tt, extracted array,
-   from a ``signoff run``.
+   from ``signoff sim`` of that bench.
    The coarse decisions in cycles 5 to 7 and the fine search from 128 in cycles 9 to 16 show
    as steps that halve towards zero. The preamp turns off in cycle 17.
 

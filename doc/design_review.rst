@@ -241,9 +241,9 @@ First build
        comparator fell to 1.03 mV at every corner, and the converter, on the extracted
        array, to 7.32 mV at tt, 7.12 mV at ss_cold and 8.73 mV at ff_hot. Attempts 2 (a
        larger preamp pair) and 3 (larger preamp loads) gave 9.41 and 8.63 mV at ff_hot.
-       Attempt 1 is kept. With the final input path, ``make offset-corners`` gives 7.05 mV
-       at tt, 6.54 mV at ss_cold and 8.83 mV at ff_hot: ff_hot stays 0.83 mV above the 8 mV
-       target, with 3.2 mV to the row's 12 mV.
+       Attempt 1 is kept. With the final input path, ``make offset-corners`` gives 6.95 mV
+       at tt, 6.95 mV at ss_cold and 8.30 mV at ff_hot: ff_hot stays 0.30 mV above the 8 mV
+       target, with 3.7 mV to the row's 12 mV.
      - The ``offset`` row at every corner in CI, ``make offset-corners``
        (``doc/runs/offset_corners.txt``), ``make offset-blocks``
        (``doc/runs/offset_blocks.txt``) and the attempt records

@@ -38,7 +38,7 @@ areas and estimated wire loads between the cells.
 | conversion_typical | ≤ 2 LSB at tt | 0 LSB (all thirteen conversions exact) | convert bench, extracted array | met |
 | conversion | ≤ 2 LSB at every corner, extracted array | 0 LSB at tt and ff_hot, 1 LSB at ss_cold (60, 213 and 255 read one code high) | convert bench, extracted array | met |
 | overrange (project) | 0 clamp misses | 0 at tt, ss_cold and ff_hot (1.25 V, 0.3 V below vss, vdd) | convert bench, extracted array | met |
-| offset | \|mean\| + 3σ ≤ 12 mV, 20 seeds | 7.05 mV at tt in CI; 6.54 mV at ss_cold and 8.83 mV at ff_hot | offset bench, extracted array; other corners by `make offset-corners` | met; ff_hot above the 8 mV design target (three attempts recorded) |
+| offset | \|mean\| + 3σ ≤ 12 mV, 20 seeds | 6.95 mV at tt, 6.95 mV at ss_cold and 8.30 mV at ff_hot (`make offset-corners`) | offset bench, extracted array; other corners by `make offset-corners` | met; ff_hot above the 8 mV design target (three attempts recorded) |
 | comparator_delay | ≤ 20 ns at 1.2 mV, ss_cold, −40 and 125 C | 9.2 ns (3.3 ns before the offset resize) | comparator bench, extracted array as its load | met |
 | input_settling | ≤ 0.5 LSB, ss_cold, −40 and 125 C | 0.14 LSB | settling bench, extracted array | met |
 | power | ≤ 200 µW at tt | 77 µW, logic not included | power bench, extracted array | met |
@@ -60,7 +60,7 @@ is an estimate from `.noise`, about 0.12 mV rms at vtop at tt on the schematic, 
 ngspice's devices are silent in a transient. At the three crossings recorded in
 `doc/runs/crossings.txt` (`make crossings`, extracted array) every row above still holds:
 every conversion within 1 LSB, comparator delay at most 10.0 ns, settling error at most
-0.17 LSB, power-down current at most 0.73 µA. The offset attempts are in
+0.17 LSB, power-down current at most 1.42 µA. That figure comes from ff transistors at 1.62 V and 125 C, where about 1 µA leaves vref through the coarse switches' vref devices, whose gates the follower lifts only to about vref there. The offset attempts are in
 `doc/runs/offset_attempt_*.txt`, the block runs in `doc/runs/offset_blocks.txt` and the
 top-plate leakage in `doc/runs/leakage_ff_hot.txt`. What is still open, and why, is listed in
 `signoff/pending`, which CI prints at the end of every run.
@@ -92,8 +92,9 @@ Measured on the 8-core development machine: the convert bench, with the extracte
 thirteen conversions, takes about 5 minutes a corner on one core (293 to 303 s of wall time
 with every core busy), and one whole `.ci/run` took 6.1 minutes of wall time and 38
 CPU-minutes, so a 2-core machine needs about 20 minutes for it. The make targets outside CI
-took: `make offset-corners` 30 CPU-minutes (6 parallel runs, 6 minutes), `make crossings`
-27 CPU-minutes, `make leakage` 1.2 minutes.
+took: `make offset-corners` 38 CPU-minutes (4 parallel runs, 10.5 minutes), `make crossings`
+16 minutes of wall time with 4 parallel runs on a shared machine (its CPU time was not
+recorded), `make leakage` 1.2 minutes.
 
 ## Layout of the repository
 
