@@ -64,7 +64,8 @@ and the logic takes ``cmp`` on the next rising edge.
      - Acquire
      - Input gates on, vtop and vhold on vcm, vx on vss, fine DAC at its zero (code 64).
        The NMOS gates sit at vdd in cycle 0 and are lifted to vin + vdd from cycle 1.
-       The preamp turns on in cycle 4.
+       The coarse register returns to mid-scale at the 0-1 edge, while its switches are
+       off and the plates sit on vin. The preamp turns on in cycle 4.
    * - edge 4-5
      - Sample
      - The reset switch opens first. The input gates open 2 to 6 ns after ``sample`` falls
@@ -84,9 +85,10 @@ and the logic takes ``cmp`` on the next rising edge.
      - Spare
      - ``data`` and ``valid`` update in cycle 17, the preamp is off, and the bootstrap
        capacitor recharges. ``reset`` and the vcm source come on in cycle 17, so vtop sits on
-       vcm before the plates return to mid-scale at the 17-18 edge, and the reset switch
-       does not close over a vtop that an overrange input left below vss. vx is held on vss in cycles 0 to 4 only, because the
-       fine bits on vx still fall at 17-18.
+       vcm before the fine DAC returns to its zero at the 17-18 edge, and the reset switch
+       does not close over a vtop that an overrange input left below vss. The coarse plates
+       keep the finished code until the next acquisition. vx is held on vss in cycles 0 to 4
+       only, because the fine bits on vx fall at 17-18.
 
 Reset and power-down leave the logic in cycle 17 with ``sample`` low, where the bootstrap
 capacitor is held on vdd, so it is charged when the first acquisition starts however long
@@ -232,7 +234,7 @@ Blocks
        precharge is off through acquisition, so in cycle 0 the NMOS gates take about
        0.87 vdd from it by charge sharing, and the lift starts from there. The PMOS gates,
        the lift's start switch and the bottom switch rise only to vdd - Vth, and the gate
-       start switch is high in cycle 0 only, so no gate sits at vdd over an input below vss. The input path measures 0.35 to 0.61 kOhm over 0 to 1.2 V at ss_cold.
+       start switch is high in cycle 0 only, so no gate sits at vdd over an input below vss. The input path measures 0.43 to 0.52 kOhm over 0 to 1.2 V at ss_cold and -40 C, and 0.62 to 0.72 kOhm at 125 C (``make ron-sweep``, switches as schematics).
    * - coarse_switch
      - Bottom-plate switch for 8 units (lvt PMOS to vref, NMOS to vss). The PMOS gate
        rises to vdd - Vth through a follower. It stays off until
@@ -298,8 +300,9 @@ input below vss gives 0 and an input above 1.2 V gives 1023, and the conversion 
 not affected. The convert bench converts 1.25 V, 0.3 V below vss and vdd, each through the
 1 kOhm source and each followed by an ordinary level, and the project's ``overrange`` row
 holds every such conversion at its end code. At tt, ss_cold and ff_hot all three gave their
-end code and the levels right after them (codes 60, 980 and 130) came out exact (convert
-bench in ``signoff run``, extracted array, other cells as schematics).
+end code. The levels right after them (codes 60, 980 and 130) came out exact at tt and
+ff_hot; at ss_cold 60 read 61, as it does after an in-range level there (convert bench, one
+``signoff sim`` a corner, extracted array, other cells as schematics).
 
 Below vss the n+ diffusions on the input side sit 0.3 V below the substrate: the vin
 terminals of the input NMOS gates and of the bootstrap's input device, and during
@@ -311,7 +314,7 @@ does not clamp through 1 kOhm and stays within 0.6 mV of its source.
 Above vref the bottom plates follow the input through acquisition. The coarse switches'
 vref devices (lvt PMOS in wells tied to vref) have their gates at vdd - Vth, so once the
 plates rise past that level by a threshold the devices conduct from the plates into vref:
-40 uA at tt, 21 uA at ss_cold and 75 uA at ff_hot from the 1 kOhm source. The current leaves
+42 uA at tt, 21 uA at ss_cold and 79 uA at ff_hot from the 1 kOhm source. The current leaves
 through vref and lifts it by up to 8 mV during that acquisition (convert bench). The
 schematic has no parasitic PNP, so all of it reaches vref here. On silicon part of it will
 go to the substrate. Once the input gates turn off at the sampling edge most of the current
@@ -333,19 +336,19 @@ the one after it are unaffected.
    * - Current out of the pin, acquisition and conversion
      - 14 and 6 nA
      - under 2 nA
-     - 0.69 and 0.61 uA
+     - 0.69 and 0.60 uA
    * - Pin with its source at vdd, end of acquisition
-     - 1.760 V
+     - 1.758 V
      - 1.599 V
-     - 1.905 V
+     - 1.901 V
    * - Current into the pin, acquisition and conversion
-     - 40 and 0.15 uA
+     - 42 and 0.15 uA
      - 21 uA and 8.2 nA
-     - 75 and 1.8 uA
+     - 79 and 1.8 uA
    * - Bootstrap top plate at vin = vdd
-     - 3.18 V
-     - 2.91 V
-     - 3.32 V
+     - 3.22 V
+     - 2.93 V
+     - 3.33 V
    * - Codes of -0.3 V and the level after it
      - 0, 980
      - 0, 980
@@ -356,7 +359,7 @@ the one after it are unaffected.
      - 1023, 130
 
 At vin = vdd the bootstrap capacitor's top plate is the highest voltage in the design. The
-bootstrapped NMOS gates then sit up to 2.91 V (ss_cold) and 3.32 V (ff_hot) above the
+bootstrapped NMOS gates then sit up to 2.93 V (ss_cold) and 3.33 V (ff_hot) above the
 substrate. Their channels are formed then, so the oxide holds about the capacitor's voltage
 from gate to channel. The gate-stress bench (``benches/gate_stress.sp``, extracted array,
 other cells as schematics) prints the largest voltage across any gate oxide of sample_gate,
@@ -377,31 +380,33 @@ Operating Voltages where SPICE models are valid).
      - ss_cold (1.62 V)
      - ff_hot (1.98 V)
    * - 1.2 V (row ``gate_oxide_in_range``, tt and ss_cold)
-     - 1.99
-     - 1.79
-     - 2.18
+     - 1.89
+     - 1.74
+     - 2.09
    * - vdd
-     - 1.99
-     - 1.79
-     - 2.18
+     - 1.89
+     - 1.74
+     - 2.09
    * - 0.3 V below vss
      - 1.89
      - 1.74
      - 2.09
 
-Through acquisition and the sampling edge every input stays inside the limit at tt and
-ss_cold. Several things keep every gate off vdd over the input there. In cycle 0 the input
+Every input stays inside the limit at tt and ss_cold, over the whole conversion. Several things keep every gate off vdd over the input there. In cycle 0 the input
 NMOS gates take about 0.87 vdd from the bootstrap capacitor by charge sharing (1.53 to
 1.58 V at tt, 1.40 to 1.43 V at ss_cold). The start switches are high only while their
 source is on vss, or limited to vdd - Vth. The vref switches' gates rise only to vdd - Vth.
 Reset comes on in cycle 17, before vtop can be pushed below vss.
 
-The figure at tt is set at the end of a conversion instead. When a code-1023 conversion
-returns to mid-scale at the 17-18 edge, vtop steps down by about 0.5 V and kicks the
-terminator's bottom plate 0.19 V below vss for about a nanosecond, while its vss switch's
-gate sits at vdd: 1.99 V at tt. This happens for in-range inputs, so ``gate_oxide_in_range``
-is open at tt as well as ``gate_oxide``, and both are listed in ``signoff/pending``. At ff_hot
-the 1.98 V supply is itself above 1.95 V, so every gate that is on exceeds the limit there.
+The coarse plates do not move at the end of a conversion: they keep the finished code until
+the input gates take them, and the coarse register returns to mid-scale during acquisition.
+When every plate returned at the 17-18 edge, a code-1023 conversion stepped vtop down by
+about 0.5 V and kicked the terminator's bottom plate 0.19 V below vss under a gate at vdd
+(1.99 V at tt). The fine DAC alone still returns at 17-18. The largest figure at tt and ff_hot
+is now the coarse switches' first delay stage, whose output dips about 0.1 V below vss when
+``sample`` falls; at ss_cold it is a bootstrap device (MHC) as the lift starts in cycle 1. At ff_hot the 1.98 V supply is itself above 1.95 V, so every gate that is
+on exceeds the limit there, and ``gate_oxide`` stays open at that corner alone
+(``signoff/pending``).
 
 Curves
 ------
@@ -409,7 +414,7 @@ Curves
 .. figure:: figures/conversion_tt.png
 
    vtop - vhold through the mid-scale conversion of the convert bench at tt, extracted array,
-   from a ``signoff run``.
+   from ``signoff sim`` of that bench.
    The coarse decisions in cycles 5 to 7 and the fine search from 128 in cycles 9 to 16 show
    as steps that halve towards zero. The preamp turns off in cycle 17.
 
@@ -425,9 +430,8 @@ Open items
 ----------
 
 The real-number model has a self-checking logic bench but no model bench for DNL and SNDR, so
-the model rows and the model's agreement with the transistors are open. Both gate-oxide rows
-are open at tt (the return to mid-scale after code 1023) and ``gate_oxide`` also at ff_hot,
-where the supply itself is above the limit (see above), and the offset at ff_hot stays above the 8 mV
+the model rows and the model's agreement with the transistors are open. ``gate_oxide`` is
+open at ff_hot alone, where the supply itself is above the limit (see above), and the offset at ff_hot stays above the 8 mV
 target that the design aims at, though inside the 12 mV row. The logic runs in d_cosim, so
 the power figures leave it out. ``signoff/pending`` lists every open row, cell and planted
 fault with its reason.

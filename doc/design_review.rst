@@ -241,9 +241,9 @@ First build
        comparator fell to 1.03 mV at every corner, and the converter, on the extracted
        array, to 7.32 mV at tt, 7.12 mV at ss_cold and 8.73 mV at ff_hot. Attempts 2 (a
        larger preamp pair) and 3 (larger preamp loads) gave 9.41 and 8.63 mV at ff_hot.
-       Attempt 1 is kept. With the final input path, ``make offset-corners`` gives 7.05 mV
-       at tt, 6.54 mV at ss_cold and 8.83 mV at ff_hot: ff_hot stays 0.83 mV above the 8 mV
-       target, with 3.2 mV to the row's 12 mV.
+       Attempt 1 is kept. With the final input path, ``make offset-corners`` gives 6.95 mV
+       at tt, 6.95 mV at ss_cold and 8.30 mV at ff_hot: ff_hot stays 0.30 mV above the 8 mV
+       target, with 3.7 mV to the row's 12 mV.
      - The ``offset`` row at every corner in CI, ``make offset-corners``
        (``doc/runs/offset_corners.txt``), ``make offset-blocks``
        (``doc/runs/offset_blocks.txt``) and the attempt records
@@ -260,9 +260,9 @@ First build
        cases and at 1.2 V.
      - The project row ``overrange`` (every clamp code exact at every corner), the row
        ``gate_oxide_in_range`` (1.2 V input, met at tt and ss_cold) and the row
-       ``gate_oxide`` (every input and corner: met at ss_cold after the change of the second
-       overload review, open at tt from the return to mid-scale after code 1023 and at
-       ff_hot, where vdd is 1.98 V).
+       ``gate_oxide`` (every input and corner: met at tt and ss_cold once the coarse plates
+       stopped moving at the end of a conversion, out of reach at ff_hot, where vdd is
+       1.98 V).
    * - B3
      - Hot top-plate leakage was argued, not shown. Leakage sets the smallest unit, and no
        run showed vtop's drift over a conversion at ff_hot.
