@@ -41,8 +41,8 @@ areas and estimated wire loads between the cells.
 | offset | \|mean\| + 3σ ≤ 12 mV, 20 seeds | 6.95 mV at tt, 6.95 mV at ss_cold and 8.30 mV at ff_hot (`make offset-corners`) | offset bench, extracted array; other corners by `make offset-corners` | met; ff_hot above the 8 mV design target (three attempts recorded) |
 | comparator_delay | ≤ 20 ns at 1.2 mV, ss_cold, −40 and 125 C | 9.2 ns (3.3 ns before the offset resize) | comparator bench, extracted array as its load | met |
 | input_settling | ≤ 0.5 LSB, ss_cold, −40 and 125 C | 0.14 LSB | settling bench, extracted array | met |
-| power | ≤ 200 µW at tt | 77 µW, logic not included | power bench, extracted array | met |
-| powerdown_current (stretch) | ≤ 2 µA at 125 C | 0.73 µA at ff_hot, logic not included | powerdown bench, extracted array | met |
+| power | ≤ 200 µW at tt | 101.6 µW, logic not included | power bench, extracted array | met |
+| powerdown_current (stretch) | ≤ 2 µA at 125 C | 0.76 µA at ff_hot, logic not included | powerdown bench, extracted array | met |
 | gate_oxide_in_range (project) | ≤ 1.95 V, 1.2 V input, tt and ss_cold | 1.89 V at tt, 1.74 V at ss_cold | gate-stress bench, extracted array | met |
 | gate_oxide (project) | ≤ 1.95 V, every input, every corner | 1.89 V at tt, 1.74 V at ss_cold, 2.09 V at ff_hot | gate-stress bench, extracted array | met at tt and ss_cold; out of reach at ff_hot, where the 1.98 V supply is above the limit, in `signoff/pending` |
 | array_bit_weight (array) | ≤ 0.3 LSB at every corner | 0.119 LSB at tt, 0.102 at ss_cold, 0.140 at ff_hot | `signoff run signoff/array.toml`, extracted layout | met |
@@ -90,8 +90,9 @@ the project names is served, so none was replaced.
 
 Measured on the 8-core development machine: the convert bench, with the extracted array and
 thirteen conversions, takes about 5 minutes a corner on one core (293 to 303 s of wall time
-with every core busy), and one whole `.ci/run` took 6.1 minutes of wall time and 38
-CPU-minutes, so a 2-core machine needs about 20 minutes for it. The make targets outside CI
+with every core busy), and one whole `.ci/run` took 12.6 minutes of wall time and 65
+CPU-minutes while other simulations shared the machine, so a 2-core machine needs about
+35 minutes for it. The make targets outside CI
 took: `make offset-corners` 38 CPU-minutes (4 parallel runs, 10.5 minutes), `make crossings`
 16 minutes of wall time with 4 parallel runs on a shared machine (its CPU time was not
 recorded), `make leakage` 1.2 minutes.
