@@ -4,7 +4,9 @@
 Usage: plot_figures.py CONVERT_RUN_FOLDER MODEL_RUN_FOLDER
 """
 import re
+import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import matplotlib
@@ -102,10 +104,55 @@ def spectrum_plot(run_folder, label):
     figure.savefig(FIGURES / "spectrum_tt.png")
 
 
+def timing_plot():
+    """Control outputs of one conversion from an Icarus run of the control logic."""
+    sources = [ROOT / "scripts" / "timing_tb.sv", ROOT / "rtl" / "donresi_control.sv",
+               ROOT / "rtl" / "donresi_combine.sv"]
+    with tempfile.TemporaryDirectory() as folder:
+        image = Path(folder) / "timing.vvp"
+        subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], check=True)
+        output = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True,
+                                text=True).stdout
+    rows = []
+    for line in output.splitlines():
+        fields = line.split()
+        if len(fields) == 19 and fields[0].isdigit():
+            rows.append(dict(zip(fields[1::2], fields[2::2])))
+    first = next(index for index, row in enumerate(rows) if row["sample"] == "1")
+    rows = rows[first:first + 21]
+    if len(rows) < 21:
+        raise RuntimeError("timing run ended before one whole conversion")
+
+    signals = ["sample", "boost", "reset", "vcm_en", "preamp_en", "compare", "valid"]
+    figure, axis = plt.subplots(figsize=(7, 3.6), dpi=100)
+    for lane, name in enumerate(signals):
+        base = (len(signals) + 1 - lane) * 1.5
+        levels = [base + 0.8 * int(row[name]) for row in rows]
+        axis.step(range(len(rows)), levels, where="post", linewidth=1.2)
+        axis.text(-0.4, base + 0.3, name, ha="right", va="center", fontsize=8)
+    bus = 0.6
+    for cycle, row in enumerate(rows[:-1]):
+        axis.text(cycle + 0.5, bus + 0.75, row["cbit"], ha="center", fontsize=6)
+        axis.text(cycle + 0.5, bus, row["fbit"], ha="center", fontsize=6)
+    axis.text(-0.4, bus + 0.85, "cbit", ha="right", va="center", fontsize=8)
+    axis.text(-0.4, bus + 0.1, "fbit", ha="right", va="center", fontsize=8)
+    axis.set_xlim(-0.2, 20)
+    axis.set_xticks(range(0, 21, 1))
+    axis.tick_params(axis="x", labelsize=7)
+    axis.set_yticks([])
+    axis.set_xlabel("cycle (4 MHz clock, outputs change on the rising edge)")
+    axis.grid(axis="x", alpha=0.3)
+    axis.set_title("One conversion, control outputs from an Icarus run of the logic "
+                   "(cmp alternating)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(FIGURES / "timing.png")
+
+
 def main():
     FIGURES.mkdir(parents=True, exist_ok=True)
     conversion_plot(sys.argv[1])
     ron_plot()
+    timing_plot()
     label = Path(sys.argv[2]).name.replace("_", " ")
     linearity_plot(sys.argv[2], label)
     spectrum_plot(sys.argv[2], label)
