@@ -1,4 +1,3 @@
-"""Records of the model bench: one `level N vin V code C` line a conversion, then `done COUNT`."""
 import re
 from pathlib import Path
 
@@ -14,8 +13,7 @@ class RecordError(ValueError):
 LEVEL = re.compile(r"level (\d+) vin (-?\d+\.\d+) code (-?\d+)")
 DONE = re.compile(r"done (\d+)")
 
-# Notices the simulator prints around the bench's own lines, skipped by name:
-# Verilator's `$finish` line and its closing report. Anything else unknown is an error.
+# Verilator's own report around the testbench's lines. Any other unknown line is an error.
 NOTICES = (
     re.compile(r"- \S+:\d+: Verilog \$finish"),
     re.compile(r"- S i m u l a t i o n   R e p o r t: .*"),
@@ -24,7 +22,6 @@ NOTICES = (
 
 
 def read(path):
-    """Read a record file; returns (vin in volts, code) as numpy arrays."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -33,32 +30,33 @@ def read(path):
 
 
 def parse(text, where="record"):
-    """Parse the text of a record; returns (vin in volts, code) as numpy arrays."""
-    vins, codes, done = [], [], None
+    """Returns the input in volts and the code of every conversion, as numpy arrays."""
+    inputs, codes, done = [], [], None
     for number, line in enumerate(text.splitlines(), start=1):
         line = line.strip()
         if not line or any(notice.fullmatch(line) for notice in NOTICES):
             continue
-        at = f"{where}:{number}"
+        place = f"{where}:{number}"
         if done is not None:
-            raise RecordError(f"{at}: line after 'done': {line!r}")
+            raise RecordError(f"{place}: line after 'done': {line!r}")
         level, end = LEVEL.fullmatch(line), DONE.fullmatch(line)
         if end:
             done = int(end[1])
         elif level:
             index, code = int(level[1]), int(level[3])
             if index != len(codes):
-                raise RecordError(f"{at}: level {index} where level {len(codes)} was due")
+                raise RecordError(f"{place}: level {index} where level {len(codes)} was due")
             if not 0 <= code < FULL_SCALE:
-                raise RecordError(f"{at}: code {code} outside 0..{FULL_SCALE - 1}")
-            vins.append(float(level[2]))
+                raise RecordError(f"{place}: code {code} outside 0..{FULL_SCALE - 1}")
+            inputs.append(float(level[2]))
             codes.append(code)
         else:
-            raise RecordError(f"{at}: not a record line: {line!r}")
+            raise RecordError(f"{place}: not a record line: {line!r}")
+
     if not codes:
         raise RecordError(f"{where}: empty record, no conversions")
     if done is None:
         raise RecordError(f"{where}: no 'done' line after {len(codes)} conversions")
     if done != len(codes):
         raise RecordError(f"{where}: 'done {done}' after {len(codes)} conversions")
-    return np.array(vins), np.array(codes, dtype=int)
+    return np.array(inputs), np.array(codes, dtype=int)

@@ -1,11 +1,10 @@
-"""SNDR of a coherent sine record."""
 import math
 from dataclasses import dataclass
 
 import numpy as np
 
-# Power of the bins beside the signal over the signal's above which the record leaks,
-# and is not coherent (a 0.01-cycle error gives about this).
+# Power in the two bins beside the signal, as a share of the signal's, above which the record
+# counts as not coherent. A sine 0.01 cycles off its bin leaks about this much.
 LEAKAGE = 1e-4
 
 
@@ -17,15 +16,15 @@ class SpectrumError(ValueError):
 class Sndr:
     sndr_db: float
     enob: float
-    signal_dbfs: float     # signal power against a full-scale sine's
+    signal_dbfs: float     # against a full-scale sine
 
 
 def sndr(codes, cycles, bits=10):
-    """SNDR of a record holding `cycles` whole periods of a sine.
+    """SNDR of a record that holds exactly `cycles` periods of a sine.
 
-    Rectangular window, DC removed; the signal is the one bin at `cycles`, noise and
-    distortion every other bin up to Nyquist. Any record length will do, with `cycles`
-    prime to it so that each sample falls at a phase of its own.
+    We use a rectangular window and take the mean out. The signal is the one bin at
+    `cycles`, and every other bin up to Nyquist counts as noise and distortion. `cycles`
+    must be prime to the record's length, so that every sample falls at its own phase.
     """
     codes = np.asarray(codes, dtype=float)
     points = codes.size
@@ -39,8 +38,8 @@ def sndr(codes, cycles, bits=10):
     if codes.min() < 0 or codes.max() >= 2 ** bits:
         raise SpectrumError(f"codes outside 0..{2 ** bits - 1}")
 
+    # mean-square power by bin, one-sided below Nyquist
     spectrum = np.fft.rfft(codes - codes.mean())
-    # Mean-square power of each bin; rfft keeps one side, so a bin below Nyquist holds half
     power = np.abs(spectrum) ** 2 / points ** 2
     power[1:(points + 1) // 2] *= 2
     power[0] = 0.0
@@ -59,10 +58,11 @@ def sndr(codes, cycles, bits=10):
 
 
 def coherent_cycles(points, rate, frequency):
-    """The prime number of cycles in `points` samples at `rate` nearest at or below `frequency`."""
+    """Largest prime number of cycles in `points` samples at `rate` at or below `frequency`."""
     if not 0 < frequency < rate / 2:
         raise SpectrumError(f"{frequency:g} Hz is not between 0 and Nyquist at {rate:g} S/s")
-    # a frequency right on a bin keeps its bin despite rounding
+
+    # the margin keeps a frequency that sits right on a bin in that bin despite rounding
     for cycles in range(math.floor(frequency * points / rate + 1e-9), 1, -1):
         if is_prime(cycles) and math.gcd(cycles, points) == 1:
             return cycles

@@ -10,16 +10,17 @@ CASE = Path(__file__).parent / "cases" / "model_record.txt"
 GOOD = CASE.read_text()
 
 
-def test_reads_the_model_record_and_skips_the_verilator_notices():
+def test_model_record_with_verilator_report():
     vin, code = record.read(CASE)
     assert len(vin) == len(code) == 14
     assert vin[0] == 0.05 and code[0] == 42
     assert vin[12] == -0.01 and code[12] == 0
     assert vin[13] == 1.25 and code[13] == 1023
     assert code.dtype.kind == "i"
-    # the same from the text
-    vin2, code2 = record.parse(GOOD)
-    assert np.array_equal(vin, vin2) and np.array_equal(code, code2)
+
+    # same from the text
+    text_vin, text_code = record.parse(GOOD)
+    assert np.array_equal(vin, text_vin) and np.array_equal(code, text_code)
 
 
 def test_missing_file(tmp_path):
@@ -52,7 +53,7 @@ def test_empty_record(tmp_path):
     ("code 981", "code 1024", "code 1024 outside"),
     ("code 981", "code -1", "code -1 outside"),
 ])
-def test_bad_records_are_refused(old, new, message):
+def test_bad_record(old, new, message):
     assert old in GOOD
     with pytest.raises(RecordError, match=message):
         record.parse(GOOD.replace(old, new, 1))
