@@ -124,7 +124,7 @@ def timing_plot():
         raise RuntimeError("timing run ended before one whole conversion")
 
     signals = ["sample", "boost", "reset", "vcm_en", "preamp_en", "compare", "valid"]
-    figure, axis = plt.subplots(figsize=(7, 3.6), dpi=100)
+    figure, axis = plt.subplots(figsize=(7, 4), dpi=100)
     for lane, name in enumerate(signals):
         base = (len(signals) + 1 - lane) * 1.5
         levels = [base + 0.8 * int(row[name]) for row in rows]
@@ -137,6 +137,7 @@ def timing_plot():
     axis.text(-0.4, bus + 0.85, "cbit", ha="right", va="center", fontsize=8)
     axis.text(-0.4, bus + 0.1, "fbit", ha="right", va="center", fontsize=8)
     axis.set_xlim(-0.2, 20)
+    axis.set_ylim(0.3, (len(signals) + 2) * 1.5)
     axis.set_xticks(range(0, 21, 1))
     axis.tick_params(axis="x", labelsize=7)
     axis.set_yticks([])
