@@ -1,4 +1,7 @@
-"""Model bench: block runs at this corner and sample, then the real-number model on a ramp and a sine."""
+"""Model bench: block runs at this corner and sample, then the real-number model on a ramp and a sine.
+
+Run by signoff as `python3 -m donresi.model`, once for each corner and mismatch sample.
+"""
 import math
 import os
 import subprocess
@@ -73,10 +76,10 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model_run")).resolve()
     work.mkdir(parents=True, exist_ok=True)
     seed = int(os.environ.get("SIGNOFF_SEED", "0") or 0) + 1
+    figures = {}
     try:
-        measured = blocks.run_blocks(work)
-        for name, value in sorted(measured.items()):
-            print(f"{name} = {value:.6g}")
+        measured = blocks.run_blocks(work, figures)
+        blocks.print_parameters(measured, figures)
         vref = measured["vref"]
 
         # DNL and missing codes
