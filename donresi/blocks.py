@@ -586,7 +586,8 @@ def run_blocks(work_dir, figures=None):
 def print_parameters(parameters, figures):
     for name, value in parameters.items():
         if name == "noise_rms":
-            print("# noise_rms is an estimate from .noise, because ngspice's devices are silent in a transient")
+            # ngspice's devices are silent in a transient, so the noise is a .noise estimate
+            name = "noise_rms_estimate"
         print(f"{name} = {value:.6g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -208,5 +208,4 @@ def test_missing_setting_raises(monkeypatch, tmp_path):
 def test_noise_is_labelled_an_estimate(capsys):
     blocks.print_parameters({"offset": -2e-4, "noise_rms": 1e-4}, {"hold_follows": 0.25})
     lines = capsys.readouterr().out.splitlines()
-    assert lines[1].startswith("# noise_rms is an estimate")
-    assert lines[2] == "noise_rms = 0.0001"
+    assert lines[1] == "noise_rms_estimate = 0.0001"
