@@ -201,8 +201,9 @@ Array layout and model review
      - The coarse-unit fault patches the schematic generator and the layout script
        together, and its build redraws and re-extracts the array.
      - ``tests/faults/coarse_unit_dropped.patch`` moves the array row to 8.05 LSB at tt
-       with LVS still matching. Its fault entry against ``model_dnl`` waits for the model
-       bench (not built).
+       with LVS still matching. Its fault entry ``coarse_unit_dropped`` reruns
+       ``model_dnl`` at every corner and sample. In a single model run at tt with the
+       patch applied, the DNL read 1.00 LSB with 15 missing codes.
    * - L4
      - A sampling-error run for every mismatch sample does not fit the model bench. The
        settling deck takes 47 to 53 s at ss_cold, and two slopes in all 120 model runs
@@ -216,7 +217,9 @@ Array layout and model review
        gives a histogram spread of 0.41 LSB worst at 16 ramp steps a code.
      - minor
      - DNL from a ramp with the noise off, SNDR with it on.
-     - Not built (``model_dnl``, ``model_sndr``).
+     - The model bench: a ramp of 32 conversions a code with the comparator's noise and
+       kT/C off for ``model_dnl`` and ``model_missing_codes``, a 4096-point coherent sine
+       with both on for ``model_sndr``.
 
 First build
 -----------
