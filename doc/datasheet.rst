@@ -11,8 +11,18 @@ are wrong by less than half a step, and the code is
 
 ``code = 128 * coarse + fine - 64``, clamped to 0 ... 1023.
 
-One LSB is 1.171875 mV and mid-scale is 0.6 V. All figures are in the results table of the
-README, with the run that made each one.
+One LSB is 1.171875 mV and mid-scale is 0.6 V.
+
+Key parameters
+--------------
+
+Typical is tt (1.8 V, 27 C). Min and max are over tt, ss_cold (ss, 1.62 V, -40 C) and ff_hot
+(ff, 1.98 V, 125 C), unless the row names its own conditions. Transistor figures are
+simulated on the extracted capacitor array with the other cells as schematics. Model figures
+come from the real-number model with parameters from block runs on those same netlists, 20
+mismatch samples a corner.
+
+KEY_TABLE
 
 Ports
 -----
@@ -90,11 +100,28 @@ and the logic takes ``cmp`` on the next rising edge.
        keep the finished code until the next acquisition. vx is held on vss in cycles 0 to 4
        only, because the fine bits on vx fall at 17-18.
 
+.. figure:: figures/timing.png
+
+   Control outputs through one conversion, from an Icarus run of the logic with ``cmp``
+   alternating (``scripts/plot_figures.py``).
+
 Reset and power-down leave the logic in cycle 17 with ``sample`` low, where the bootstrap
 capacitor is held on vdd, so it is charged when the first acquisition starts however long
 the power-down lasted. Release takes five rising edges to the first acquisition, because
 rst_n and pd pass a two-flop synchroniser. A power-down asserted during a conversion
 abandons it without a ``valid`` strobe.
+
+Power-down and wake-up
+----------------------
+
+With ``pd`` high the logic is held in reset and its clock stops at a kit clock-gate cell,
+and the bias cell, the vcm source and the preamp are off. The converter then draws only
+leakage (see Key parameters). When ``pd`` falls, the logic leaves reset through its
+two-flop synchroniser in cycle 17, so the bootstrap capacitor and the vcm source get the
+three spare cycles before the first acquisition. ``pd`` may be asserted at any time. A
+conversion that it interrupts is abandoned without a ``valid`` strobe. The convert bench
+asserts ``pd`` during an acquisition and then converts 1.000195 V, which must give code
+853 (role ``wakeup`` in its level list).
 
 Capacitor array
 ---------------
@@ -144,8 +171,15 @@ about 0.61 of the input, not the 0.78 of the array alone, because the pair adds 
 by 0.69 of itself at tt, 0.71 at ss_cold and 0.66 at ff_hot (attenuation bench, nominal
 devices, ``doc/runs/offset_blocks.txt``), and an LSB of the fine DAC moves vtop by 633 uV
 with the input at 0 V and 510 uV at 1.2 V (0.54 and 0.44 of an LSB, ``make leakage`` at
-ff_hot), because the pair's capacitance grows as vtop falls. The comparator's offset and
-noise are divided by that figure when they are referred to the input.
+ff_hot), because the pair's capacitance grows as vtop falls.
+
+vhold is not a fixed reference during the search. It floats once reset opens, and the
+preamp's input pair couples it to vtop with about 243 fF at tt, so vhold follows 0.25 of
+every step on vtop (0.20 at ss_cold, 0.33 at ff_hot; model bench block runs, nominal
+devices). The comparator sees vtop - vhold, so the offset and noise of the comparator reach
+the input through both factors, about 0.69 x 0.75 = 0.51 at tt. The model takes this into
+account: its vtop capacitance is worked out with vhold floating, and its offset is measured
+at vtop with vhold floating.
 
 Layout
 ~~~~~~
@@ -282,7 +316,7 @@ A redundant fine range in place of a ratio table
 Preamp power-down in place of board power switching
    The thesis saves power by switching the supplies of its analog parts on the board
    (Chapter 3). Donresi enables its preamp only in cycles 4 to 16 and its vcm source only in
-   cycles 0 to 4, and ``pd`` turns off every static path and stops the logic's clock.
+   cycles 17 to 4, and ``pd`` turns off every static path and stops the logic's clock.
 
 We also switch the MSB capacitor to the reference at the sampling edge, where the thesis
 holds it there through acquisition (its single-reference method, Chapter 2, Equation 2.11).
@@ -408,6 +442,40 @@ is now the coarse switches' first delay stage, whose output dips about 0.1 V bel
 on exceeds the limit there, and ``gate_oxide`` stays open at that corner alone
 (``signoff/pending``).
 
+Model
+-----
+
+The real-number model (``model/donresi_model.sv``) runs the product logic around the
+array. Each group of units is a capacitance, the charge on vtop and vx is kept from one
+cycle to the next while the bottom plates follow the logic, and the comparator decides on
+vtop - vhold with an offset and seeded Gaussian noise. kT/C noise is added to vtop and vhold
+at the sampling edge.
+
+Its parameters come from short block runs (``donresi/blocks.py``) on the same netlists, at
+the same corner and mismatch sample as the bench that calls them:
+
+* the capacitance seen from vtop, vx and vhold, from ``.ac`` with every array pin on its own
+  source and the reset switch, comparator, bias cell and estimated wires attached. Each
+  group's weight, the bridge, and the remaining load on vtop (array wiring, the preamp's
+  pair and the reset switch, about 279 fF at tt with vhold floating) come from it.
+* the offset at vtop, by a bisection of eleven short transients, each releasing reset through
+  kit buffers and then stepping vtop, so the reset injection, the preamp and the latch are
+  all in it (0.016 mV resolution).
+* the comparator's noise at vtop, from ``.noise`` of the preamp in its operating point
+  divided by its gain from vtop. This is an estimate (0.11 mV rms at tt, 0.09 at ss_cold,
+  0.14 at ff_hot), because ngspice's devices are silent in a transient, and the latch's own
+  noise is left out.
+
+The block runs take about 9 s of CPU a corner. A check inside them compares the model's step
+on vtop for every group with the AC transfer to a floating vtop: they agree within 0.06%
+(the largest is fine bit 1, which has a 1.5 aF stray to vtop that the model has no place
+for). The convert bench runs the model on its own levels with the block runs of its corner
+and prints the largest difference from the transistor codes (``model_diff_lsb``).
+
+The model bench converts a ramp of 32 conversions a code with the noise off for DNL and
+missing codes, then a 4096-point coherent sine of 2027 cycles (98.97 kHz at 200 kS/s,
+-0.5 dBFS) with the noise on for SNDR, for 20 mismatch samples at each corner.
+
 Curves
 ------
 
@@ -424,7 +492,17 @@ Curves
    the input range at ss_cold, switches as schematics (``make ron-sweep``, recorded in
    ``doc/runs/``).
 
-Both figures are drawn by ``scripts/plot_figures.py`` from those runs.
+.. figure:: figures/dnl_inl_tt.png
+
+   DNL and INL of the model at tt for the mismatch sample with the largest DNL, from a
+   ramp of 32 conversions a code with noise off (model bench).
+
+.. figure:: figures/spectrum_tt.png
+
+   Spectrum of the model's 4096-point coherent sine near Nyquist at tt, -0.5 dBFS, with the
+   comparator's noise estimate and kT/C on (model bench, same sample).
+
+These figures are drawn by ``scripts/plot_figures.py`` from those runs.
 
 Open items
 ----------
