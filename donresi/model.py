@@ -13,6 +13,7 @@ from .codes import FULL_SCALE
 
 ROOT = Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "model" / "Vdonresi_model_tb"
+SAMPLING_ERROR = ROOT / "model" / "sampling_error.txt"
 
 # ramp for DNL, noise off
 RAMP_HITS = 32
@@ -23,6 +24,9 @@ SINE_POINTS = 4096
 SAMPLE_RATE = 200e3
 SINE_TARGET = 99e3
 SINE_DBFS = -0.5
+
+# centre of the sampling-error fit's level term
+FIT_CENTRE = 0.6
 
 
 class ModelError(RuntimeError):
@@ -38,10 +42,37 @@ def ramp(vref):
     return [low + (index + 0.5) * step for index in range(points)]
 
 
-def sine(vref, cycles):
+def sampling_error(corner, path=SAMPLING_ERROR):
+    """Fitted sampling error of the input path at this corner: (a, b, c) in LSB, slope in V/us."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ModelError(f"no sampling-error fit: {error}") from None
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split("#", 1)[0].split()
+        if not fields or fields[0] != corner:
+            continue
+        try:
+            a, b, c, _ = (float(field) for field in fields[1:])
+        except ValueError:
+            raise ModelError(f"{path}:{number}: not a fit: {line}") from None
+        return a, b, c
+    raise ModelError(f"{path} has no fit for corner {corner}")
+
+
+def sine(vref, cycles, fit=(0.0, 0.0, 0.0)):
+    """Coherent sine at the sampling instants, with the input path's fitted sampling error."""
+    a, b, c = fit
+    lsb = vref / FULL_SCALE
     amplitude = 0.5 * vref * 10 ** (SINE_DBFS / 20)
-    return [0.5 * vref + amplitude * math.sin(2 * math.pi * cycles * index / SINE_POINTS)
-            for index in range(SINE_POINTS)]
+    omega = 2 * math.pi * cycles * SAMPLE_RATE / SINE_POINTS
+    levels = []
+    for index in range(SINE_POINTS):
+        phase = 2 * math.pi * cycles * index / SINE_POINTS
+        level = 0.5 * vref + amplitude * math.sin(phase)
+        slope = amplitude * omega * math.cos(phase) * 1e-6
+        levels.append(level + lsb * (a + b * slope + c * slope * (level - FIT_CENTRE)))
+    return levels
 
 
 def run_model(work, name, parameters, levels):
@@ -93,7 +124,12 @@ def main():
 
         # SNDR near Nyquist
         cycles = spectrum.coherent_cycles(SINE_POINTS, SAMPLE_RATE, SINE_TARGET)
-        codes = run_model(work, "sine", model_parameters(measured, seed, True), sine(vref, cycles))
+        corner = os.environ.get("SIGNOFF_CORNER")
+        if not corner:
+            raise ModelError("SIGNOFF_CORNER is not set")
+        fit = sampling_error(corner)
+        levels = sine(vref, cycles, fit)
+        codes = run_model(work, "sine", model_parameters(measured, seed, True), levels)
         print(f"sine_frequency_khz = {cycles * SAMPLE_RATE / SINE_POINTS / 1e3:.4f}")
         result = spectrum.sndr(codes, cycles)
         print(f"sndr_db = {result.sndr_db:.3f}")
