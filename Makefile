@@ -43,7 +43,7 @@ doc/figures/cap_array.png: build/layout/cap_array.gds scripts/plot_layout.py
 
 include logic/Makefile.inc
 
-logic: $(LOGIC_LIBRARY)
+logic: $(LOGIC_LIBRARY) $(LOGIC_NETLIST)
 
 test:
 	$(PYTHON) -m pytest -q tests

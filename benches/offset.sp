@@ -2,9 +2,10 @@ Donresi offset, one conversion at the centre of code 512
 
 .include $ROOT/spice/comparator.spice
 .include $ROOT/spice/donresi_core.spice
+.include $ROOT/spice/donresi_logic_cosim.spice
 .include $ROOT/spice/donresi.spice
 
-.model donresi_logic d_cosim simulation="$ROOT/build/logic/donresi_cosim.so"
+.model donresi_cosim d_cosim simulation="$ROOT/build/logic/donresi_cosim.so"
 .model donresi_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
 .model donresi_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p
 
@@ -21,7 +22,7 @@ rrst rst_source rst_n 1k
 vpd_source pd_source 0 0
 rpd pd_source pd 1k
 
-xdut vin vref clk rst_n pd data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid vdd 0 donresi
+xdut vin vref clk rst_n pd data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid vdd vdd 0 donresi
 
 * pin loads
 cload_data9 data9 0 10f

@@ -26,6 +26,10 @@ Ports
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V, one supply for the analog blocks and the logic
+   * - vdd_logic
+     - supply
+     - the logic's supply, tied to vdd. It has a pin of its own so that the benches can
+       measure the logic's share
    * - vin
      - analog in
      - 0 to 1.2 V. Inputs outside the range give code 0 or 1023 and leave the next
@@ -95,6 +99,14 @@ capacitor is held on vdd, so it is charged when the first acquisition starts how
 the power-down lasted. Release takes five rising edges to the first acquisition, because
 rst_n and pd pass a two-flop synchroniser. A power-down asserted during a conversion
 abandons it without a ``valid`` strobe.
+
+The power and power-down benches run the logic as Yosys maps it onto sky130_fd_sc_hd
+(150 cells), on the kit's transistors and fed from its own source, while the other benches
+keep it in d_cosim. Converting at 200 kS/s at tt the logic takes 3.6 uW of the converter's
+105.7 uW. In power-down at 125 C it draws 0.18 uA of 0.96 uA at ff_hot and 0.01 uA of
+0.22 uA at tt, with its clock stopped and every flip-flop held in reset (``signoff sim`` of
+the power bench at tt and of the power-down bench at tt and ff_hot, extracted array, other
+cells as schematics).
 
 Capacitor array
 ---------------
@@ -432,6 +444,5 @@ Open items
 The real-number model has a self-checking logic bench but no model bench for DNL and SNDR, so
 the model rows and the model's agreement with the transistors are open. ``gate_oxide`` is
 open at ff_hot alone, where the supply itself is above the limit (see above), and the offset at ff_hot stays above the 8 mV
-target that the design aims at, though inside the 12 mV row. The logic runs in d_cosim, so
-the power figures leave it out. ``signoff/pending`` lists every open row, cell and planted
-fault with its reason.
+target that the design aims at, though inside the 12 mV row. ``signoff/pending`` lists
+every open row, cell and planted fault with its reason.

@@ -266,3 +266,16 @@ Benches that copied the core
    comparator-offset benches carry the core's present wire estimates. The gate-stress
    figure at tt with a 1.2 V input moved from 1.942 to 1.930 V, and the block offsets did
    not change at the recorded precision.
+
+Logic on transistors took the wrong clock edge
+   With the synthesised logic on kit cells, the first power bench run gave strobes 4.75 us
+   apart and code 588 for the mid-scale input at tt. Run alone with the bench's 10 ns print
+   step, the flip-flops also switched on falling clock edges, because ngspice crossed each
+   gated clock edge in one long step. A lower chgtol did not cure it (1e-16 in the power
+   bench at tt, 1e-17 with the logic alone at ff_hot), while a 0.25 ns step limit did, at
+   twice the time. The power and power-down
+   benches now write the clock as a PWL with points every 0.25 ns from each edge to 6 ns
+   after it, which keeps the long steps between edges. The logic alone then switched on
+   rising edges only at ff (1.98 V) and ss (1.62 V), both at 125 C, and the power bench
+   gives strobes 5 us apart and code 512 at tt (scratch decks and ``signoff sim``,
+   extracted array).

@@ -89,9 +89,10 @@ def deck(conversions, header, netlist, waves_file):
 .include {netlist}
 .include {ROOT}/spice/comparator.spice
 .include {ROOT}/spice/donresi_core.spice
+.include {ROOT}/spice/donresi_logic_cosim.spice
 .include {ROOT}/spice/donresi.spice
 
-.model donresi_logic d_cosim simulation="{LOGIC}"
+.model donresi_cosim d_cosim simulation="{LOGIC}"
 .model donresi_in adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=50p fall_delay=50p
 .model donresi_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{0.5*vdd}} t_rise=100p t_fall=100p
 
@@ -108,7 +109,7 @@ rrst rst_source rst_n 1k
 vpd_source pd_source 0 pwl({power_down_wave(conversions)})
 rpd pd_source pd 1k
 
-xdut vin vref clk rst_n pd {data_pins} valid vdd 0 donresi
+xdut vin vref clk rst_n pd {data_pins} valid vdd vdd 0 donresi
 {loads}
 
 .control

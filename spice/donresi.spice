@@ -1,6 +1,6 @@
-* Donresi top level: analog core, kit cells at the logic boundary, logic through d_cosim
-* The deck defines the models donresi_logic (d_cosim), donresi_in (adc_bridge) and donresi_out (dac_bridge).
-.subckt donresi vin vref clk rst_n pd data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid vdd vss
+* Donresi top level: analog core, kit cells at the logic boundary, logic from the deck
+* The deck includes one donresi_logic: spice/donresi_logic_cosim.spice (d_cosim) or build/logic/donresi_logic.spice (kit cells).
+.subckt donresi vin vref clk rst_n pd data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid vdd vdd_logic vss
 
 * clock and power-down gate
 xclk_buffer clk vss vss vdd vdd clk_buffered sky130_fd_sc_hd__clkbuf_2
@@ -13,19 +13,12 @@ xcmp_load cmp vss vss vdd vdd cmp_buffered sky130_fd_sc_hd__buf_2
 cwire_gclk gclk vss 20f
 
 * logic
-ain [gclk rst_n_buffered pd_buffered cmp_buffered] [dclk drst_n dpd dcmp] donresi_in
-alogic [dclk drst_n dpd dcmp]
-+ [ddata9 ddata8 ddata7 ddata6 ddata5 ddata4 ddata3 ddata2 ddata1 ddata0 dvalid
-+  dsample dboost dreset dvcm_en dpreamp_en dcompare dcb2 dcb1 dcb0
-+  dfb7 dfb6 dfb5 dfb4 dfb3 dfb2 dfb1 dfb0] donresi_logic
-aout [ddata9 ddata8 ddata7 ddata6 ddata5 ddata4 ddata3 ddata2 ddata1 ddata0 dvalid
-+  dsample dboost dreset dvcm_en dpreamp_en dcompare dcb2 dcb1 dcb0
-+  dfb7 dfb6 dfb5 dfb4 dfb3 dfb2 dfb1 dfb0]
-+ [bdata9 bdata8 bdata7 bdata6 bdata5 bdata4 bdata3 bdata2 bdata1 bdata0 bvalid
-+  bsample bboost breset bvcm_en bpreamp_en bcompare bcb2 bcb1 bcb0
-+  bfb7 bfb6 bfb5 bfb4 bfb3 bfb2 bfb1 bfb0] donresi_out
+xlogic gclk rst_n_buffered pd_buffered cmp_buffered
++ bdata9 bdata8 bdata7 bdata6 bdata5 bdata4 bdata3 bdata2 bdata1 bdata0 bvalid
++ bsample bboost breset bvcm_en bpreamp_en bcompare bcb2 bcb1 bcb0
++ bfb7 bfb6 bfb5 bfb4 bfb3 bfb2 bfb1 bfb0 vdd_logic vss donresi_logic
 
-* kit buffers between the bridges and the pins or analog cells
+* kit buffers between the logic and the pins or analog cells
 xbuf_data9 bdata9 vss vss vdd vdd data9 sky130_fd_sc_hd__buf_2
 xbuf_data8 bdata8 vss vss vdd vdd data8 sky130_fd_sc_hd__buf_2
 xbuf_data7 bdata7 vss vss vdd vdd data7 sky130_fd_sc_hd__buf_2

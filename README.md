@@ -21,7 +21,7 @@ design, its timing and what changed from the discrete original are in
             │                                                                       ├───┤ preamp ├───┤ strongarm ├─ cmp
             └──────── reset_switch: vtop, vhold → vcm; vx → vss                     │   └────────┘   └───────────┘
  bias: vcm ≈ vdd/3 (≤ 5 kΩ while enabled), preamp current, power-down   vhold (32u) ┘
- clk ─500Ω─ clkbuf ─ dlclkp (pd) ─┬─ logic (SystemVerilog in d_cosim) ─ kit buffers ─ controls
+ clk ─500Ω─ clkbuf ─ dlclkp (pd) ─┬─ logic (d_cosim, or kit cells in the power benches) ─ kit buffers ─ controls
  rst_n, pd ───────────────────────┘                                                └─ data[9:0], valid
 ```
 
@@ -41,8 +41,8 @@ areas and estimated wire loads between the cells.
 | offset | \|mean\| + 3σ ≤ 12 mV, 20 seeds | 7.05 mV at tt in CI; 6.54 mV at ss_cold and 8.83 mV at ff_hot | offset bench, extracted array; other corners by `make offset-corners` | met; ff_hot above the 8 mV design target (three attempts recorded) |
 | comparator_delay | ≤ 20 ns at 1.2 mV, ss_cold, −40 and 125 C | 9.2 ns (3.3 ns before the offset resize) | comparator bench, extracted array as its load | met |
 | input_settling | ≤ 0.5 LSB, ss_cold, −40 and 125 C | 0.14 LSB | settling bench, extracted array | met |
-| power | ≤ 200 µW at tt | 77 µW, logic not included | power bench, extracted array | met |
-| powerdown_current (stretch) | ≤ 2 µA at 125 C | 0.73 µA at ff_hot, logic not included | powerdown bench, extracted array | met |
+| power | ≤ 200 µW at tt | 105.7 µW, of which the logic 3.6 µW | power bench (`signoff sim`), extracted array, logic as kit cells | met |
+| powerdown_current (stretch) | ≤ 2 µA at 125 C | 0.96 µA at ff_hot, of which the logic 0.18 µA; 0.22 µA at tt | powerdown bench (`signoff sim` at tt and ff_hot), extracted array, logic as kit cells | met |
 | gate_oxide_in_range (project) | ≤ 1.95 V, 1.2 V input, tt and ss_cold | 1.89 V at tt, 1.74 V at ss_cold | gate-stress bench, extracted array | met |
 | gate_oxide (project) | ≤ 1.95 V, every input, every corner | 1.89 V at tt, 1.74 V at ss_cold, 2.09 V at ff_hot | gate-stress bench, extracted array | met at tt and ss_cold; out of reach at ff_hot, where the 1.98 V supply is above the limit, in `signoff/pending` |
 | array_bit_weight (array) | ≤ 0.3 LSB at every corner | 0.119 LSB at tt, 0.102 at ss_cold, 0.140 at ff_hot | `signoff run signoff/array.toml`, extracted layout | met |
@@ -54,13 +54,18 @@ areas and estimated wire loads between the cells.
 | logic_bench, logic_checks, logic_reset | 0 failures in ≥ 1024, no unknown output | 0 in 1264, 0 unknown | logic bench (Verilator, Icarus) | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, ≥ 0, ≥ 0 | 0, 99.2 ns, 0.19 ns | OpenROAD flow, sky130hd | met |
 
-The logic runs inside ngspice through d_cosim and draws no supply current, so the power figures
-cover the analog blocks and the kit cells at the logic boundary only. The comparator's noise
+In most benches the logic runs inside ngspice through d_cosim and draws no supply current. The
+power and power-down benches simulate it instead as Yosys synthesised it onto sky130_fd_sc_hd
+(`make logic` writes `build/logic/donresi_logic.spice`), on the kit's transistors and on a supply
+source of its own, so their figures include it and print its share (`logic_uw`,
+`logic_current_ua`). The power bench also prints the strobe period and the last code (5 µs and
+512 at tt) and gives no power figure when the logic runs wrong. The comparator's noise
 is an estimate from `.noise`, about 0.12 mV rms at vtop at tt on the schematic, because
 ngspice's devices are silent in a transient. At the three crossings recorded in
 `doc/runs/crossings.txt` (`make crossings`, extracted array) every row above still holds:
 every conversion within 1 LSB, comparator delay at most 10.0 ns, settling error at most
-0.17 LSB, power-down current at most 0.73 µA. The offset attempts are in
+0.17 LSB, power-down current at most 0.73 µA (recorded before the logic was simulated on
+transistors, so without it). The offset attempts are in
 `doc/runs/offset_attempt_*.txt`, the block runs in `doc/runs/offset_blocks.txt` and the
 top-plate leakage in `doc/runs/leakage_ff_hot.txt`. What is still open, and why, is listed in
 `signoff/pending`, which CI prints at the end of every run.
@@ -91,7 +96,10 @@ the project names is served, so none was replaced.
 Measured on the 8-core development machine: the convert bench, with the extracted array and
 thirteen conversions, takes about 5 minutes a corner on one core (293 to 303 s of wall time
 with every core busy), and one whole `.ci/run` took 6.1 minutes of wall time and 38
-CPU-minutes, so a 2-core machine needs about 20 minutes for it. The make targets outside CI
+CPU-minutes, so a 2-core machine needs about 20 minutes for it. That was before the logic
+went onto transistors in the power and power-down benches, which now take about 16 and 7
+CPU-minutes a run (980 s at tt, 409 s at ff_hot and 425 s at tt), so CI takes about 30
+CPU-minutes more and at least 17 minutes of wall time. The make targets outside CI
 took: `make offset-corners` 30 CPU-minutes (6 parallel runs, 6 minutes), `make crossings`
 27 CPU-minutes, `make leakage` 1.2 minutes.
 
@@ -100,8 +108,9 @@ took: `make offset-corners` 30 CPU-minutes (6 parallel runs, 6 minutes), `make c
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells as xschem schematics. `cap_array.sch` is typed out by `gen_cap_array.py` beside it. `sample_gate.sch`, `reset_switch.sch` and the device entries of `strongarm.sch` were first typed out from device tables by scratch scripts that were not kept, and are edited as schematics. The other cells are hand-written. |
-| `spice/` | Hand-written levels above the leaves: comparator, analog core, top level |
+| `spice/` | Hand-written levels above the leaves: comparator, analog core, top level, the logic through d_cosim |
 | `rtl/` | Logic in SystemVerilog and its d_cosim wrapper |
+| `logic/` | Make rules and the Yosys script that maps the logic onto sky130_fd_sc_hd |
 | `model/` | Real-number SystemVerilog model |
 | `benches/` | ngspice decks for signoff |
 | `donresi/` | Python measurement code of the benches |
