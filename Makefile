@@ -43,7 +43,7 @@ doc/figures/cap_array.png: build/layout/cap_array.gds scripts/plot_layout.py
 
 include logic/Makefile.inc
 
-logic: $(LOGIC_LIBRARY)
+logic: $(LOGIC_LIBRARY) $(LOGIC_NETLIST)
 
 # real-number model and its testbench, for the model and convert benches
 MODEL_SOURCES := model/donresi_model_tb.sv model/donresi_model.sv rtl/donresi_control.sv rtl/donresi_combine.sv
