@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := sample_gate coarse_switch fine_switch reset_switch cap_array preamp strongarm bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist logic layout figures test check run signoff pending ron-sweep leakage crossings offset-corners offset-blocks clean
+.PHONY: all netlist logic layout figures test check run signoff pending ron-sweep leakage crossings offset-corners offset-blocks sampling-error clean
 
 all: netlist logic layout
 
@@ -114,6 +114,18 @@ offset-blocks: all
 	  signoff sim signoff/donresi.toml $(OFFSET_BLOCKS) --corner $(OFFSET_BLOCK_CORNERS) --samples 20 -j $(OFFSET_JOBS) && \
 	  signoff sim signoff/donresi.toml attenuation --corner $(OFFSET_BLOCK_CORNERS) --samples 0 -j $(OFFSET_JOBS); } > doc/runs/offset_blocks.txt
 	cat doc/runs/offset_blocks.txt
+
+# sampling error of the input path over a near-Nyquist sine's phase, then its fit per corner
+SAMPLING_PHASES := 0,30,60,90,120,150,180,210,240,270,300,330
+sampling-error: all
+	@mkdir -p doc/runs
+	echo "# Written by make sampling-error: sampling error bench, extracted array (parasitics c), other cells as schematics, tt ss_cold ff_hot, phases $(SAMPLING_PHASES) degrees" > build/sampling_error.txt
+	/usr/bin/time -f "CPU time: %U s user, %S s system, %e s wall" -a -o build/sampling_error.txt \
+	  signoff sim signoff/donresi.toml sampling_error --corner tt,ss_cold,ff_hot --at phase=$(SAMPLING_PHASES) -j 2 \
+	  >> build/sampling_error.txt
+	$(PYTHON) -m donresi.sampling build/sampling_error.txt --coefficients model/sampling_error.txt >> build/sampling_error.txt
+	mv build/sampling_error.txt doc/runs/sampling_error.txt
+	cat doc/runs/sampling_error.txt
 
 clean:
 	rm -rf build

@@ -96,6 +96,20 @@ the power-down lasted. Release takes five rising edges to the first acquisition,
 rst_n and pd pass a two-flop synchroniser. A power-down asserted during a conversion
 abandons it without a ``valid`` strobe.
 
+Sampling error
+~~~~~~~~~~~~~~
+
+The input is held when the reset switch opens, because the top plate's charge is fixed from
+then on. The sample lags the source by 8.5 ns at tt, 10.1 ns at ss_cold and 8.5 ns at ff_hot
+(``make sampling-error``, extracted array, other cells as schematics,
+``doc/runs/sampling_error.txt``). In a scratch run at tt, about 2.4 ns of this was the
+1 kOhm source, the input gates and the array, and the rest the reset switch, across which
+the array's current lifted vtop 1.2 mV above vhold at full slope. A delay only moves the
+sampling instant. What the same run leaves after it, over twelve phases of a full-scale
+99 kHz sine, is at most 0.028 LSB at tt, 0.053 LSB at ss_cold and 0.018 LSB at ff_hot.
+``model/sampling_error.txt`` holds the fit per corner for the model, with every term but the
+delay set to zero where this bound is under 0.05 LSB, as it is at tt and ff_hot.
+
 Capacitor array
 ---------------
 

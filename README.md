@@ -81,6 +81,7 @@ means that everything that failed is listed in `signoff/pending`.
 | `make leakage` | Holds the search still after sampling at ff_hot and records the drift of vtop − vhold, into `doc/runs/` |
 | `make offset-corners` | Runs the offset bench with 20 mismatch samples at tt, ss_cold and ff_hot, into `doc/runs/` (`OFFSET_JOBS` sets the parallel runs) |
 | `make offset-blocks` | Runs the comparator, its preamp and latch alone and the reset injection with 20 mismatch samples, then the attenuation, into `doc/runs/` |
+| `make sampling-error` | Runs the sampling error bench at twelve phases of a near-Nyquist sine at tt, ss_cold and ff_hot, fits each corner, into `doc/runs/` and `model/sampling_error.txt` |
 | `make crossings` | Runs the comparator, settling, power-down and convert benches at three crossings of the ranges (ff at 1.62 V and 125 C; ss transistors with low-resistance, low-capacitance passives at 1.62 V and −40 C; ff transistors with high passives at 1.98 V and 125 C), into `doc/runs/` |
 
 They need the tools of a SKY130 analog machine on the PATH (ngspice 45 with d_cosim and
@@ -93,7 +94,8 @@ thirteen conversions, takes about 5 minutes a corner on one core (293 to 303 s o
 with every core busy), and one whole `.ci/run` took 6.1 minutes of wall time and 38
 CPU-minutes, so a 2-core machine needs about 20 minutes for it. The make targets outside CI
 took: `make offset-corners` 30 CPU-minutes (6 parallel runs, 6 minutes), `make crossings`
-27 CPU-minutes, `make leakage` 1.2 minutes.
+27 CPU-minutes, `make leakage` 1.2 minutes, `make sampling-error` 101 CPU-minutes (2 parallel
+runs, 51 minutes).
 
 ## Layout of the repository
 
