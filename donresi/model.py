@@ -43,7 +43,7 @@ def ramp(vref):
 
 
 def sampling_error(corner, path=SAMPLING_ERROR):
-    """Fitted sampling error of the input path at this corner: (a, b, c) in LSB, slope in V/us."""
+    """Fitted sampling error of the input path at this corner: (a, b, c, d, e), slope in V/us."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -53,16 +53,16 @@ def sampling_error(corner, path=SAMPLING_ERROR):
         if not fields or fields[0] != corner:
             continue
         try:
-            a, b, c, _ = (float(field) for field in fields[1:])
+            a, b, c, d, e, _ = (float(field) for field in fields[1:])
         except ValueError:
             raise ModelError(f"{path}:{number}: not a fit: {line}") from None
-        return a, b, c
+        return a, b, c, d, e
     raise ModelError(f"{path} has no fit for corner {corner}")
 
 
-def sine(vref, cycles, fit=(0.0, 0.0, 0.0)):
+def sine(vref, cycles, fit=(0.0, 0.0, 0.0, 0.0, 0.0)):
     """Coherent sine at the sampling instants, with the input path's fitted sampling error."""
-    a, b, c = fit
+    a, b, c, d, e = fit
     lsb = vref / FULL_SCALE
     amplitude = 0.5 * vref * 10 ** (SINE_DBFS / 20)
     omega = 2 * math.pi * cycles * SAMPLE_RATE / SINE_POINTS
@@ -71,7 +71,8 @@ def sine(vref, cycles, fit=(0.0, 0.0, 0.0)):
         phase = 2 * math.pi * cycles * index / SINE_POINTS
         level = 0.5 * vref + amplitude * math.sin(phase)
         slope = amplitude * omega * math.cos(phase) * 1e-6
-        levels.append(level + lsb * (a + b * slope + c * slope * (level - FIT_CENTRE)))
+        offset = level - FIT_CENTRE
+        levels.append(level + lsb * (a + b * slope + c * slope * offset + d * slope ** 2 + e * offset))
     return levels
 
 

@@ -30,13 +30,13 @@ def test_sine_carries_each_term_with_its_sign():
 
     # index 0 sits at 0.6 V on the steepest rising slope
     slope = 0.6 * 10 ** (model.SINE_DBFS / 20) * 2 * math.pi * 2027 * 200e3 / 4096 * 1e-6
-    delayed = model.sine(1.2, 2027, (0.0, -2.0, 0.0))
+    delayed = model.sine(1.2, 2027, (0.0, -2.0, 0.0, 0.0, 0.0))
     assert delayed[0] - plain[0] == pytest.approx(-2.0 * slope * lsb, rel=1e-9)
-    shifted = model.sine(1.2, 2027, (0.5, 0.0, 0.0))
+    shifted = model.sine(1.2, 2027, (0.5, 0.0, 0.0, 0.0, 0.0))
     assert shifted[5] - plain[5] == pytest.approx(0.5 * lsb, rel=1e-9)
 
     # the level term vanishes at the centre and changes sign across it
-    bent = model.sine(1.2, 2027, (0.0, 0.0, 1.0))
+    bent = model.sine(1.2, 2027, (0.0, 0.0, 1.0, 0.0, 0.0))
     assert bent[0] == pytest.approx(plain[0], abs=1e-15)
     amplitude = 0.6 * 10 ** (model.SINE_DBFS / 20)
     for index in (1, 2, 3):
@@ -45,19 +45,26 @@ def test_sine_carries_each_term_with_its_sign():
         slope = amplitude * 2 * math.pi * 2027 * 200e3 / 4096 * math.cos(phase) * 1e-6
         assert bent[index] - plain[index] == pytest.approx(slope * (level - 0.6) * lsb, rel=1e-6)
 
+    # slope squared and the level alone
+    squared = model.sine(1.2, 2027, (0.0, 0.0, 0.0, 1.0, 0.0))
+    assert squared[0] - plain[0] == pytest.approx(slope ** 2 * lsb, rel=1e-9)
+    droop = model.sine(1.2, 2027, (0.0, 0.0, 0.0, 0.0, -0.5))
+    assert droop[7] - plain[7] == pytest.approx(-0.5 * (plain[7] - 0.6) * lsb, rel=1e-6)
+
 
 def test_fit_file(tmp_path):
     path = tmp_path / "fit.txt"
-    path.write_text("# written by a test\n# corner a b c bound\ntt -0.5 -7.25 0.125 0.06\nff_hot 0 -7.5 0.5 0.12\n")
-    assert model.sampling_error("tt", path) == (-0.5, -7.25, 0.125)
-    assert model.sampling_error("ff_hot", path) == (0.0, -7.5, 0.5)
+    path.write_text("# written by a test\n# corner a b c d e bound\n"
+                    "tt -0.5 -7.25 0.125 0.25 -0.03 0.06\nff_hot 0 -7.5 0.5 0 0 0.12\n")
+    assert model.sampling_error("tt", path) == (-0.5, -7.25, 0.125, 0.25, -0.03)
+    assert model.sampling_error("ff_hot", path) == (0.0, -7.5, 0.5, 0.0, 0.0)
     with pytest.raises(model.ModelError, match="no fit for corner ss_cold"):
         model.sampling_error("ss_cold", path)
 
 
 def test_fit_file_garbled_or_missing(tmp_path):
     path = tmp_path / "fit.txt"
-    path.write_text("tt -0.5 seven 0.125 0.06\n")
+    path.write_text("tt -0.5 seven 0.125 0 0 0.06\n")
     with pytest.raises(model.ModelError, match="not a fit"):
         model.sampling_error("tt", path)
     with pytest.raises(model.ModelError, match="no sampling-error fit"):

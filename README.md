@@ -85,6 +85,7 @@ means that everything that failed is listed in `signoff/pending`.
 | `make leakage` | Holds the search still after sampling at ff_hot and records the drift of vtop − vhold, into `doc/runs/` |
 | `make offset-corners` | Runs the offset bench with 20 mismatch samples at tt, ss_cold and ff_hot, into `doc/runs/` (`OFFSET_JOBS` sets the parallel runs) |
 | `make offset-blocks` | Runs the comparator, its preamp and latch alone and the reset injection with 20 mismatch samples, then the attenuation, into `doc/runs/` |
+| `make sampling-error` | Runs the sampling error bench at twelve phases of a near-Nyquist sine at tt, ss_cold and ff_hot, fits each corner, into `doc/runs/` and `model/sampling_error.txt` |
 | `make crossings` | Runs the comparator, settling, power-down and convert benches at three crossings of the ranges (ff at 1.62 V and 125 C; ss transistors with low-resistance, low-capacitance passives at 1.62 V and −40 C; ff transistors with high passives at 1.98 V and 125 C), into `doc/runs/` |
 
 They need the tools of a SKY130 analog machine on the PATH (ngspice 45 with d_cosim and
@@ -99,7 +100,8 @@ CPU-minutes while other simulations shared the machine, so a 2-core machine need
 35 minutes for it. The make targets outside CI
 took: `make offset-corners` 38 CPU-minutes (4 parallel runs, 10.5 minutes), `make crossings`
 16 minutes of wall time with 4 parallel runs on a shared machine (its CPU time was not
-recorded), `make leakage` 1.2 minutes.
+recorded), `make leakage` 1.2 minutes, `make sampling-error` 101 CPU-minutes (2 parallel
+runs, 51 minutes).
 
 ## Layout of the repository
 
