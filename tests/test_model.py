@@ -29,9 +29,9 @@ def test_sine_carries_each_term_with_its_sign():
     plain = model.sine(1.2, 2027)
 
     # index 0 sits at 0.6 V on the steepest rising slope
-    slope = 0.6 * 10 ** (model.SINE_DBFS / 20) * 2 * math.pi * 2027 * 200e3 / 4096 * 1e-6
+    steepest = 0.6 * 10 ** (model.SINE_DBFS / 20) * 2 * math.pi * 2027 * 200e3 / 4096 * 1e-6
     delayed = model.sine(1.2, 2027, (0.0, -2.0, 0.0, 0.0, 0.0))
-    assert delayed[0] - plain[0] == pytest.approx(-2.0 * slope * lsb, rel=1e-9)
+    assert delayed[0] - plain[0] == pytest.approx(-2.0 * steepest * lsb, rel=1e-9)
     shifted = model.sine(1.2, 2027, (0.5, 0.0, 0.0, 0.0, 0.0))
     assert shifted[5] - plain[5] == pytest.approx(0.5 * lsb, rel=1e-9)
 
@@ -47,7 +47,7 @@ def test_sine_carries_each_term_with_its_sign():
 
     # slope squared and the level alone
     squared = model.sine(1.2, 2027, (0.0, 0.0, 0.0, 1.0, 0.0))
-    assert squared[0] - plain[0] == pytest.approx(slope ** 2 * lsb, rel=1e-9)
+    assert squared[0] - plain[0] == pytest.approx(steepest ** 2 * lsb, rel=1e-9)
     droop = model.sine(1.2, 2027, (0.0, 0.0, 0.0, 0.0, -0.5))
     assert droop[7] - plain[7] == pytest.approx(-0.5 * (plain[7] - 0.6) * lsb, rel=1e-6)
 
