@@ -211,7 +211,10 @@ Array layout and model review
      - serious
      - The sampling error is recorded once a corner by a make target and carried by the
        model as a fitted term, or as zero with its bound.
-     - Not built.
+     - ``make sampling-error`` (``doc/runs/sampling_error.txt``): a delay of 8.5 to 10.1 ns
+       and at most 0.053 LSB after it. The model bench's sine carries the fit from
+       ``model/sampling_error.txt``, every term at ss_cold and the delay alone at tt and
+       ff_hot, where the bound is under 0.05 LSB.
    * - L5
      - The comparator's noise in the DNL ramp reads as DNL. 0.22 LSB rms at the input
        gives a histogram spread of 0.41 LSB worst at 16 ramp steps a code.
@@ -273,6 +276,15 @@ First build
      - A recorded run of the drift of vtop - vhold over cycles 5 to 16 at ff_hot, 125 C,
        on the extracted array, with the unit-size argument in the datasheet.
      - ``make leakage`` (``doc/runs/leakage_ff_hot.txt``).
+   * - B4
+     - Power and power-down left the logic out, because d_cosim draws no current. The plan
+       put the logic's leakage at 1 to 2 uA at ff and 125 C, against the 2 uA stretch row.
+     - minor
+     - ``make logic`` maps the logic onto sky130_fd_sc_hd with Yosys and writes a netlist
+       of kit cells, which the power and power-down benches simulate on the kit's
+       transistors from their own supply source.
+     - ``power`` (3.6 uW of 105.7 uW at tt) and ``powerdown_current`` (0.18 uA of 0.96 uA at
+       ff_hot), from ``signoff sim`` of both benches on the extracted array.
 
 Overload oxide review
 ---------------------
