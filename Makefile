@@ -9,9 +9,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := sample_gate coarse_switch fine_switch reset_switch cap_array preamp strongarm bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist logic layout figures test check run signoff pending ron-sweep leakage crossings offset-corners offset-blocks clean
+.PHONY: all netlist logic layout model figures test check run signoff pending ron-sweep leakage crossings offset-corners offset-blocks sampling-error clean
 
-all: netlist logic layout
+all: netlist logic layout model
 
 # leaf cells
 netlist: $(NETLISTS)
@@ -43,7 +43,18 @@ doc/figures/cap_array.png: build/layout/cap_array.gds scripts/plot_layout.py
 
 include logic/Makefile.inc
 
-logic: $(LOGIC_LIBRARY)
+logic: $(LOGIC_LIBRARY) $(LOGIC_NETLIST)
+
+# real-number model and its testbench, for the model and convert benches
+MODEL_SOURCES := model/donresi_model_tb.sv model/donresi_model.sv rtl/donresi_control.sv rtl/donresi_combine.sv
+MODEL_BINARY := build/model/Vdonresi_model_tb
+
+model: $(MODEL_BINARY)
+
+$(MODEL_BINARY): $(MODEL_SOURCES)
+	rm -rf build/model
+	verilator --binary --timing -sv --top-module donresi_model_tb -Mdir build/model --build-jobs 2 $(MODEL_SOURCES) > build/model.log 2>&1 || { tail -20 build/model.log; exit 1; }
+	test -x $@
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -114,6 +125,18 @@ offset-blocks: all
 	  signoff sim signoff/donresi.toml $(OFFSET_BLOCKS) --corner $(OFFSET_BLOCK_CORNERS) --samples 20 -j $(OFFSET_JOBS) && \
 	  signoff sim signoff/donresi.toml attenuation --corner $(OFFSET_BLOCK_CORNERS) --samples 0 -j $(OFFSET_JOBS); } > doc/runs/offset_blocks.txt
 	cat doc/runs/offset_blocks.txt
+
+# sampling error of the input path over a near-Nyquist sine's phase, then its fit per corner
+SAMPLING_PHASES := 0,30,60,90,120,150,180,210,240,270,300,330
+sampling-error: all
+	@mkdir -p doc/runs
+	echo "# Written by make sampling-error: sampling error bench, extracted array (parasitics c), other cells as schematics, tt ss_cold ff_hot, phases $(SAMPLING_PHASES) degrees" > build/sampling_error.txt
+	/usr/bin/time -f "CPU time: %U s user, %S s system, %e s wall" -a -o build/sampling_error.txt \
+	  signoff sim signoff/donresi.toml sampling_error --corner tt,ss_cold,ff_hot --at phase=$(SAMPLING_PHASES) -j 2 \
+	  >> build/sampling_error.txt
+	$(PYTHON) -m donresi.sampling build/sampling_error.txt --coefficients model/sampling_error.txt >> build/sampling_error.txt
+	mv build/sampling_error.txt doc/runs/sampling_error.txt
+	cat doc/runs/sampling_error.txt
 
 clean:
 	rm -rf build

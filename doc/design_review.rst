@@ -201,8 +201,9 @@ Array layout and model review
      - The coarse-unit fault patches the schematic generator and the layout script
        together, and its build redraws and re-extracts the array.
      - ``tests/faults/coarse_unit_dropped.patch`` moves the array row to 8.05 LSB at tt
-       with LVS still matching. Its fault entry against ``model_dnl`` waits for the model
-       bench (not built).
+       with LVS still matching. Its fault entry ``coarse_unit_dropped`` reruns
+       ``model_dnl`` at every corner and sample. In a single model run at tt with the
+       patch applied, the DNL read 1.00 LSB with 15 missing codes.
    * - L4
      - A sampling-error run for every mismatch sample does not fit the model bench. The
        settling deck takes 47 to 53 s at ss_cold, and two slopes in all 120 model runs
@@ -210,13 +211,18 @@ Array layout and model review
      - serious
      - The sampling error is recorded once a corner by a make target and carried by the
        model as a fitted term, or as zero with its bound.
-     - Not built.
+     - ``make sampling-error`` (``doc/runs/sampling_error.txt``): a delay of 8.5 to 10.1 ns
+       and at most 0.053 LSB after it. The model bench's sine carries the fit from
+       ``model/sampling_error.txt``, every term at ss_cold and the delay alone at tt and
+       ff_hot, where the bound is under 0.05 LSB.
    * - L5
      - The comparator's noise in the DNL ramp reads as DNL. 0.22 LSB rms at the input
        gives a histogram spread of 0.41 LSB worst at 16 ramp steps a code.
      - minor
      - DNL from a ramp with the noise off, SNDR with it on.
-     - Not built (``model_dnl``, ``model_sndr``).
+     - The model bench: a ramp of 32 conversions a code with the comparator's noise and
+       kT/C off for ``model_dnl`` and ``model_missing_codes``, a 4096-point coherent sine
+       with both on for ``model_sndr``.
 
 First build
 -----------
@@ -270,6 +276,15 @@ First build
      - A recorded run of the drift of vtop - vhold over cycles 5 to 16 at ff_hot, 125 C,
        on the extracted array, with the unit-size argument in the datasheet.
      - ``make leakage`` (``doc/runs/leakage_ff_hot.txt``).
+   * - B4
+     - Power and power-down left the logic out, because d_cosim draws no current. The plan
+       put the logic's leakage at 1 to 2 uA at ff and 125 C, against the 2 uA stretch row.
+     - minor
+     - ``make logic`` maps the logic onto sky130_fd_sc_hd with Yosys and writes a netlist
+       of kit cells, which the power and power-down benches simulate on the kit's
+       transistors from their own supply source.
+     - ``power`` (3.6 uW of 105.7 uW at tt) and ``powerdown_current`` (0.18 uA of 0.96 uA at
+       ff_hot), from ``signoff sim`` of both benches on the extracted array.
 
 Overload oxide review
 ---------------------

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import codes
+from . import blocks, codes, model
 from .levels import read_levels
 from .waves import read_wrdata
 
@@ -89,9 +89,10 @@ def deck(conversions, header, netlist, waves_file):
 .include {netlist}
 .include {ROOT}/spice/comparator.spice
 .include {ROOT}/spice/donresi_core.spice
+.include {ROOT}/spice/donresi_logic_cosim.spice
 .include {ROOT}/spice/donresi.spice
 
-.model donresi_logic d_cosim simulation="{LOGIC}"
+.model donresi_cosim d_cosim simulation="{LOGIC}"
 .model donresi_in adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=50p fall_delay=50p
 .model donresi_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{0.5*vdd}} t_rise=100p t_fall=100p
 
@@ -108,7 +109,7 @@ rrst rst_source rst_n 1k
 vpd_source pd_source 0 pwl({power_down_wave(conversions)})
 rpd pd_source pd 1k
 
-xdut vin vref clk rst_n pd {data_pins} valid vdd 0 donresi
+xdut vin vref clk rst_n pd {data_pins} valid vdd vdd 0 donresi
 {loads}
 
 .control
@@ -241,6 +242,22 @@ def main():
     print(f"offset_lsb = {offset}")
     print(f"worst_signed_lsb = {worst}")
     print(f"error_lsb = {abs(worst)}")
+
+    # model on the same levels, parameters from this corner's block runs
+    try:
+        work = run_dir / "model"
+        work.mkdir(exist_ok=True)
+        parameters = model.model_parameters(blocks.run_blocks(work), 1, False)
+        predicted = model.run_model(work, "levels", parameters, [conversion.volts for conversion in conversions])
+    except (blocks.BlockError, model.ModelError, ValueError, OSError) as error:
+        print(f"convert: model comparison failed: {error}", file=sys.stderr)
+        return 1
+    for conversion, code in zip(conversions, predicted):
+        print(f"model_{conversion.label} = {code}")
+    differences = [model_code - code for conversion, code, model_code in zip(conversions, results, predicted)
+                   if conversion.role == "level"]
+    print(f"model_diff_signed_lsb = {max(differences, key=abs)}")
+    print(f"model_diff_lsb = {max(abs(difference) for difference in differences)}")
     return 0
 
 
