@@ -533,8 +533,9 @@ These figures are drawn by ``scripts/plot_figures.py`` from those runs.
 Open items
 ----------
 
-The real-number model has a self-checking logic bench but no model bench for DNL and SNDR, so
-the model rows and the model's agreement with the transistors are open. ``gate_oxide`` is
-open at ff_hot alone, where the supply itself is above the limit (see above), and the offset at ff_hot stays above the 8 mV
-target that the design aims at, though inside the 12 mV row. ``signoff/pending`` lists
+``gate_oxide`` is open at ff_hot alone, where the supply itself is above the limit (see
+above). The offset at ff_hot stays above the 8 mV target that the design aims at, though
+inside the 12 mV row. Three codes at ss_cold read one LSB high on the transistors (inside
+the 2 LSB row) for a reason not yet found. The comparator's noise is an estimate from
+``.noise`` and leaves out the latch. ``signoff/pending`` lists
 every open row, cell and planted fault with its reason.
