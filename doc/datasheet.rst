@@ -22,7 +22,127 @@ simulated on the extracted capacitor array with the other cells as schematics. M
 come from the real-number model with parameters from block runs on those same netlists, 20
 mismatch samples a corner.
 
-KEY_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Resolution
+     -
+     - 10
+     -
+     - bit
+     - design
+   * - Sample rate, 4 MHz clock
+     -
+     - 200
+     -
+     - kS/s
+     - design
+   * - Conversion error at eight levels, mid-scale offset removed
+     - 0
+     - 0
+     - 1
+     - LSB
+     - convert bench, transistors, CI run
+   * - Model against transistor codes at the same levels
+     - 0
+     - 0
+     - 1
+     - LSB
+     - convert bench, CI run
+   * - Offset, abs(mean) + 3 sigma, 20 samples
+     - 6.95
+     - 6.95
+     - 8.30
+     - mV
+     - offset bench, transistors; tt in the CI run, ss_cold and ff_hot by ``make offset-corners``
+   * - DNL, worst of 20 samples
+     - 0.44
+     - 0.47
+     - 0.53
+     - LSB
+     - model bench, CI run
+   * - INL, worst of 20 samples
+     - 0.42
+     - 0.46
+     - 0.48
+     - LSB
+     - model bench, CI run
+   * - Missing codes
+     - 0
+     - 0
+     - 0
+     -
+     - model bench, CI run
+   * - SNDR at 98.97 kHz, -0.5 dBFS, worst of 20 samples
+     - 58.7
+     - 59.5
+     - 59.9
+     - dB
+     - model bench, CI run
+   * - Comparator noise at vtop (estimate from .noise)
+     - 0.09
+     - 0.11
+     - 0.14
+     - mV rms
+     - model bench block runs
+   * - Sampling delay of the input
+     - 8.5
+     - 8.5
+     - 10.1
+     - ns
+     - ``make sampling-error``, transistors
+   * - Comparator delay at 1.2 mV, ss_cold, -40 and 125 C
+     - 5.1
+     -
+     - 9.2
+     - ns
+     - comparator bench, transistors, CI run
+   * - Settling error after a 1.2 V step, ss_cold, -40 and 125 C
+     - 0.06
+     -
+     - 0.14
+     - LSB
+     - settling bench, transistors, CI run
+   * - Power at 200 kS/s, tt (logic 3.6 uW)
+     -
+     - 105.7
+     -
+     - uW
+     - power bench, transistors with the logic as kit cells, CI run
+   * - Power-down current at 125 C
+     - 0.19
+     - 0.22
+     - 0.96
+     - uA
+     - powerdown bench, transistors with the logic as kit cells, CI run
+   * - Input current with vin at vdd, acquisition
+     - 21
+     - 42
+     - 79
+     - uA
+     - convert bench, transistors, CI run
+   * - Largest gate-oxide voltage
+     - 1.74
+     - 1.89
+     - 2.09
+     - V
+     - gate-stress bench, transistors, CI run
+   * - Capacitor array area
+     -
+     - 8836
+     -
+     - um2
+     - drawn array
+
+Transistor figures use the extracted array. The CI run is one ``.ci/run`` of this version,
+and ``signoff/pending`` lists what is still open. The largest gate-oxide voltage is over
+the 1.95 V limit at ff_hot alone, where the supply itself is 1.98 V.
 
 Ports
 -----
@@ -521,7 +641,10 @@ Curves
 .. figure:: figures/dnl_inl_tt.png
 
    DNL and INL of the model at tt for the mismatch sample with the largest DNL, from a
-   ramp of 32 conversions a code with noise off (model bench).
+   ramp of 32 conversions a code with noise off (model bench, CI run). The steps of
+   about +0.25 LSB every 16 codes sit where the vx side's bits all change. The extraction
+   puts about 6.9 fF from vx to ground, and by the plan's estimate (15 fF gives +0.68 LSB)
+   that alone accounts for about +0.3 LSB. This was not checked by a separate run.
 
 .. figure:: figures/spectrum_tt.png
 

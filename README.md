@@ -38,19 +38,19 @@ areas and estimated wire loads between the cells.
 | conversion_typical | ≤ 2 LSB at tt | 0 LSB (all thirteen conversions exact) | convert bench, extracted array | met |
 | conversion | ≤ 2 LSB at every corner, extracted array | 0 LSB at tt and ff_hot, 1 LSB at ss_cold (60, 213 and 255 read one code high) | convert bench, extracted array | met |
 | overrange (project) | 0 clamp misses | 0 at tt, ss_cold and ff_hot (1.25 V, 0.3 V below vss, vdd) | convert bench, extracted array | met |
-| offset | \|mean\| + 3σ ≤ 12 mV, 20 seeds | 6.95 mV at tt, 6.95 mV at ss_cold and 8.30 mV at ff_hot (`make offset-corners`) | offset bench, extracted array; other corners by `make offset-corners` | met; ff_hot above the 8 mV design target (three attempts recorded) |
+| offset | \|mean\| + 3σ ≤ 12 mV, 20 seeds | 6.95 mV at tt (CI and `make offset-corners`), 6.95 mV at ss_cold and 8.30 mV at ff_hot (`make offset-corners`) | offset bench, extracted array; other corners by `make offset-corners` | met; ff_hot above the 8 mV design target (three attempts recorded) |
 | comparator_delay | ≤ 20 ns at 1.2 mV, ss_cold, −40 and 125 C | 9.2 ns (3.3 ns before the offset resize) | comparator bench, extracted array as its load | met |
 | input_settling | ≤ 0.5 LSB, ss_cold, −40 and 125 C | 0.14 LSB | settling bench, extracted array | met |
-| power | ≤ 200 µW at tt | 105.7 µW, of which the logic 3.6 µW | power bench (`signoff sim`), extracted array, logic as kit cells | met |
-| powerdown_current (stretch) | ≤ 2 µA at 125 C | 0.96 µA at ff_hot, of which the logic 0.18 µA; 0.22 µA at tt | powerdown bench (`signoff sim` at tt and ff_hot), extracted array, logic as kit cells | met |
+| power | ≤ 200 µW at tt | 105.7 µW, of which the logic 3.6 µW | power bench, extracted array, logic as kit cells | met |
+| powerdown_current (stretch) | ≤ 2 µA at 125 C | 0.96 µA at ff_hot, of which the logic 0.18 µA; 0.22 µA at tt, 0.19 µA at ss_cold | powerdown bench, extracted array, logic as kit cells | met |
 | gate_oxide_in_range (project) | ≤ 1.95 V, 1.2 V input, tt and ss_cold | 1.89 V at tt, 1.74 V at ss_cold | gate-stress bench, extracted array | met |
 | gate_oxide (project) | ≤ 1.95 V, every input, every corner | 1.89 V at tt, 1.74 V at ss_cold, 2.09 V at ff_hot | gate-stress bench, extracted array | met at tt and ss_cold; out of reach at ff_hot, where the 1.98 V supply is above the limit, in `signoff/pending` |
 | array_bit_weight (array) | ≤ 0.3 LSB at every corner | 0.119 LSB at tt, 0.102 at ss_cold, 0.140 at ff_hot | `signoff run signoff/array.toml`, extracted layout | met |
 | array_area (stretch) | reported | 8835.8 µm² (118.8 × 74.3 µm) | drawn array | reported |
-| model_dnl, model_missing_codes | ±0.9 LSB, no missing codes, 20 seeds | none | model bench | not built |
-| model_sndr | ≥ 56 dB near Nyquist | none | model bench | not built |
-| model_sndr_typical (stretch) | ≥ 58 dB at tt | none | model bench | not built |
-| model_agreement | ≤ 1 LSB | none | convert bench with the model | not built |
+| model_dnl, model_missing_codes | ±0.9 LSB, no missing codes, 20 seeds | 0.47 LSB at tt, 0.44 at ss_cold, 0.53 at ff_hot (worst sample); no missing code | model bench, block runs on the extracted array | met |
+| model_sndr | ≥ 56 dB near Nyquist | 59.5 dB at tt, 59.9 at ss_cold, 58.7 at ff_hot (worst sample) | model bench, block runs on the extracted array | met |
+| model_sndr_typical (stretch) | ≥ 58 dB at tt | 59.5 dB | model bench | met |
+| model_agreement | ≤ 1 LSB | 0 LSB at tt and ff_hot, 1 at ss_cold | convert bench with the model | met |
 | logic_bench, logic_checks, logic_reset | 0 failures in ≥ 1024, no unknown output | 0 in 1264, 0 unknown | logic bench (Verilator, Icarus) | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, ≥ 0, ≥ 0 | 0, 99.2 ns, 0.19 ns | OpenROAD flow, sky130hd | met |
 
@@ -59,9 +59,12 @@ power and power-down benches simulate it instead as Yosys synthesised it onto sk
 (`make logic` writes `build/logic/donresi_logic.spice`), on the kit's transistors and on a supply
 source of its own, so their figures include it and print its share (`logic_uw`,
 `logic_current_ua`). The power bench also prints the strobe period and the last code (5 µs and
-512 at tt) and gives no power figure when the logic runs wrong. The comparator's noise
-is an estimate from `.noise`, about 0.12 mV rms at vtop at tt on the schematic, because
-ngspice's devices are silent in a transient. At the three crossings recorded in
+512 at tt) and gives no power figure when the logic runs wrong. The model bench
+repeats its block runs at every corner and sample: the capacitances on vtop, vx and vhold
+from `.ac`, the offset at vtop by a bisection after reset opens, and the comparator's noise,
+an estimate from `.noise` (0.11 mV rms at vtop at tt, 0.09 at ss_cold, 0.14 at ff_hot)
+because ngspice's devices are silent in a transient. Its sine carries the input path's
+sampling error as fitted by `make sampling-error`. At the three crossings recorded in
 `doc/runs/crossings.txt` (`make crossings`, extracted array) every row above still holds:
 every conversion within 1 LSB, comparator delay at most 10.0 ns, settling error at most
 0.17 LSB, power-down current at most 1.42 µA (crossings run with the logic in d_cosim, so without it). That figure comes from ff transistors at 1.62 V and 125 C, where about 1 µA leaves vref through the coarse switches' vref devices, whose gates the follower lifts only to about vref there. The offset attempts are in
@@ -93,11 +96,12 @@ vlnggen, xschem, Magic, Verilator, Icarus, OpenROAD-flow-scripts in `$FLOW_HOME`
 `$PDK_ROOT`. `.ci/run` installs the Python and Debian packages it needs itself. Every package
 the project names is served, so none was replaced.
 
-Measured on the 8-core development machine: the convert bench, with the extracted array and
-thirteen conversions, takes about 5 minutes a corner on one core (293 to 303 s of wall time
-with every core busy), and one whole `.ci/run` took 12.6 minutes of wall time and 65
-CPU-minutes while other simulations shared the machine, so a 2-core machine needs about
-35 minutes for it. The make targets outside CI
+Measured on the 8-core development machine in the last CI run: the convert bench, with the
+extracted array, thirteen conversions and the model comparison, took 438 to 493 s of wall
+time a corner on one core each; a model bench run, block runs and model together, about 8 to
+12 s (60 of them, and 60 more for its planted fault); the power bench with the logic on
+transistors 973 s, the longest single run. The whole `.ci/run` took 24.0 minutes of wall
+time and 113 CPU-minutes, so a 2-core machine needs about an hour for it. The make targets outside CI
 took: `make offset-corners` 38 CPU-minutes (4 parallel runs, 10.5 minutes), `make crossings`
 16 minutes of wall time with 4 parallel runs on a shared machine (its CPU time was not
 recorded), `make leakage` 1.2 minutes, `make sampling-error` 101 CPU-minutes (2 parallel
