@@ -258,8 +258,9 @@ leakage (see Key parameters). When ``pd`` falls, the logic leaves reset through 
 two-flop synchroniser in cycle 17, so the bootstrap capacitor and the vcm source get the
 three spare cycles before the first acquisition. ``pd`` may be asserted at any time. A
 conversion that it interrupts is abandoned without a ``valid`` strobe. The convert bench
-asserts ``pd`` during an acquisition and then converts 1.000195 V, which must give code
-853 (role ``wakeup`` in its level list).
+asserts ``pd`` during an acquisition and then converts 1.000195 V (role ``wakeup`` in its
+level list). The conversion rows hold it within 2 LSB like the other levels, and in the CI
+run it gave code 853, the ideal, at every corner.
 
 The power and power-down benches run the logic as Yosys maps it onto sky130_fd_sc_hd
 (150 cells), on the kit's transistors and fed from its own source, while the other benches
