@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS := sample_gate coarse_switch fine_switch reset_switch cap_array preamp strongarm bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist logic layout model figures test check run signoff pending ron-sweep leakage crossings offset-corners offset-blocks sampling-error clean
+.PHONY: all netlist logic layout model figures test check run signoff pending ron-sweep leakage crossings offset-corners offset-blocks sampling-error residue-nominal clean
 
 all: netlist logic layout model
 
@@ -90,7 +90,7 @@ CROSSINGS := ff_hot_low_supply,ss_cold_fast_passives,ff_hot_slow_passives
 crossings: all
 	@mkdir -p doc/runs
 	{ echo "# Written by make crossings: extracted array, other cells as schematics, corners $(CROSSINGS)"; \
-	  signoff sim tests/cases/crossings.toml comparator settling powerdown convert --corner $(CROSSINGS) -j 4; } > doc/runs/crossings.txt
+	  signoff sim tests/cases/crossings.toml comparator settling powerdown convert overrange --corner $(CROSSINGS) -j 4; } > doc/runs/crossings.txt
 	cat doc/runs/crossings.txt
 
 # whole-conversion offset, 20 mismatch samples a corner, with each sample's code and the statistics
@@ -137,6 +137,17 @@ sampling-error: all
 	$(PYTHON) -m donresi.sampling build/sampling_error.txt --coefficients model/sampling_error.txt >> build/sampling_error.txt
 	mv build/sampling_error.txt doc/runs/sampling_error.txt
 	cat doc/runs/sampling_error.txt
+
+# the convert bench's residue comparison with a model that has no parameters, which must fail it
+RESIDUE_RUN := build/signoff/donresi.sim.convert/spec/convert/tt
+residue-nominal: all
+	@mkdir -p doc/runs
+	signoff sim signoff/donresi.toml convert --corner tt > build/residue_nominal.txt
+	{ echo "# Written by make residue-nominal: convert bench at tt, extracted array, its model with this corner's block runs, then the same transistor residues against the model with no parameters"; \
+	  cat build/residue_nominal.txt; \
+	  echo "# model with no parameters (python3 -m donresi.residues), differences in mV before each fine decision"; \
+	  $(PYTHON) -m donresi.residues $(RESIDUE_RUN); } > doc/runs/residue_nominal_model.txt
+	cat doc/runs/residue_nominal_model.txt
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-Comparator delay at 1.2 mV overdrive
+Comparator delay at 1.2 mV overdrive, and at 0.34 mV
 
 * supplies and reference
 vsupply vdd 0 {vdd}
@@ -22,9 +22,12 @@ rclock clock_source clock_pad 500
 xbuf_clk clock_pad 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
 * top plate and hold driven from the bench at the vcm level, vdd/3, each through 1 kOhm,
-* the test step on the top plate only
+* the test step on the top plate only. The second half repeats the sequence at 0.34 mV,
+* which is what a code-centre input leaves at the comparator for its last decision.
 vtop_source top_source 0 pwl(0 {vdd/3-0.45} 255n {vdd/3-0.45} 256n {vdd/3+1.2m} 505n {vdd/3+1.2m}
-+ 506n {vdd/3+0.5} 755n {vdd/3+0.5} 756n {vdd/3-1.2m})
++ 506n {vdd/3+0.5} 755n {vdd/3+0.5} 756n {vdd/3-1.2m} 1005n {vdd/3-1.2m}
++ 1006n {vdd/3-0.45} 1255n {vdd/3-0.45} 1256n {vdd/3+0.34m} 1505n {vdd/3+0.34m}
++ 1506n {vdd/3+0.5} 1755n {vdd/3+0.5} 1756n {vdd/3-0.34m})
 rtop top_source inp 1k
 vhold_source hold_source 0 {vdd/3}
 rhold hold_source inn 1k
@@ -42,7 +45,7 @@ xbuf_cmp cmp 0 0 vdd vdd cmp_logic sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-tran 50p 1020n
+tran 50p 2020n
 let vhalf = v(vdd)[0] / 2
 
 * delays from the clk falling edge at the comparator pin to cmp at 50%
@@ -92,6 +95,41 @@ if sign_ok
   echo "delay_pos_ns = $&pos_ns"
   echo "delay_neg_ns = $&neg_ns"
   echo "delay_ns = $&worst"
+end
+
+* the same at 0.34 mV
+meas tran small_delay_pos trig v(clk) val=$&vhalf fall=6 targ v(cmp) val=$&vhalf rise=1 td=1370n
+meas tran small_delay_neg trig v(clk) val=$&vhalf fall=8 targ v(cmp) val=$&vhalf fall=1 td=1870n
+meas tran small_rise_large_neg when v(clk)=$&vhalf rise=1 td=1200n
+meas tran small_rise_pos when v(clk)=$&vhalf rise=1 td=1450n
+meas tran small_rise_large_pos when v(clk)=$&vhalf rise=1 td=1700n
+meas tran small_rise_neg when v(clk)=$&vhalf rise=1 td=1950n
+let small_end_large_neg = small_rise_large_neg + 10n
+let small_end_pos = small_rise_pos + 10n
+let small_end_large_pos = small_rise_large_pos + 10n
+let small_end_neg = small_rise_neg + 10n
+let small_late_pos = small_rise_pos + 100n
+meas tran small_large_neg_max max v(cmp) from=$&small_rise_large_neg to=$&small_end_large_neg
+meas tran small_pos_min min v(cmp) from=$&small_rise_pos to=$&small_end_pos
+meas tran small_pos_late find v(cmp) at=$&small_late_pos
+meas tran small_large_pos_min min v(cmp) from=$&small_rise_large_pos to=$&small_end_large_pos
+meas tran small_neg_max max v(cmp) from=$&small_rise_neg to=$&small_end_neg
+let small_sign_ok = 0
+if small_large_neg_max lt vhalf
+  if small_pos_min gt vhalf
+    if small_pos_late gt vhalf
+      if small_large_pos_min gt vhalf
+        if small_neg_max lt vhalf
+          let small_sign_ok = 1
+        end
+      end
+    end
+  end
+end
+echo "small_sign_ok = $&small_sign_ok"
+if small_sign_ok
+  let small_worst = 1e9 * max(small_delay_pos, small_delay_neg)
+  echo "delay_0p34mv_ns = $&small_worst"
 end
 .endc
 .end

@@ -1,4 +1,4 @@
-Donresi offset, one conversion at the centre of code 512
+Donresi offset, four conversions a quarter LSB apart around the centre of code 512
 
 .include $ROOT/spice/comparator.spice
 .include $ROOT/spice/donresi_core.spice
@@ -13,7 +13,10 @@ Donresi offset, one conversion at the centre of code 512
 vdd vdd 0 {vdd}
 vref_source vref_source 0 {vref}
 rref vref_source vref 100
-vin_source vin_source 0 0.600586
+* Each level is held from 3 us after the previous conversion's acquisition, well away from
+* every sampling edge.
+vin_source vin_source 0 pwl(0 0.600146484 4.27u 0.600146484 4.272u 0.600439453 9.27u 0.600439453
++ 9.272u 0.600732422 14.27u 0.600732422 14.272u 0.601025391)
 rin vin_source vin 1k
 vclk_source clk_source 0 pulse(0 {vdd} 20n 2n 2n 123n 250n)
 rclk clk_source clk 500
@@ -43,8 +46,9 @@ set wr_singlescale
 set wr_vecnames
 save v(vin_source) v(valid) v(xdut.sample) v(xdut.xcore.vtop) v(xdut.xcore.vhold) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 
-* The first acquisition starts at 1.27 us, so valid (cycle 17) ends at 5.77 us.
-tran 10n 5.8u
+* The first acquisition starts at 1.27 us and each conversion takes 5 us, so the last
+* valid (cycle 17) ends at 20.77 us.
+tran 10n 20.8u
 wrdata offset.txt v(vin_source) v(valid) v(xdut.sample) v(xdut.xcore.vtop) v(xdut.xcore.vhold) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 .endc
 .end

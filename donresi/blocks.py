@@ -36,7 +36,7 @@ BOTTOMS = [bottom for bottom, _ in GROUPS.values()]
 PORTS = ["vtop", "vx", "vhold"]
 ARRAY_PINS = ["vtop", "vx", "vhold", *BOTTOMS]
 PARAMETERS = [*GROUPS, "c_bridge", "c_hold", "c_top_ground", "c_x_ground", "c_x_top",
-              "vref", "vcm", "offset", "noise_rms", "temperature"]
+              "vref", "vcm", "offset", "injection", "hold_follows", "hold_square", "noise_rms", "temperature"]
 
 # The core's estimated wire loads between the array's pins and its neighbours (analog core netlist).
 WIRES = {"vtop": "15f", "vhold": "10f", "bc3": "5f", "bc2": "5f", "bc1": "5f", "bc0": "5f"}
@@ -63,6 +63,9 @@ DECISION_SPAN = 30e-9
 # The logic takes cmp on the next rising edge, 125 ns after the clock falls.
 READ_EARLY = 160e-9
 READ = 183e-9
+# Two more trials step vtop by about the largest residue of a fine decision, either way, for
+# the bend of vtop - vhold that the pair's common source gives.
+WIDE_STEP = 40e-3
 
 # The noise band runs from about the inverse of a few thousand conversions up to far above
 # the preamp's output pole.
@@ -77,6 +80,7 @@ FAILURES = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small|s
                       r"not available|no such vector|could not find|failed", re.I | re.M)
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 TRIAL = re.compile(r"^trial\b.*$", re.M)
+WIDE = re.compile(r"^wide\b.*$", re.M)
 
 
 class BlockError(RuntimeError):
@@ -153,11 +157,11 @@ def read_values(log, names, deck="deck"):
 
 
 def read_trials(log, count, deck="offset"):
-    """(plate step, early level, level, vtop step in uV) of each offset trial, in order."""
+    """(plate step, early level, level, vtop step in uV, vtop - vhold in uV) of each offset trial, in order."""
     trials = []
     for line in TRIAL.findall(log):
         fields = line.split()
-        if len(fields) != 6:
+        if len(fields) != 7:
             raise BlockError(f"{deck}: garbled trial line {line!r}")
         try:
             index = int(float(fields[1]))
@@ -317,7 +321,7 @@ def decision_grid():
     return " ".join(points)
 
 
-def offset_deck(header, netlist, low, high):
+def offset_deck(header, netlist, low, high, wide):
     bottoms = "\n".join(f"v_{bottom} {bottom} 0 0" for bottom in BOTTOMS if bottom != OFFSET_PLATE)
     plate = f"v_{OFFSET_PLATE} {OFFSET_PLATE} 0 pwl(0 0 {STEP_START:.4e} 0 {STEP_START + STEP_EDGE:.4e} 0)"
     release = f"pwl(0 {{vdd}} {RELEASE:.4e} {{vdd}} {RELEASE + 0.1e-9:.4e} 0)"
@@ -362,8 +366,10 @@ while $index < {TRIALS}
   meas tran decided find v(cmp) at={READ:.4e}
   meas tran top_before find v(vtop) at={before:.4e}
   meas tran top_after find v(vtop) at={CLOCK_FALL:.4e}
+  meas tran hold_after find v(vhold) at={CLOCK_FALL:.4e}
   let top_step = 1e6 * (top_after - top_before)
-  echo "trial $index $middle $&early $&decided $&top_step"
+  let difference = 1e6 * (top_after - hold_after)
+  echo "trial $index $middle $&early $&decided $&top_step $&difference"
   if decided > vhalf
     set high = $middle
   else
@@ -371,6 +377,18 @@ while $index < {TRIALS}
   end
   let next = $index + 1
   set index = "$&next"
+  destroy all
+end
+
+foreach step {-wide:.9e} {wide:.9e}
+  alter @v_{OFFSET_PLATE}[pwl] = [ 0 0 {STEP_START:.4e} 0 {STEP_START + STEP_EDGE:.4e} $step ]
+  tran 0.2n {CLOCK_FALL + 1e-9:.4e} 0 1n
+  meas tran top_before find v(vtop) at={before:.4e}
+  meas tran top_after find v(vtop) at={CLOCK_FALL:.4e}
+  meas tran hold_after find v(vhold) at={CLOCK_FALL:.4e}
+  let top_step = 1e6 * (top_after - top_before)
+  let difference = 1e6 * (top_after - hold_after)
+  echo "wide $step $&top_step $&difference"
   destroy all
 end
 .endc
@@ -475,7 +493,7 @@ def offset_threshold(trials, low, high, vdd):
     Each trial's decision is read back from its level, checked against the early read, and the
     trial sequence must be the bisection those decisions give.
     """
-    for step, early, level, _ in trials:
+    for step, early, level, *_ in trials:
         if step < low - 1e-12 or step > high + 1e-12:
             raise BlockError(f"trial step {step:.6g} V outside {low:.6g} .. {high:.6g} V")
         if abs(level - vdd / 2) < 0.3 * vdd or (early > vdd / 2) != (level > vdd / 2):
@@ -487,8 +505,8 @@ def offset_threshold(trials, low, high, vdd):
             high = step
         else:
             low = step
-    ones = [step for step, _, level, _ in trials if level > vdd / 2]
-    zeros = [step for step, _, level, _ in trials if level <= vdd / 2]
+    ones = [step for step, _, level, *_ in trials if level > vdd / 2]
+    zeros = [step for step, _, level, *_ in trials if level <= vdd / 2]
     if not ones or not zeros:
         raise BlockError("every trial gave the same decision, so the threshold lies outside the window")
     return (low + high) / 2, high - low
@@ -501,12 +519,58 @@ def transient_step(trials):
     fit's linear term is what compares with the AC figure, and its constant takes up vtop's drift
     after the release.
     """
-    steps = np.array([step for step, _, _, _ in trials])
-    tops = np.array([1e-6 * top_step for _, _, _, top_step in trials])
+    steps = np.array([step for step, *_ in trials])
+    tops = np.array([1e-6 * trial[3] for trial in trials])
     if len(set(steps)) < 3:
         raise BlockError("fewer than three distinct trial steps to fit vtop's transient step")
     _, slope, _ = np.polyfit(steps, tops, 2)
     return slope
+
+
+def read_wide(log, deck="offset"):
+    """(plate step, vtop step in uV, vtop - vhold in uV) of the two wide trials."""
+    wide = []
+    for line in WIDE.findall(log):
+        fields = line.split()
+        try:
+            if len(fields) != 4:
+                raise ValueError
+            values = tuple(float(field) for field in fields[1:])
+        except ValueError:
+            raise BlockError(f"{deck}: garbled wide trial line {line!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BlockError(f"{deck}: wide trial not finite: {line!r}")
+        wide.append(values)
+    if len(wide) != 2 or not wide[0][0] < 0 < wide[1][0]:
+        raise BlockError(f"{deck}: expected a wide trial below and one above zero, found {len(wide)}")
+    return wide
+
+
+def hold_square(trials, wide, plate_step):
+    """Bend of vtop - vhold against vtop's step, in 1/V, from the wide trials either side of zero.
+
+    The pair's common source rises with the square of its input difference and pulls both
+    plates through the gates, so vtop - vhold grows by this times the square of vtop's step.
+    """
+    (low, _, below), (high, _, above) = wide
+    if not math.isclose(-low, high, rel_tol=1e-6):
+        raise BlockError(f"wide trials at {low:.6g} and {high:.6g} V are not symmetric")
+    centre = 1e-6 * trials[0][-1]
+    if trials[0][0] != 0:
+        raise BlockError(f"the first trial steps the plate by {trials[0][0]:.6g} V, not zero")
+    return (1e-6 * (above + below) - 2 * centre) / (2 * (plate_step * high) ** 2)
+
+
+def injection(trials):
+    """vtop - vhold just before the decision with the plate held still, in V.
+
+    The bisection's first trial sits at the window's centre, a plate step of zero, so this is
+    what the reset leaves on the pair by the time of a decision.
+    """
+    step, *_, difference = trials[0]
+    if step != 0:
+        raise BlockError(f"the first trial steps the plate by {step:.6g} V, not zero")
+    return 1e-6 * difference
 
 
 def same_sample(balances):
@@ -556,23 +620,32 @@ def run_blocks(work_dir, figures=None):
     floating = read_values(log, names, "floating")
     plate_step = steps[OFFSET_PLATE]
     top_step = floating[f"top_{OFFSET_PLATE}"]
+    hold_step = floating[f"hold_{OFFSET_PLATE}"]
     gain = floating[f"out_{OFFSET_PLATE}"] / top_step
-    parameters["noise_rms"] = floating["output_noise"] / abs(gain)
+    parameters["hold_follows"] = hold_step / top_step
+    # noise on vtop - vhold, where the model's comparator reads it
+    parameters["noise_rms"] = floating["output_noise"] / abs(floating[f"out_{OFFSET_PLATE}"] / (top_step - hold_step))
 
     # offset at vtop
     low, high = -WINDOW / plate_step, WINDOW / plate_step
-    log, cpu["offset"] = run_deck(work_dir, "offset", offset_deck(header, netlist, low, high))
+    log, cpu["offset"] = run_deck(work_dir, "offset", offset_deck(header, netlist, low, high, WIDE_STEP / plate_step))
     same_sample({"capacitance": values, "floating": floating,
                  "offset": read_values(log, ["balance", "level"], "offset")})
     trials = read_trials(log, TRIALS)
     threshold, width = offset_threshold(trials, low, high, vdd)
-    parameters["offset"] = -plate_step * threshold
+
+    # The model releases vtop - vhold at the injection and moves it by (1 - hold_follows) of
+    # each vtop step, so its comparator offset on vtop - vhold puts the decision at the same
+    # vtop step as the bisection found.
+    parameters["injection"] = injection(trials)
+    parameters["hold_square"] = hold_square(trials, read_wide(log), plate_step)
+    parameters["offset"] = -(parameters["injection"] + (1 - parameters["hold_follows"]) * plate_step * threshold)
+    figures["offset_at_vtop"] = -plate_step * threshold
 
     figures["step_error_worst_pct"] = 100 * max(abs(steps[bottom] / floating[f"top_{bottom}"] - 1)
                                                 for bottom in BOTTOMS)
     figures["step_error_transient_pct"] = 100 * (transient_step(trials) / plate_step - 1)
     figures.update(extra)
-    figures["hold_follows"] = floating[f"hold_{OFFSET_PLATE}"] / top_step
     figures["preamp_gain_at_vtop"] = gain
     figures["offset_resolution_mv"] = 1e3 * plate_step * width
     figures.update({f"cpu_{name}_s": seconds for name, seconds in cpu.items()})

@@ -1,6 +1,6 @@
-"""Convert bench: the whole converter on transistors converts the listed levels in one transient.
+"""Convert and overrange benches: the whole converter on transistors converts a list of levels in one transient.
 
-Run by signoff from the project root as `python3 -m donresi.convert`.
+Run by signoff from the project root as `python3 -m donresi.convert levels` or `... overrange`.
 """
 import math
 import os
@@ -15,7 +15,8 @@ from .levels import read_levels
 from .waves import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ROOT / "tests" / "cases" / "convert_levels.txt"
+LISTS = {"levels": ROOT / "tests" / "cases" / "convert_levels.txt",
+         "overrange": ROOT / "tests" / "cases" / "overrange_levels.txt"}
 LOGIC = ROOT / "build" / "logic" / "donresi_cosim.so"
 
 PERIOD = 250e-9
@@ -37,6 +38,12 @@ INPUT_RESISTANCE = 1e3
 SETTLED_BEFORE_EDGE = 5e-9
 HOLD_AFTER_EDGE = 3 * PERIOD
 ACQUISITION = 5 * PERIOD
+
+# Residues are read 2 ns before the clock starts to fall in each fine cycle, with the DAC
+# settled and the latch still in reset.
+FINE_CYCLES = range(9, 17)
+RESIDUE_READ = PERIOD / 2 - 2e-9
+COARSE_DECISIONS = 3
 
 DATA = [f"data{bit}" for bit in range(9, -1, -1)]
 BOOTSTRAP_TOP = "xdut.xcore.xsample.ctop"
@@ -204,7 +211,98 @@ def recovery_error(results, expected, conversions, offset):
     return max(errors, key=abs)
 
 
-def main():
+def fine_residues(waves, starts):
+    """vtop - vhold before each fine decision of each conversion, in V."""
+    time = waves["time"]
+    difference = waves["v(xdut.xcore.vtop)"] - waves["v(xdut.xcore.vhold)"]
+    residues = []
+    for start in starts:
+        reads = [start + cycle * PERIOD + RESIDUE_READ for cycle in FINE_CYCLES]
+        if reads[-1] > time[-1]:
+            raise codes.CodeError(f"the run ends before the fine decisions of the conversion at {start:.4g} s")
+        residues.append([float(np.interp(at, time, difference)) for at in reads])
+    return residues
+
+
+def read_model_residues(path, conversions):
+    """The model's fine residues, in V, from its residue file: every decision of every conversion."""
+    decisions = COARSE_DECISIONS + len(FINE_CYCLES)
+    values = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        fields = line.split()
+        try:
+            if len(fields) != 2 or fields[0] != "residue":
+                raise ValueError
+            value = float(fields[1])
+        except ValueError:
+            raise codes.CodeError(f"{path}:{number}: not a residue line: {line!r}") from None
+        if not math.isfinite(value):
+            raise codes.CodeError(f"{path}:{number}: residue is {value}")
+        values.append(value)
+    if len(values) != decisions * len(conversions):
+        raise codes.CodeError(f"{path}: {len(values)} residues for {len(conversions)} conversions "
+                              f"of {decisions} decisions")
+    return [values[index + COARSE_DECISIONS:index + decisions] for index in range(0, len(values), decisions)]
+
+
+def residue_difference(conversions, transistor, predicted):
+    """Worst signed difference, model less transistors, over the levels' fine residues, in V."""
+    worst = None
+    for conversion, measured, modelled in zip(conversions, transistor, predicted, strict=True):
+        if conversion.role != "level":
+            continue
+        if len(measured) != len(modelled):
+            raise codes.CodeError(f"{conversion.label}: {len(measured)} residues against {len(modelled)}")
+        for value, model_value in zip(measured, modelled):
+            difference = model_value - value
+            if worst is None or abs(difference) > abs(worst):
+                worst = difference
+    if worst is None:
+        raise codes.CodeError("no level to compare residues on")
+    return worst
+
+
+def lsb_at_comparator(parameters):
+    """vtop - vhold for one LSB of the fine DAC, from the model's parameters, in V."""
+    steps = blocks.model_steps(parameters)
+    return steps["bf7"] * parameters["vref"] / 128 * (1 - parameters["hold_follows"])
+
+
+def write_residues(path, conversions, residues):
+    lines = [f"{conversion.label} " + " ".join(f"{value:.9f}" for value in values)
+             for conversion, values in zip(conversions, residues)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def compare_model(run_dir, conversions, results, residues):
+    """The model on the same levels with this corner's block runs: codes and fine residues."""
+    work = run_dir / "model"
+    work.mkdir(exist_ok=True)
+    parameters = model.model_parameters(blocks.run_blocks(work), 1, False)
+    residue_file = work / "levels_residues.txt"
+    predicted = model.run_model(work, "levels", parameters, [conversion.volts for conversion in conversions],
+                                residues=residue_file)
+    for conversion, code in zip(conversions, predicted):
+        print(f"model_{conversion.label} = {code}")
+    differences = [model_code - code for conversion, code, model_code in zip(conversions, results, predicted)
+                   if conversion.role == "level"]
+    print(f"model_diff_signed_lsb = {max(differences, key=abs)}")
+    print(f"model_diff_lsb = {max(abs(difference) for difference in differences)}")
+
+    worst = residue_difference(conversions, residues, read_model_residues(residue_file, conversions))
+    lsb = lsb_at_comparator(parameters)
+    print(f"lsb_at_comparator_mv = {1e3 * lsb:.4f}")
+    print(f"residue_diff_signed_mv = {1e3 * worst:.4f}")
+    print(f"residue_diff_mv = {1e3 * abs(worst):.4f}")
+    print(f"residue_diff_lsb = {abs(worst) / lsb:.4f}")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in LISTS:
+        print(f"usage: python3 -m donresi.convert {{{','.join(LISTS)}}}", file=sys.stderr)
+        return 2
+    bench = argv[0]
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -214,7 +312,7 @@ def main():
         print(f"convert: {LOGIC} is not built", file=sys.stderr)
         return 2
 
-    conversions = read_levels(LEVELS, vref, vdd)
+    conversions = read_levels(LISTS[bench], vref, vdd)
     waves_file = run_dir / "convert.txt"
     deck_file = run_dir / "convert.sp"
     deck_file.write_text(deck(conversions, header, netlist, waves_file))
@@ -234,30 +332,24 @@ def main():
 
     for conversion, code in zip(conversions, results):
         print(f"code_{conversion.label} = {code}")
-    for name, value in overrange(waves, conversions, vdd).items():
-        print(f"{name} = {value:.4f}")
-
-    print(f"clamp_misses = {clamp_misses(conversions, results)}")
-    print(f"recovery_lsb = {abs(recovery_error(results, expected, conversions, offset))}")
     print(f"offset_lsb = {offset}")
     print(f"worst_signed_lsb = {worst}")
     print(f"error_lsb = {abs(worst)}")
 
-    # model on the same levels, parameters from this corner's block runs
+    if bench == "overrange":
+        for name, value in overrange(waves, conversions, vdd).items():
+            print(f"{name} = {value:.4f}")
+        print(f"clamp_misses = {clamp_misses(conversions, results)}")
+        print(f"recovery_lsb = {abs(recovery_error(results, expected, conversions, offset))}")
+        return 0
+
+    residues = fine_residues(waves, schedule(conversions)[0])
+    write_residues(run_dir / "residues.txt", conversions, residues)
     try:
-        work = run_dir / "model"
-        work.mkdir(exist_ok=True)
-        parameters = model.model_parameters(blocks.run_blocks(work), 1, False)
-        predicted = model.run_model(work, "levels", parameters, [conversion.volts for conversion in conversions])
-    except (blocks.BlockError, model.ModelError, ValueError, OSError) as error:
+        compare_model(run_dir, conversions, results, residues)
+    except (blocks.BlockError, model.ModelError, codes.CodeError, ValueError, OSError) as error:
         print(f"convert: model comparison failed: {error}", file=sys.stderr)
         return 1
-    for conversion, code in zip(conversions, predicted):
-        print(f"model_{conversion.label} = {code}")
-    differences = [model_code - code for conversion, code, model_code in zip(conversions, results, predicted)
-                   if conversion.role == "level"]
-    print(f"model_diff_signed_lsb = {max(differences, key=abs)}")
-    print(f"model_diff_lsb = {max(abs(difference) for difference in differences)}")
     return 0
 
 

@@ -76,13 +76,16 @@ def sine(vref, cycles, fit=(0.0, 0.0, 0.0, 0.0, 0.0)):
     return levels
 
 
-def run_model(work, name, parameters, levels):
-    """Convert levels with the model; returns the codes."""
+def run_model(work, name, parameters, levels, residues=None):
+    """Convert levels with the model; returns the codes. residues, if given, is the file that
+    receives vtop - vhold before every decision."""
     if not BINARY.is_file():
         raise ModelError(f"no model binary {BINARY}; run make model")
     inputs = work / f"{name}_levels.txt"
     inputs.write_text("".join(f"{level:.12f}\n" for level in levels))
     plusargs = [f"+{key}={value:.12g}" for key, value in sorted(parameters.items())]
+    if residues is not None:
+        plusargs.append(f"+residues={residues}")
     result = subprocess.run([str(BINARY), f"+inputs={inputs}", *plusargs],
                             cwd=work, capture_output=True, text=True)
     output = work / f"{name}.txt"

@@ -1,4 +1,4 @@
-"""Offset bench post script: code and final residue of one conversion at the centre of code 512.
+"""Offset bench post script: the offset to a quarter LSB from four conversions around the centre of code 512.
 
 Run by signoff after benches/offset.sp as `python3 -m donresi.offset`.
 """
@@ -12,7 +12,10 @@ from . import codes
 from .waves import WaveError, read_wrdata
 
 CODE = 512
-VOLTS = 0.600586
+# A quarter LSB apart, so the mean code finds where the transition lies inside the LSB. For a
+# converter that is linear over one LSB the estimate is within 1/8 LSB of its offset.
+STEPS_LSB = (-0.375, -0.125, 0.125, 0.375)
+VOLTS = (0.600146484, 0.600439453, 0.600732422, 0.601025391)
 WAVES = "offset.txt"
 BEFORE_EDGE = 20e-9
 
@@ -21,46 +24,56 @@ SAVED = ["v(vin_source)", "v(valid)", "v(xdut.sample)", "v(xdut.xcore.vtop)", "v
          *[f"v({pin})" for pin in DATA]]
 
 
-def rising_edge(time, signal, threshold):
-    """Time of the first rise through the threshold, linearly interpolated."""
+def rising_edges(time, signal, threshold):
+    """Times of every rise through the threshold, linearly interpolated."""
     above = signal > threshold
     rises = np.flatnonzero(~above[:-1] & above[1:])
     if not rises.size:
         raise codes.CodeError("no rising edge")
-    index = rises[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = signal[index], signal[index + 1]
-    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+    return [time[index] + (threshold - signal[index]) * (time[index + 1] - time[index])
+            / (signal[index + 1] - signal[index]) for index in rises]
+
+
+def estimate(found):
+    """Offset in LSB from the codes at the STEPS_LSB inputs: the mean code less the mean input."""
+    if len(found) != len(STEPS_LSB):
+        raise codes.CodeError(f"{len(found)} codes for {len(STEPS_LSB)} inputs")
+    if any(b < a for a, b in zip(found, found[1:])):
+        raise codes.CodeError(f"codes {found} fall as the input rises")
+    return float(np.mean(found)) - CODE - float(np.mean(STEPS_LSB))
 
 
 def measure(waves, vdd, vref):
-    """Returns (code, offset in mV, vtop - vhold at the last decision in mV)."""
+    """Returns (codes, offset in mV, vtop - vhold at each conversion's last decision in mV)."""
     time = waves["time"]
     middles = codes.strobes(time, waves["v(valid)"], 0.5 * vdd)
-    if len(middles) != 1:
-        raise codes.CodeError(f"{len(middles)} valid strobes, expected one conversion")
+    if len(middles) != len(VOLTS):
+        raise codes.CodeError(f"{len(middles)} valid strobes, expected {len(VOLTS)} conversions")
 
     edges = codes.falling_edges(time, waves["v(xdut.sample)"], 0.5 * vdd)
-    if len(edges) != 1:
-        raise codes.CodeError(f"{len(edges)} sampling edges, expected one")
-    applied = float(np.interp(edges[0], time, waves["v(vin_source)"]))
-    if abs(applied - VOLTS) > 1e-6:
-        raise codes.CodeError(f"input at the sampling edge is {applied} V, not {VOLTS} V")
+    if len(edges) != len(VOLTS):
+        raise codes.CodeError(f"{len(edges)} sampling edges, expected {len(VOLTS)}")
+    for edge, volts in zip(edges, VOLTS):
+        applied = float(np.interp(edge, time, waves["v(vin_source)"]))
+        if abs(applied - volts) > 1e-6:
+            raise codes.CodeError(f"input at the sampling edge {edge:.4g} s is {applied} V, not {volts} V")
 
-    code = codes.read_code(time, [waves[f"v({pin})"] for pin in DATA], middles[0], vdd)
+    bits = [waves[f"v({pin})"] for pin in DATA]
+    found = [codes.read_code(time, bits, middle, vdd) for middle in middles]
 
     # The preamp turns off on the edge that raises valid and kicks vtop and vhold unequally
     # by tens of mV. We read vtop - vhold 20 ns before that edge, at the comparator's input
-    # for the last decision. The search leaves it within one step of the comparator's own
-    # threshold whatever the input, so it adds nothing below an LSB to the offset and is
-    # printed beside it.
-    last_decision = rising_edge(time, waves["v(valid)"], 0.5 * vdd) - BEFORE_EDGE
-    residue = float(np.interp(last_decision, time, waves["v(xdut.xcore.vtop)"])
-                    - np.interp(last_decision, time, waves["v(xdut.xcore.vhold)"]))
-    if not np.isfinite(residue):
-        raise codes.CodeError("vtop - vhold is not a number")
+    # for the last decision, and print it so that samples differ even where codes agree.
+    residues = []
+    for rise in rising_edges(time, waves["v(valid)"], 0.5 * vdd):
+        at = rise - BEFORE_EDGE
+        residue = float(np.interp(at, time, waves["v(xdut.xcore.vtop)"])
+                        - np.interp(at, time, waves["v(xdut.xcore.vhold)"]))
+        if not np.isfinite(residue):
+            raise codes.CodeError("vtop - vhold is not a number")
+        residues.append(1e3 * residue)
 
-    return code, (code - CODE) * codes.lsb(vref) * 1e3, residue * 1e3
+    return found, estimate(found) * codes.lsb(vref) * 1e3, residues
 
 
 def main():
@@ -74,14 +87,15 @@ def main():
 
     try:
         waves = read_wrdata(run_dir / WAVES, SAVED)
-        code, offset, residue = measure(waves, vdd, vref)
+        found, offset, residues = measure(waves, vdd, vref)
     except (WaveError, codes.CodeError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
 
-    print(f"code = {code}")
+    for index, (code, residue) in enumerate(zip(found, residues)):
+        print(f"code_{index} = {code}")
+        print(f"vtop_minus_vhold_{index}_mv = {residue:.4f}")
     print(f"offset_mv = {offset:.4f}")
-    print(f"vtop_minus_vhold_mv = {residue:.4f}")
     return 0
 
 

@@ -3,9 +3,11 @@
 // The converter's analog part is modelled with real numbers around the
 // product logic (donresi_control). Each group of the array is a capacitance,
 // and on every cycle the charge on the floating nodes vtop and vx is kept
-// while the bottom plates follow the control outputs. The comparator takes
-// vtop against vhold with an offset and seeded Gaussian noise, and kT/C noise
-// is added to vtop and vhold when they are released at the sampling edge.
+// while the bottom plates follow the control outputs. vhold follows a share
+// of each vtop step through the preamp's pair. The comparator takes vtop
+// against vhold with an offset and seeded Gaussian noise. The reset's
+// injection and kT/C noise are added to vtop and vhold when they are
+// released at the sampling edge.
 module donresi_model (
     input  logic       clk,
     input  logic       rst_n,
@@ -31,6 +33,9 @@ module donresi_model (
     real vref;
     real vcm;
     real offset;
+    real injection;
+    real hold_follows;
+    real hold_square;
     real noise_rms;
     real temperature;
     int  ktc_noise;
@@ -67,6 +72,9 @@ module donresi_model (
         vref          = plusarg_real("vref", 1.2);
         vcm           = plusarg_real("vcm", 0.6);
         offset        = plusarg_real("offset", 0.0);
+        injection     = plusarg_real("injection", 0.0);
+        hold_follows  = plusarg_real("hold_follows", 0.0);
+        hold_square   = plusarg_real("hold_square", 0.0);
         noise_rms     = plusarg_real("noise_rms", 0.0);
         temperature   = plusarg_real("temperature", 300.0);
         ktc_noise     = $rtoi(plusarg_real("ktc_noise", 0.0));
@@ -159,6 +167,8 @@ module donresi_model (
     real vtop;
     real vx;
     real vhold;
+    real top_released;
+    real hold_released;
     logic released;
 
     real last_coarse [3];
@@ -169,6 +179,8 @@ module donresi_model (
     // Bottom-plate steps inject charge into vtop and vx:
     //   c_top_total * dvtop - c_coupling * dvx = q_top
     //   c_x_total * dvx - c_coupling * dvtop = q_x
+    // vhold follows vtop's move from its release level through the preamp's pair,
+    // by hold_follows of it less hold_square times its square.
     // Updates run on the falling edge, after the control outputs have moved
     // and before the comparator decides.
     always @(negedge clk) begin
@@ -183,10 +195,13 @@ module donresi_model (
             released = 1'b0;
         end else begin
             if (!released) begin
+                vtop = vtop + injection;
                 if (ktc_noise != 0) begin
                     vtop = vtop + gaussian() * $sqrt(BOLTZMANN * temperature / (c_top_total * FEMTO));
                     vhold = vhold + gaussian() * $sqrt(BOLTZMANN * temperature / (c_hold * FEMTO));
                 end
+                top_released = vtop;
+                hold_released = vhold;
                 released = 1'b1;
             end
 
@@ -202,6 +217,8 @@ module donresi_model (
 
             determinant = c_top_total * c_x_total - c_coupling * c_coupling;
             vtop = vtop + (c_x_total * q_top + c_coupling * q_x) / determinant;
+            vhold = hold_released + hold_follows * (vtop - top_released)
+                  - hold_square * (vtop - top_released) * (vtop - top_released);
             vx = vx + (c_coupling * q_top + c_top_total * q_x) / determinant;
         end
 

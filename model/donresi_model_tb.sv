@@ -1,4 +1,5 @@
-// Model testbench: converts the levels of +inputs=FILE and prints each code
+// Model testbench: converts the levels of +inputs=FILE and prints each code,
+// and with +residues=FILE writes vtop - vhold before every decision
 `timescale 1ns / 1ps
 
 module donresi_model_tb;
@@ -20,6 +21,15 @@ module donresi_model_tb;
     int file;
     int count;
     int power_down_after = -1;
+    string residue_path;
+    int residue_file = 0;
+
+    // The model moves vtop on the falling edge, so the residue is read just after it.
+    always @(negedge clk) begin
+        #1;
+        if (residue_file != 0 && model.compare)
+            $fdisplay(residue_file, "residue %.9f", model.vtop - model.vhold);
+    end
 
     initial begin
         if (!$value$plusargs("inputs=%s", path)) begin
@@ -40,6 +50,13 @@ module donresi_model_tb;
         end
 
         void'($value$plusargs("power_down_after=%d", power_down_after));
+        if ($value$plusargs("residues=%s", residue_path)) begin
+            residue_file = $fopen(residue_path, "w");
+            if (residue_file == 0) begin
+                $display("error: cannot write %s", residue_path);
+                $fatal(1);
+            end
+        end
 
         vin = levels[0];
         repeat (3) @(posedge clk);
@@ -70,6 +87,8 @@ module donresi_model_tb;
             end
         end
         $display("done %0d", levels.size());
+        if (residue_file != 0)
+            $fclose(residue_file);
         $finish;
     end
 

@@ -21,7 +21,7 @@ PARAMETERS = {
     "c_coarse2", "c_coarse1", "c_coarse0", "c_terminator",
     "c_fine7", "c_fine6", "c_fine5", "c_fine4", "c_fine3", "c_fine2", "c_fine1", "c_fine0",
     "c_bridge", "c_hold", "c_top_ground", "c_x_ground", "c_x_top",
-    "vref", "vcm", "offset", "noise_rms", "temperature", "ktc_noise", "seed",
+    "vref", "vcm", "offset", "injection", "hold_follows", "hold_square", "noise_rms", "temperature", "ktc_noise", "seed",
 }
 
 

@@ -38,7 +38,7 @@ def test_garbled_or_repeated_value_raises(line):
 
 def test_trials_are_read():
     trials = blocks.read_trials(OFFSET_LOG, 11)
-    assert trials[1] == (0.0232949, 1.8, 1.8, 7978.4)
+    assert trials[1] == (0.0232949, 1.8, 1.8, 7978.4, 5850.9)
     assert trials[0][2] < 1e-6
 
 
@@ -48,7 +48,7 @@ def test_truncated_trials_raise():
 
 
 @pytest.mark.parametrize("old, new", [("trial 4 0.00291187", "trial 4 0.0029x187"),
-                                      ("trial 4 0.00291187 1.8 1.8 992.5", "trial 4 0.00291187 1.8 1.8"),
+                                      ("trial 4 0.00291187 1.8 1.8 992.5 620.7", "trial 4 0.00291187 1.8 1.8 992.5"),
                                       ("trial 4 ", "trial 5 ")])
 def test_garbled_trial_raises(old, new):
     with pytest.raises(BlockError):
@@ -96,10 +96,51 @@ def test_threshold_outside_the_window_raises():
     trials, upper = [], high
     for _ in range(blocks.TRIALS):
         step = (low + upper) / 2
-        trials.append((step, VDD, VDD, 0.0))
+        trials.append((step, VDD, VDD, 0.0, 0.0))
         upper = step
     with pytest.raises(BlockError, match="outside the window"):
         blocks.offset_threshold(trials, low, high, VDD)
+
+
+def test_injection_is_the_difference_at_zero_step():
+    trials = blocks.read_trials(OFFSET_LOG, 11)
+    assert blocks.injection(trials) == pytest.approx(-124.8e-6)
+    with pytest.raises(BlockError, match="not zero"):
+        blocks.injection(trials[1:])
+
+
+def test_wide_trials_are_read():
+    wide = blocks.read_wide(OFFSET_LOG)
+    assert wide == [(-0.116474614, -40379.5, -29649.5), (0.116474614, 39626.8, 30046.6)]
+
+
+@pytest.mark.parametrize("old, new", [("wide 1.164746140e-01 39626.8 30046.6", ""),
+                                      ("wide 1.164746140e-01 39626.8 30046.6", "wide 1.164746140e-01 39626.8"),
+                                      ("wide 1.164746140e-01", "wide 1.16474x140e-01"),
+                                      ("wide -1.164746140e-01", "wide 1.164746140e-01")])
+def test_garbled_or_missing_wide_trial_raises(old, new):
+    with pytest.raises(BlockError):
+        blocks.read_wide(OFFSET_LOG.replace(old, new))
+
+
+def test_hold_square_of_a_known_bend():
+    # vtop - vhold = -0.1 mV + 0.75 dvtop + 0.2 dvtop^2 with dvtop = PLATE_STEP * step
+    def difference(step):
+        top = PLATE_STEP * step
+        return 1e6 * (-1e-4 + 0.75 * top + 0.2 * top ** 2)
+    trials = [(0.0, VDD, VDD, 0.0, difference(0.0))]
+    for sign in (1, -1):
+        wide = [(-0.1, 0.0, difference(-0.1)), (0.1, 0.0, difference(0.1))]
+        if sign < 0:
+            # a bend of the other sign
+            wide = [(step, top, 2e6 * (-1e-4) - value) for step, top, value in wide]
+        assert blocks.hold_square(trials, wide, PLATE_STEP) == pytest.approx(0.2 * sign, rel=1e-9)
+
+
+def test_hold_square_refuses_uneven_wide_trials():
+    trials = blocks.read_trials(OFFSET_LOG, 11)
+    with pytest.raises(BlockError, match="not symmetric"):
+        blocks.hold_square(trials, [(-0.1, 0.0, 0.0), (0.12, 0.0, 0.0)], PLATE_STEP)
 
 
 def test_transient_step_matches_the_ac_figure():
@@ -180,7 +221,7 @@ def test_negative_capacitance_raises():
 def test_decks_share_their_instances():
     decks = [blocks.capacitance_deck("header.spice", "cells.spice"),
              blocks.floating_deck("header.spice", "cells.spice"),
-             blocks.offset_deck("header.spice", "cells.spice", -0.04, 0.04)]
+             blocks.offset_deck("header.spice", "cells.spice", -0.04, 0.04, 0.12)]
     instances = [[line for line in deck.splitlines() if line.startswith("x")] for deck in decks]
     assert instances[0] == instances[1] == instances[2]
     for deck in decks:

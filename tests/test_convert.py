@@ -143,3 +143,87 @@ def test_clamp_misses_count_any_code_off_its_end():
     assert convert.clamp_misses(OVERRANGE, [512, 3, 110, 1000, 900]) == 2
     with pytest.raises(CodeError, match="4 codes for 5 conversions"):
         convert.clamp_misses(OVERRANGE, [512, 0, 100, 1023])
+
+
+# Residues before the fine decisions
+
+def residue_waves(conversions, residues):
+    """vtop - vhold that steps to each fine decision's residue at the start of its cycle."""
+    starts = convert.schedule(conversions)[0]
+    time = np.arange(0, starts[-1] + 5e-6, 1e-9)
+    top = np.full_like(time, 0.6)
+    for start, values in zip(starts, residues):
+        for cycle, value in zip(convert.FINE_CYCLES, values):
+            top[time >= start + cycle * 250e-9 + 20e-9] = 0.6 + value
+        top[time >= start + 17 * 250e-9] = 0.6
+    return {"time": time, "v(xdut.xcore.vtop)": top, "v(xdut.xcore.vhold)": np.full_like(time, 0.6)}
+
+
+def test_fine_residues_are_read_in_each_fine_cycle():
+    residues = [[1e-3 * (k + 1) for k in range(8)], [-2e-3 * (k + 1) for k in range(8)]]
+    conversions = CONVERSIONS[:2]
+    read = convert.fine_residues(residue_waves(conversions, residues), convert.schedule(conversions)[0])
+    assert np.allclose(read, residues, atol=1e-12)
+
+
+def test_fine_residues_refuse_a_run_that_ends_early():
+    conversions = CONVERSIONS[:2]
+    waves = residue_waves(conversions, [[0.0] * 8] * 2)
+    cut = waves["time"] < convert.schedule(conversions)[0][1] + 10 * 250e-9
+    waves = {name: wave[cut] for name, wave in waves.items()}
+    with pytest.raises(CodeError, match="ends before the fine decisions"):
+        convert.fine_residues(waves, convert.schedule(conversions)[0])
+
+
+def model_file(tmp_path, values):
+    path = tmp_path / "residues.txt"
+    path.write_text("".join(f"residue {value:.9f}\n" for value in values))
+    return path
+
+
+def test_model_residues_skip_the_coarse_decisions(tmp_path):
+    values = [0.5, 0.25, 0.125] + [1e-3 * k for k in range(8)] + [-0.5, -0.25, -0.125] + [-1e-3 * k for k in range(8)]
+    read = convert.read_model_residues(model_file(tmp_path, values), CONVERSIONS[:2])
+    assert read == [values[3:11], values[14:22]]
+
+
+@pytest.mark.parametrize("text", ["residue 0.1\n" * 21, "residue 0.1\n" * 21 + "residue x\n",
+                                  "residue 0.1\n" * 21 + "vtop 0.1\n", "residue 0.1\n" * 21 + "residue nan\n"])
+def test_model_residues_refuse_a_short_or_garbled_file(tmp_path, text):
+    path = tmp_path / "residues.txt"
+    path.write_text(text)
+    with pytest.raises(CodeError):
+        convert.read_model_residues(path, CONVERSIONS[:2])
+
+
+def test_residue_difference_keeps_the_worst_level_in_either_order():
+    conversions = [Conversion("level", 100, 0.117773, ""), Conversion("level", 200, 0.234961, "")]
+    transistor = [[0.0] * 8, [0.0] * 8]
+    small, large = [1e-4] + [0.0] * 7, [0.0] * 7 + [-3e-4]
+    assert convert.residue_difference(conversions, transistor, [small, large]) == pytest.approx(-3e-4)
+    assert convert.residue_difference(conversions, transistor, [large, small]) == pytest.approx(-3e-4)
+    # the sign is model less transistors
+    assert convert.residue_difference(conversions, [[2e-4] + [0.0] * 7, [0.0] * 8],
+                                      [[0.0] * 8, [0.0] * 8]) == pytest.approx(-2e-4)
+
+
+def test_residue_difference_counts_levels_only():
+    conversions = [Conversion("midscale", 512, 0.600586, ""), Conversion("level", 100, 0.117773, "")]
+    assert convert.residue_difference(conversions, [[0.0] * 8] * 2,
+                                      [[5e-3] * 8, [1e-4] * 8]) == pytest.approx(1e-4)
+    with pytest.raises(CodeError, match="no level"):
+        convert.residue_difference(conversions[:1], [[0.0] * 8], [[1e-4] * 8])
+
+
+def test_lsb_at_comparator_of_an_ideal_array():
+    unit = 20.0
+    parameters = {"c_coarse2": 32 * unit, "c_coarse1": 16 * unit, "c_coarse0": 8 * unit, "c_terminator": 8 * unit,
+                  "c_fine7": 8 * unit, "c_fine6": 4 * unit, "c_fine5": 2 * unit, "c_fine4": unit,
+                  "c_fine3": 8 * unit, "c_fine2": 4 * unit, "c_fine1": 2 * unit, "c_fine0": unit,
+                  "c_bridge": unit, "c_top_ground": 0.0, "c_x_ground": 0.0, "c_x_top": 0.0,
+                  "vref": 1.2, "hold_follows": 0.0}
+    # vtop carries 80 units with the bridge and vx 16, so 8 units on vtop move it by
+    # 8 * 16 / (80 * 16 - 1) of their step, and one LSB is 1/128 of that
+    assert convert.lsb_at_comparator(parameters) == pytest.approx(1.2 / 1279, rel=1e-9)
+    parameters["hold_follows"] = 0.25
+    assert convert.lsb_at_comparator(parameters) == pytest.approx(0.75 * 1.2 / 1279, rel=1e-9)
