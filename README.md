@@ -107,6 +107,51 @@ took: `make offset-corners` 38 CPU-minutes (4 parallel runs, 10.5 minutes), `mak
 recorded), `make leakage` 1.2 minutes, `make sampling-error` 101 CPU-minutes (2 parallel
 runs, 51 minutes).
 
+## Instantiating the IP
+
+The top level is the subcircuit `donresi` in `spice/donresi.spice`:
+
+```
+xadc vin vref clk rst_n pd data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid vdd vdd_logic vss donresi
+```
+
+| Pin | Direction | Description |
+|---|---|---|
+| vin | analog in | 0 to 1.2 V, driven through about 1 kΩ |
+| vref | analog in | 1.2 V, feeds only the DAC switches and the on-chip decoupling |
+| clk | in | 4 MHz, 50% duty |
+| rst_n | in | asynchronous reset, active low |
+| pd | in | power-down |
+| data9 … data0 | out | code, MSB first |
+| valid | out | one-cycle strobe in cycle 17 |
+| vdd | supply | 1.62 to 1.98 V, analog and boundary cells |
+| vdd_logic | supply | the logic's own supply pin, tied to vdd on chip; it draws nothing when the logic runs in d_cosim |
+| vss | supply | ground |
+
+A deck reads, in this order:
+
+1. the kit's models, for example `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`, and the
+   kit's sky130_fd_sc_hd cell netlist (`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`);
+2. the leaf cells: `build/xschem/*.spice` after `make netlist`, or the `cells.spice` that signoff writes
+   into every run folder, which holds the extracted array in place of its schematic;
+3. `spice/comparator.spice` and `spice/donresi_core.spice`;
+4. one logic view: `spice/donresi_logic_cosim.spice` with the models `donresi_cosim` (d_cosim on
+   `build/logic/donresi_cosim.so`), `donresi_in` and `donresi_out` defined in the deck, as in
+   `benches/offset.sp`, or `build/logic/donresi_logic.spice` (the logic on kit cells, from `make logic`);
+5. `spice/donresi.spice`.
+
+`benches/offset.sp` is the shortest complete example.
+
+## Runs and their output
+
+`signoff sim signoff/donresi.toml BENCH --corner CORNER` writes each run into
+`build/signoff/donresi.sim.BENCH/spec/BENCH/CORNER/`, and a mismatch run into `…/CORNER_sample_N/`.
+The folder holds the deck or the command's decks (`convert.sp`, `run.sp`), ngspice's log, the figures the run
+printed (`command.log` or `post.log`) and its waveforms as an ngspice `wrdata` table (`convert.txt`,
+`offset.txt`, one column a saved node). The convert bench also leaves `residues.txt` and its model
+folder there. The next run of the same bench empties the folder, so copy what is worth keeping.
+`make run` is the convert bench at tt: about RUN_MINUTES minutes on one core after the build, silent until the run ends.
+
 ## Layout of the repository
 
 | Folder | Contents |
