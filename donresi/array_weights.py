@@ -21,8 +21,11 @@ BITS = {"bc3": 512, "bc2": 256, "bc1": 128,
 TERMINATOR = "bc0"
 COARSE = ["bc3", "bc2", "bc1", TERMINATOR]
 BOTTOMS = [*BITS, TERMINATOR]
+# nets that move while vhold holds the comparator's reference
+DAC_NETS = [*BOTTOMS, "vx"]
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 FREQUENCY = 1e6
+UNIT_SIDE = 3.0
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
 
 
@@ -74,33 +77,47 @@ def capacitances(body):
     return pairs
 
 
-def mim_units(body):
-    """(top, bottom) of every MIM device whose plates differ, after checking each is one 3 x 3 unit."""
+def mim_units(body, sides=None):
+    """(top, bottom) of every MIM device whose plates differ, after checking each is one device of
+    its side: 3 um, or the side that sides gives for its plates (the bridge)."""
+    sides = sides or {}
     units = Counter()
     for words in body:
         if words[0][0].lower() != "x" or MIM not in (word.lower() for word in words):
             continue
-        nodes = words[1:3]
+        nodes = (words[1].lower(), words[2].lower())
         values = {key.lower(): value for key, value in
                   (word.split("=", 1) for word in words if "=" in word)}
         if spice_number(values.get("m", "1")) != 1 or spice_number(values.get("mf", "1")) != 1:
             raise ArrayError(f"{words[0]} is a multiple device ({' '.join(words)})")
-        if not math.isclose(spice_number(values["w"]), 3) or not math.isclose(spice_number(values["l"]), 3):
-            raise ArrayError(f"{words[0]} is not a 3 x 3 um unit ({' '.join(words)})")
-        if nodes[0].lower() != nodes[1].lower():
-            units[(nodes[0].lower(), nodes[1].lower())] += 1
+        side = sides.get(nodes, UNIT_SIDE)
+        if not all(math.isclose(spice_number(values[key]), side, abs_tol=1e-6) for key in ("w", "l")):
+            raise ArrayError(f"{words[0]} is not a {side} x {side} um plate ({' '.join(words)})")
+        if nodes[0] != nodes[1]:
+            units[nodes] += 1
     return units
+
+
+def generator():
+    spec = importlib.util.spec_from_file_location("gen_cap_array", GENERATOR)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def expected_units():
     """(top, bottom) counts as the schematic generator types them out."""
-    spec = importlib.util.spec_from_file_location("gen_cap_array", GENERATOR)
-    generator = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(generator)
     wanted = Counter()
-    for _, units, top, bottom in generator.GROUPS:
+    for _, units, top, bottom in generator().GROUPS:
         wanted[(top, bottom)] += units
     return wanted
+
+
+def expected_sides():
+    """Side in um of every (top, bottom) group that is not drawn as 3 um units."""
+    module = generator()
+    return {(top, bottom): module.SIDES[prefix]
+            for prefix, _, top, bottom in module.GROUPS if prefix in module.SIDES}
 
 
 def check_units(found, wanted):
@@ -132,13 +149,43 @@ def couplings(pairs, units):
         figures[f"vtop_{bottom}_ff"] = between("vtop", bottom)
     for bottom in BOTTOMS:
         figures[f"vtop_{bottom}_unratioed_ff"] = between("vtop", bottom) - on_vtop.get(bottom, 0) * fringe_vtop
-    for bottom in BOTTOMS:
-        figures[f"vhold_{bottom}_ff"] = between("vhold", bottom)
+    for net in DAC_NETS:
+        figures[f"vhold_{net}_ff"] = between("vhold", net)
     bridges = units.get(("vx", "vtop"), 0)
     figures["vx_vtop_beyond_bridge_ff"] = between("vx", "vtop") - bridges * fringe_vx
     figures["vtop_unratioed_worst_ff"] = max(abs(figures[f"vtop_{bottom}_unratioed_ff"]) for bottom in BOTTOMS)
-    figures["vhold_dac_worst_ff"] = max(abs(figures[f"vhold_{bottom}_ff"]) for bottom in BOTTOMS)
+    figures["vhold_dac_worst_ff"] = max(abs(figures[f"vhold_{net}_ff"]) for net in DAC_NETS)
     return figures
+
+
+def fine_steps(errors):
+    """Step error in LSB at every fine code where the fine bits carry, from each bit's error.
+
+    Going from code - 1 to code clears the bits below code's lowest set bit and sets that bit, so
+    the ideal weights cancel and the step's error is what the bit errors leave."""
+    fine = [f"bf{bit}" for bit in range(8)]
+    missing = [bit for bit in fine if bit not in errors]
+    if missing:
+        raise ArrayError(f"no error for {', '.join(missing)}")
+    try:
+        values = {bit: float(errors[bit]) for bit in fine}
+    except (TypeError, ValueError):
+        values = {}
+    if len(values) != len(fine) or not all(map(math.isfinite, values.values())):
+        raise ArrayError(f"a fine bit's error is not a number: {errors}")
+
+    def weight(code):
+        return sum(values[f"bf{bit}"] for bit in range(8) if code >> bit & 1)
+
+    return {code: weight(code) - weight(code - 1) for code in range(2, 256, 2)}
+
+
+def worst_step(steps):
+    """(code, step) of the largest step error; the lowest such code on a tie."""
+    if not steps:
+        raise ArrayError("no fine transitions")
+    code = max(steps, key=lambda code: (abs(steps[code]), -code))
+    return code, steps[code]
 
 
 def totals(pairs, ports):
@@ -208,7 +255,7 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     try:
         ports, body = subcircuit(Path(netlist).read_text())
-        units = mim_units(body)
+        units = mim_units(body, expected_sides())
         check_units(units, expected_units())
         pairs = capacitances(body)
 
@@ -219,6 +266,8 @@ def main():
         if run.returncode != 0:
             raise ArrayError(f"ngspice exited {run.returncode}, see {run_dir / 'weights.log'}")
         errors, lsb = bit_errors(read_charges(run.stdout))
+        step_code, step = worst_step(fine_steps(errors))
+        figures = {**totals(pairs, ports), **couplings(pairs, units)}
     except ArrayError as error:
         print(f"array_weights: {error}", file=sys.stderr)
         return 1
@@ -227,8 +276,11 @@ def main():
     print(f"lsb_af = {lsb * 1e18:.6g}")
     for bit, error in errors.items():
         print(f"error_{bit}_lsb = {error:.5f}")
-    for name, value in {**totals(pairs, ports), **couplings(pairs, units)}.items():
+    for name, value in figures.items():
         print(f"{name} = {value:.5f}")
+    print(f"fine_step_code = {step_code}")
+    print(f"fine_step_signed_lsb = {step:.5f}")
+    print(f"fine_step_lsb = {abs(step):.5f}")
     print(f"error_lsb = {max(abs(error) for error in errors.values()):.5f}")
     return 0
 

@@ -39,7 +39,7 @@ PARAMETERS = [*GROUPS, "c_bridge", "c_hold", "c_top_ground", "c_x_ground", "c_x_
               "vref", "vcm", "offset", "noise_rms", "temperature"]
 
 # The core's estimated wire loads between the array's pins and its neighbours (analog core netlist).
-WIRES = {"vtop": "15f", "vhold": "10f", "bc3": "5f", "bc2": "5f", "bc1": "5f", "bc0": "5f"}
+WIRES = {"vtop": "15f", "vhold": "10f", "vx": "2f", "bc3": "5f", "bc2": "5f", "bc1": "5f", "bc0": "5f"}
 
 FEMTO = 1e-15
 FREQUENCY = 100e3

@@ -9,17 +9,17 @@
 #   dd            dummy, both plates on vss
 #   --            empty
 set grid {
-    {-- -- -- -- -- -- dd dd dd dd dd dd dd dd dd dd dd -- -- -- -- --}
-    {-- -- -- -- -- -- dd c3 c2 c3 c0 f5 c0 c3 c2 c3 dd dd dd dd dd dd}
-    {-- -- -- -- -- -- dd c2 c3 c2 c3 f7 c3 c2 c3 c2 dd ho ho ho ho dd}
-    {dd dd dd dd dd dd dd c3 c2 c3 c0 f7 c0 c3 c2 c3 dd ho ho ho ho dd}
-    {dd x3 x2 x3 x1 dd dd c1 c3 c1 c3 f6 c3 c1 c3 c1 dd ho ho ho ho dd}
-    {dd x2 x3 x0 dd br dd dd f7 f7 f6 f4 f6 f7 f7 dd dd ho ho ho ho dd}
-    {dd x3 x1 x3 x2 dd dd c1 c3 c1 c3 f6 c3 c1 c3 c1 dd ho ho ho ho dd}
-    {dd x3 x2 x3 x3 dd dd c3 c2 c3 c0 f7 c0 c3 c2 c3 dd ho ho ho ho dd}
-    {dd dd dd dd dd dd dd c2 c3 c2 c3 f7 c3 c2 c3 c2 dd ho ho ho ho dd}
-    {-- -- -- -- -- -- dd c3 c2 c3 c0 f5 c0 c3 c2 c3 dd ho ho ho ho dd}
-    {-- -- -- -- -- -- dd dd dd dd dd dd dd dd dd dd dd dd dd dd dd dd}
+    {dd dd dd dd dd dd dd dd dd dd dd dd dd dd dd dd dd dd dd dd dd dd}
+    {dd ho ho ho ho dd dd dd dd dd dd dd c3 c2 c3 c0 f5 c0 c3 c2 c3 dd}
+    {dd ho ho ho ho dd x3 x2 x3 x1 dd dd c2 c3 c2 c3 f7 c3 c2 c3 c2 dd}
+    {dd ho ho ho ho dd x3 x1 x3 x2 dd dd c3 c2 c3 c0 f7 c0 c3 c2 c3 dd}
+    {dd ho ho ho ho dd x3 x2 x3 x3 dd dd c1 c3 c1 c3 f6 c3 c1 c3 c1 dd}
+    {dd ho ho ho ho dd x2 x3 x0 dd br dd dd f7 f7 f6 f4 f6 f7 f7 dd dd}
+    {dd ho ho ho ho dd dd dd dd dd dd dd c1 c3 c1 c3 f6 c3 c1 c3 c1 dd}
+    {dd ho ho ho ho dd -- -- -- -- -- dd c3 c2 c3 c0 f7 c0 c3 c2 c3 dd}
+    {dd ho ho ho ho dd -- -- -- -- -- dd c2 c3 c2 c3 f7 c3 c2 c3 c2 dd}
+    {dd dd dd dd dd dd -- -- -- -- -- dd c3 c2 c3 c0 f5 c0 c3 c2 c3 dd}
+    {-- -- -- -- -- -- -- -- -- -- -- dd dd dd dd dd dd dd dd dd dd dd}
 }
 
 # token: top plate, bottom plate
@@ -35,7 +35,7 @@ set buses {bc3 bc2 bc1 bc0 bf7 bf6 bf5 bf4 bf3 bf2 bf1 bf0 vss}
 
 # Each top-plate net joins its straps on metal5 over the gaps right of these columns. vtop has a
 # bar over every gap of its block, so that every vtop unit sees the same metal5 on both sides.
-array set bar_gaps {vtop {6 7 8 9 10 11 12 13 14 15} vx 1 vhold 18}
+array set bar_gaps {vtop {11 12 13 14 15 16 17 18 19 20} vx 6 vhold 2}
 set vtop_pin_gap 11
 
 # how far a strap reaches past the last unit of its run: vtop's carries a via4 at the gap's centre
@@ -44,7 +44,14 @@ array set stub {vtop 3.29 vx 2.85 vhold 2.85}
 # Under the DAC block (these columns, its ring included) metal2 is a vss sheet over the bottom-plate
 # tracks, so that vtop's fringe reaches no track. Elsewhere each cell has a metal2 plate on its own
 # bottom net, which takes vx's fringe that would otherwise land on the substrate.
-set sheet_columns {6 16}
+set sheet_columns {11 21}
+
+# Bridge side (um). It is sized for all that vx carries, Cb = (15u + p)/15. With a 3 um bridge the
+# tt extraction had p = 28.1 fF (1.4 u) of vx wiring besides the units and the bridge, and the four
+# vx bits read 1.6% light, so the bridge needs 1.6% x 16/15 more, 0.37 fF. The kit gives
+# 2 fF/um2 over (side + 0.15 um)^2, so 20.22 fF is a 3.03 um square. xschem/gen_cap_array.py
+# carries the same side.
+set bridge_side 3.03
 
 # grid pitch and the track slots under a column (um)
 set pitch 5.4
@@ -86,7 +93,8 @@ for {set row 0} {$row < $rows} {incr row} {
         if {$t eq "--"} continue
         set x [expr {$column * $pitch}]
         set y [expr {$row * $pitch}]
-        rect mimcap [expr {$x - 1.5}] [expr {$y - 1.5}] [expr {$x + 1.5}] [expr {$y + 1.5}]
+        set plate [expr {($t eq "br" ? $bridge_side : 3.0) / 2}]
+        rect mimcap [expr {$x - $plate}] [expr {$y - $plate}] [expr {$x + $plate}] [expr {$y + $plate}]
         rect mimcc [expr {$x - 1.3}] [expr {$y - 1.3}] [expr {$x + 1.3}] [expr {$y + 1.3}]
         rect m4 [expr {$x - 1.305}] [expr {$y - 1.305}] [expr {$x + 1.305}] [expr {$y + 1.305}]
         rect m3 [expr {$x - 1.7}] [expr {$y - 1.7}] [expr {$x + 1.7}] [expr {$y + 1.7}]
@@ -160,16 +168,15 @@ set left_edge [expr {-$half}]
 set right_edge [expr {($columns - 1) * $pitch + $half}]
 set top_edge [expr {($rows - 1) * $pitch + $half}]
 
-# vtop leaves at the top edge
+# vtop, vx and vhold all leave at the top edge, which faces the reset switch
 set x $bar_x(vtop)
 rect m5 [expr {$x - 0.8}] $top(vtop) [expr {$x + 0.8}] $top_edge
 pin vtop m5 [expr {$x - 0.8}] [expr {$top_edge - 0.8}] [expr {$x + 0.8}] $top_edge
 
-# vhold leaves at the right edge along the middle row
+# vhold leaves at the top edge too, on its bar over the gap between two dummies
 set x $bar_x(vhold)
-set y [expr {5 * $pitch}]
-rect m5 [expr {$x - 0.8}] [expr {$y - 0.8}] $right_edge [expr {$y + 0.8}]
-pin vhold m5 [expr {$right_edge - 0.8}] [expr {$y - 0.8}] $right_edge [expr {$y + 0.8}]
+rect m5 [expr {$x - 0.8}] $top(vhold) [expr {$x + 0.8}] $top_edge
+pin vhold m5 [expr {$x - 0.8}] [expr {$top_edge - 0.8}] [expr {$x + 0.8}] $top_edge
 
 # bridge, found in the grid
 for {set row 0} {$row < $rows} {incr row} {
@@ -190,12 +197,10 @@ set y $bridge_y
 rect m4 [expr {$x - 2.85}] [expr {$y - 0.6}] [expr {$x - 1.305}] [expr {$y + 0.6}]
 rect m4 [expr {$x - 2.85}] $y [expr {$x - 2.45}] [expr {$y + $pitch}]
 
-# vx leaves at the left edge along a gap between rows, where it crosses no dummy's plate
+# vx leaves at the top edge on its own bar, which crosses the cluster's top ring between two dummies
 set x $bar_x(vx)
-set gap_y [expr {$y - $half}]
-rect m5 [expr {$x - 0.8}] $bottom(vx) [expr {$x + 0.8}] $top(vx)
-rect m5 $left_edge [expr {$gap_y - 0.8}] [expr {$x + 0.8}] [expr {$gap_y + 0.8}]
-pin vx m5 $left_edge [expr {$gap_y - 0.8}] [expr {$left_edge + 0.8}] [expr {$gap_y + 0.8}]
+rect m5 [expr {$x - 0.8}] $bottom(vx) [expr {$x + 0.8}] $top_edge
+pin vx m5 [expr {$x - 0.8}] [expr {$top_edge - 0.8}] [expr {$x + 0.8}] $top_edge
 set x $bridge_x
 
 # The bridge's bottom plate reaches vtop from its north-east corner, which faces only dummies,

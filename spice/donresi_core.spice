@@ -34,6 +34,7 @@ xbias vref vcm ibias vcm_en pd vdd vss bias
 * The array's own wiring (vx, vx to vtop, the bottom-plate buses) comes from its extraction.
 cwire_vtop vtop vss 15f
 cwire_vhold vhold vss 10f
+cwire_vx vx vss 2f
 cwire_bc3 bc3 vss 5f
 cwire_bc2 bc2 vss 5f
 cwire_bc1 bc1 vss 5f

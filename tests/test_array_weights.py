@@ -153,10 +153,12 @@ def test_unratioed_coupling_known_answer():
     assert figures["vhold_dac_worst_ff"] == pytest.approx(0.07)
 
 
-@pytest.mark.parametrize("net, extra", [("bc3", 0.8), ("bc2", 0.8), ("bf1", 0.25)])
-def test_unratioed_worst_in_either_group(net, extra):
+# mean fringe 1.2 fF a unit in the first two cases, 1 fF in the third
+@pytest.mark.parametrize("net, extra, worst", [("bc3", 0.8, 0.2), ("bc2", 0.8, 0.6), ("bf1", 0.25, 0.25)])
+def test_unratioed_worst_in_either_group(net, extra, worst):
     figures = coupling_case(net, extra)
     values = [figures[f"vtop_{bottom}_unratioed_ff"] for bottom in weights.BOTTOMS]
+    assert figures["vtop_unratioed_worst_ff"] == pytest.approx(worst)
     assert figures["vtop_unratioed_worst_ff"] == pytest.approx(max(map(abs, values)))
     assert figures[f"vtop_{net}_unratioed_ff"] > 0
     if net == "bf1":
@@ -173,3 +175,89 @@ def test_deck_includes_header_then_netlist():
     assert "xarray vtop vx vhold bc3 vss cap_array" in text
     assert text.count("alter v_bf0 acmag=1") == 1
     assert math.isclose(weights.FREQUENCY, 1e6)
+
+
+@pytest.mark.parametrize("vx, bc1, worst", [(0.09, 0.07, 0.09), (0.01, 0.07, 0.07)])
+def test_vhold_worst_includes_vx(vx, bc1, worst):
+    units = Counter({("vtop", "bc3"): 1, ("vx", "bf3"): 1})
+    pairs = Counter({frozenset(("vtop", "bc3")): 1e-15, frozenset(("vx", "bf3")): 1e-15,
+                     frozenset(("vhold", "vx")): vx * 1e-15, frozenset(("vhold", "bc1")): bc1 * 1e-15,
+                     frozenset(("vhold", "vss")): 5e-15, frozenset(("vhold", "vtop")): 0.3e-15})
+    figures = weights.couplings(pairs, units)
+    assert figures["vhold_vx_ff"] == pytest.approx(vx)
+    assert figures["vhold_dac_worst_ff"] == pytest.approx(worst)
+
+
+def test_garbled_capacitance_fails():
+    _, body = weights.subcircuit(NETLIST.replace("Cw0 vtop bc3 2.5f", "Cw0 vtop bc3 lots"))
+    with pytest.raises(weights.ArrayError):
+        weights.capacitances(body)
+
+
+def fine_errors(**errors):
+    values = {f"bf{bit}": 0.0 for bit in range(8)}
+    values.update(errors)
+    return values
+
+
+def test_ideal_fine_bits_step_by_one_lsb():
+    steps = weights.fine_steps(fine_errors())
+    assert sorted(steps) == list(range(2, 256, 2))
+    assert max(map(abs, steps.values())) == 0
+
+
+def test_light_vx_bits_add_up_at_every_sixteenth_code():
+    # each vx bit 1% light: the 16th code's step gains 0.08 + 0.04 + 0.02 + 0.01
+    steps = weights.fine_steps(fine_errors(bf3=-0.08, bf2=-0.04, bf1=-0.02, bf0=-0.01))
+    assert steps[16] == pytest.approx(0.15)
+    assert steps[128] == pytest.approx(0.15)
+    assert steps[8] == pytest.approx(-0.08 + 0.07)
+    assert steps[2] == pytest.approx(-0.02 + 0.01)
+    assert weights.worst_step(steps) == (16, pytest.approx(0.15))
+
+
+@pytest.mark.parametrize("bf4, bf7, code, worst", [(0.1, -0.3, 128, -0.4), (0.4, 0.1, 16, 0.4)])
+def test_worst_step_in_either_order(bf4, bf7, code, worst):
+    steps = weights.fine_steps(fine_errors(bf4=bf4, bf7=bf7))
+    assert weights.worst_step(steps) == (code, pytest.approx(worst))
+
+
+@pytest.mark.parametrize("bad", [None, float("nan"), "lots"])
+def test_missing_or_garbled_fine_error_fails(bad):
+    errors = fine_errors()
+    if bad is None:
+        del errors["bf2"]
+    else:
+        errors["bf2"] = bad
+    with pytest.raises(weights.ArrayError):
+        weights.fine_steps(errors)
+
+
+def test_no_transitions_fails():
+    with pytest.raises(weights.ArrayError):
+        weights.worst_step({})
+
+
+def test_bridge_side_from_the_generator():
+    sides = weights.expected_sides()
+    assert list(sides) == [("vx", "vtop")]
+    assert 3 < sides[("vx", "vtop")] < 3.2
+    line = "X9 vx vtop sky130_fd_pr__cap_mim_m3_1 l={side} w={side}"
+    _, body = weights.subcircuit(NETLIST.replace("X3 vx vtop sky130_fd_pr__cap_mim_m3_1 l=3 w=3",
+                                                 line.format(side=3.03)))
+    assert weights.mim_units(body, {("vx", "vtop"): 3.03})[("vx", "vtop")] == 1
+    with pytest.raises(weights.ArrayError):
+        weights.mim_units(body)
+    _, body = weights.subcircuit(NETLIST)
+    with pytest.raises(weights.ArrayError):
+        weights.mim_units(body, {("vx", "vtop"): 3.03})
+
+
+def test_unreadable_netlist_fails(monkeypatch, tmp_path, capsys):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no array here\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert weights.main() == 1
+    assert "no subcircuit cap_array" in capsys.readouterr().err

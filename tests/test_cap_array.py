@@ -4,17 +4,22 @@ import sys
 from collections import Counter
 from pathlib import Path
 
+from donresi import array_weights as weights
+
 ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = ROOT / "xschem" / "gen_cap_array.py"
+BRIDGE_SIDE = weights.expected_sides()[("vx", "vtop")]
 
 
 def units(text):
-    """(top plate, bottom plate) of every unit, read from the labels beside each instance."""
+    """(top plate, bottom plate) of every unit, read from the labels beside each instance; every
+    device is a 3 um unit except the bridge."""
     plates = []
     lines = text.splitlines()
     for index, line in enumerate(lines):
         if "cap_mim_m3_1.sym" in line:
-            assert "W=3 L=3 MF=1" in line
+            side = BRIDGE_SIDE if "name=Cbridge_" in line else 3
+            assert f"W={side} L={side} MF=1" in line
             top = re.search(r"lab=(\w+)", lines[index + 1]).group(1)
             bottom = re.search(r"lab=(\w+)", lines[index + 2]).group(1)
             plates.append((top, bottom))

@@ -22,6 +22,11 @@ GROUPS = [
     ("hold", 32, "vhold", "vss"),
 ]
 
+# Side of each MIM in um. The bridge is sized for vx's whole extracted capacitance, so it is a
+# little larger than a unit; layout/cap_array.tcl gives the computation and draws the same side.
+UNIT_SIDE = 3
+SIDES = {"bridge": 3.03}
+
 PORTS = ["vtop", "vx", "vhold", "bc3", "bc2", "bc1", "bc0",
          "bf7", "bf6", "bf5", "bf4", "bf3", "bf2", "bf1", "bf0", "vss"]
 
@@ -42,10 +47,11 @@ def schematic():
     for row, (prefix, units, top, bottom) in enumerate(GROUPS):
         y = row * PITCH_Y
         lines.append(f"T {{{prefix}: {units} units, c0 on {top}}} -200 {y - 10} 0 0 0.2 0.2 {{}}")
+        side = SIDES.get(prefix, UNIT_SIDE)
         for unit in range(units):
             x = unit * PITCH_X
             lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 "
-                         f"{{name=C{prefix}_{unit + 1} model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}}")
+                         f"{{name=C{prefix}_{unit + 1} model=cap_mim_m3_1 W={side} L={side} MF=1 spiceprefix=X}}")
             for net, dy in ((top, -30), (bottom, 30)):
                 label += 1
                 lines.append(f"C {{lab_pin.sym}} {x} {y + dy} 0 0 {{name=l{label} lab={net}}}")
