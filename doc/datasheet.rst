@@ -300,7 +300,7 @@ vx and vhold.
      - 128 ... 16 LSB
      - DAC zero (bit 6 on vref)
      - vref or vss by fine bit
-   * - Fine bits 3 ... 0 on vx, behind a 1u bridge
+   * - Fine bits 3 ... 0 on vx, behind the bridge (about 1.02u)
      - 8, 4, 2, 1
      - 8 ... 1 LSB
      - vss
@@ -333,13 +333,40 @@ Layout
 
 The array is drawn by ``layout/cap_array.tcl`` in Magic from the kit's ``cap_mim_m3_1``
 device on a 5.4 um grid, and ``make layout`` writes its GDS into ``build/layout/``. It
-measures 118.8 by 74.3 um (8835.8 um2, the ``array_area`` figure). The 79 units on vtop
+measures 118.65 by 74.3 um (8824.6 um2, the ``array_area`` figure). The 79 units on vtop
 form one 9 by 9 common-centroid block: the coarse groups are placed symmetrically about
 its centre, and the fine bits on vtop run along its middle row and column. The vx cluster
-(the 15 units behind the bridge) sits on its own to the left, with the bridge on the
-cluster's edge that faces the DAC block. The 32 hold units form their own 4 by 8 block on
-the right. A ring of dummies with both plates on vss surrounds every block. The bottom
-plates leave on metal2 tracks to buses below the array, and the top plates join on metal5.
+(the 15 units behind the bridge) sits at the top, left of the DAC block, with the bridge on
+the cluster's edge that faces the DAC block and on the DAC block's middle row. The 32 hold
+units form their own 4 by 8 block on the far left. A ring of dummies with both plates on
+vss surrounds every block. The bottom plates leave on metal2 tracks to buses below the
+array, and the top plates join on metal5.
+
+vtop, vx and vhold all leave at the top edge, which faces the reset switch, so the one
+switch cell that drives the three plates sits next to all three pins. Each pin is the end
+of its net's metal5 bar, so the extraction holds vx's whole route inside the array. The
+bottom-plate pins are on the left edge beside the buses.
+
+.. list-table:: Array pins
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Metal
+   * - vhold, vx, vtop
+     - top, in that order from the left (x = 13.5, 35.1 and 62.1 um from the first column)
+     - metal5
+   * - bc3 ... bc0, bf7 ... bf0, vss
+     - left, below the units
+     - metal2
+
+The bridge is sized for all of vx's extracted capacitance, Cb = (15u + p)/15 for p of
+parasitic on vx. With a unit-sized bridge, vx carried p = 6.9 fF at tt beyond the fringe
+that every unit has to its own bottom plate, and the four vx bits read 1.5 to 2.0% light,
+which added up to a step of +0.24 LSB every 16th code. The bridge is therefore drawn as one
+3.03 um square MIM (20.2 fF against a unit's 19.8 fF), in the layout script and the
+schematic generator alike. The cap corners move the units by about ±17% while the wiring
+stays put, so the steps grow to 0.05 to 0.06 LSB at ss_cold and ff_hot.
 
 Three wiring rules keep the weights ratioed. vtop has a metal5 bar over every gap of its
 block, so each vtop unit sees the same neighbours, and a vss metal2 sheet covers the
@@ -352,26 +379,28 @@ DAC unit and no DAC bottom-plate wire.
    * - Figure
      - Value
    * - Worst bit-weight error over every coarse and fine bit (tt, ss_cold, ff_hot)
-     - 0.119, 0.102, 0.140 LSB (row ``array_bit_weight``, at most 0.3)
+     - 0.065, 0.055, 0.077 LSB (row ``array_bit_weight``, at most 0.3)
+   * - Worst step error where the fine bits carry (tt, ss_cold, ff_hot)
+     - 0.018 (code 32), 0.047 (code 32), 0.060 LSB (code 128) (row ``array_fine_step``, at most 0.15)
    * - vtop wiring, of which to vss
-     - 167.3 fF, 69.5 fF
+     - 167.3 fF, 69.6 fF
    * - Worst unratioed coupling from vtop to one bottom-plate net
-     - 0.090 fF (bc3)
+     - 0.090 fF (bc3, row ``array_vtop_coupling``, at most 0.1)
    * - vx to vss, vx to vtop beyond the bridge's own fringe
-     - 6.43 fF, -0.12 fF
-   * - vhold to the DAC nets, to vtop
-     - 0.000 fF, 0.054 fF
+     - 6.90 fF, -0.11 fF
+   * - vhold to the DAC nets (every bottom-plate net and vx), to vtop
+     - 0.000 fF (row ``array_vhold_coupling``, at most 0.05), 0.000 fF
 
 Magic writes every unit as its own device, so each keeps its own mismatch draw in the
 mismatch runs. Every bench simulates this extraction in place of the schematic array. The
 wires between the array's pins and the cells beside it are not drawn yet, so the analog
-core still carries estimated loads for them (15 fF on vtop, 10 fF on vhold and 5 fF on each
-coarse bottom net).
+core still carries estimated loads for them (15 fF on vtop, 10 fF on vhold, 2 fF on vx for
+about 20 um to the reset switch, and 5 fF on each coarse bottom net).
 
 .. figure:: figures/cap_array.png
 
-   The drawn array (``make figures`` with ``scripts/plot_layout.py``): DAC block in the
-   middle, vx cluster on the left, hold block on the right, buses below.
+   The drawn array (``make figures`` with ``scripts/plot_layout.py``): hold block on the
+   left, vx cluster at the top in the middle, DAC block on the right, buses below.
 
 Unit size
 ~~~~~~~~~

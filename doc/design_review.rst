@@ -180,9 +180,9 @@ Array layout and model review
      - Unratioed coupling from vtop to any one bottom net stays under 0.1 fF. The bridge
        sits on the cluster's edge facing the DAC block with dummies beside it, vtop has a
        metal5 bar over every gap, and a vss metal2 sheet covers the bottom-plate tracks.
-     - The array row ``array_bit_weight``, whose bench prints every unratioed vtop
-       coupling (worst 0.090 fF to bc3 on the extracted layout), and the planted layout
-       fault ``vx_beside_vtop`` (1.64 to 2.24 LSB, caught).
+     - The array rows ``array_bit_weight`` and ``array_vtop_coupling`` (worst 0.090 fF
+       to bc3 on the extracted layout), and the planted layout fault ``vx_beside_vtop``
+       (1.85 to 2.48 LSB, caught).
    * - L2
      - A limit of 0.4 fF from vx to vtop can't be met by any layout, because each unit's
        metal4 top plate has about 0.9 fF of fringe to its own metal3 rim, and for the
@@ -192,7 +192,7 @@ Array layout and model review
      - The array row is the bit-weight error computed from the whole extracted
        capacitance matrix as charge weights. The fF limits apply to unratioed coupling
        only.
-     - ``array_bit_weight``: 0.119 LSB at tt, 0.102 at ss_cold and 0.140 at ff_hot on the
+     - ``array_bit_weight``: 0.065 LSB at tt, 0.055 at ss_cold and 0.077 at ff_hot on the
        extracted layout, with vx to vtop 1.30 fF printed beside it.
    * - L3
      - A capacitor fault planted in the schematic generator stops reaching the benches

@@ -225,6 +225,27 @@ Notch at the bridge
    KLayout and Magic both flagged met3.1 at a 0.2 um notch beside the bridge's corner tab.
    The tab was enlarged.
 
+vx pin away from the reset switch
+   vx left the array's left edge, vhold its right and vtop its top, so the one reset switch
+   that drives all three needed about 100 um of vx wire that no netlist held. The hold block
+   moved to the far left and the vx cluster to the top between it and the DAC block, and all
+   three pins now leave at the top edge on their metal5 bars. The core carries 2 fF for the
+   short vx wire that remains to the switch.
+
+vtop coupling after the move
+   With the vx cluster at the top and the bridge on its second row, the worst unratioed
+   coupling from vtop rose from 0.090 to 0.101 fF (bc3), above the new 0.1 fF row. The
+   bridge's vtop link had run beside two bc1 units on the DAC block's middle row, and
+   without it bc1 lost 0.028 fF and the mean fringe fell. The cluster was reordered so that
+   the bridge sits on that middle row again, and the worst is back at 0.090 fF.
+
+vx bits light together
+   With a unit-sized bridge the four vx bits read 1.5 to 2.0% light at tt, because vx also
+   carries 6.9 fF of wiring beyond each unit's own fringe. Each bit passed the bit-weight
+   row, but the errors added to a step of +0.24 LSB every 16th code and +0.27 LSB at the
+   fine MSB. The bridge is now one 3.03 um MIM, sized from the extraction, and the worst
+   fine step is 0.018 LSB at tt and 0.060 LSB at ff_hot.
+
 Logic and flow
 --------------
 

@@ -46,11 +46,11 @@ array set stub {vtop 3.29 vx 2.85 vhold 2.85}
 # bottom net, which takes vx's fringe that would otherwise land on the substrate.
 set sheet_columns {11 21}
 
-# Bridge side (um). It is sized for all that vx carries, Cb = (15u + p)/15. With a 3 um bridge the
-# tt extraction had p = 28.1 fF (1.4 u) of vx wiring besides the units and the bridge, and the four
-# vx bits read 1.6% light, so the bridge needs 1.6% x 16/15 more, 0.37 fF. The kit gives
-# 2 fF/um2 over (side + 0.15 um)^2, so 20.22 fF is a 3.03 um square. xschem/gen_cap_array.py
-# carries the same side.
+# Bridge side (um). The bridge is sized for all that vx carries, Cb = (15u + p)/15. In the tt
+# extraction every unit carries its own fringe (1.41 fF on vx, 1.22 fF on vtop) and vx another
+# p = 6.9 fF, almost all to vss. The bridge then needs 21.5 fF with its own 1.3 fF of fringe,
+# 0.37 fF more than a unit. The kit gives 2 fF/um2 over (side + 0.15 um)^2, so 20.22 fF is a
+# 3.03 um square. xschem/gen_cap_array.py carries the same side.
 set bridge_side 3.03
 
 # grid pitch and the track slots under a column (um)

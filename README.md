@@ -45,8 +45,11 @@ areas and estimated wire loads between the cells.
 | powerdown_current (stretch) | ≤ 2 µA at 125 C | 0.96 µA at ff_hot, of which the logic 0.18 µA; 0.22 µA at tt, 0.19 µA at ss_cold | powerdown bench, extracted array, logic as kit cells | met |
 | gate_oxide_in_range (project) | ≤ 1.95 V, 1.2 V input, tt and ss_cold | 1.89 V at tt, 1.74 V at ss_cold | gate-stress bench, extracted array | met |
 | gate_oxide (project) | ≤ 1.95 V, every input, every corner | 1.89 V at tt, 1.74 V at ss_cold, 2.09 V at ff_hot | gate-stress bench, extracted array | met at tt and ss_cold; out of reach at ff_hot, where the 1.98 V supply is above the limit, in `signoff/pending` |
-| array_bit_weight (array) | ≤ 0.3 LSB at every corner | 0.119 LSB at tt, 0.102 at ss_cold, 0.140 at ff_hot | `signoff run signoff/array.toml`, extracted layout | met |
-| array_area (stretch) | reported | 8835.8 µm² (118.8 × 74.3 µm) | drawn array | reported |
+| array_bit_weight (array) | ≤ 0.3 LSB at every corner | 0.065 LSB at tt, 0.055 at ss_cold, 0.077 at ff_hot | `signoff run signoff/array.toml`, extracted layout | met |
+| array_fine_step (array, project) | ≤ 0.15 LSB at every corner | 0.018 LSB at tt, 0.047 at ss_cold, 0.060 at ff_hot | `signoff run signoff/array.toml`, extracted layout | met |
+| array_vtop_coupling (array, project) | ≤ 0.1 fF | 0.090 fF (bc3) | `signoff run signoff/array.toml`, extracted layout | met |
+| array_vhold_coupling (array, project) | ≤ 0.05 fF | 0 fF | `signoff run signoff/array.toml`, extracted layout | met |
+| array_area (stretch) | reported | 8824.6 µm² (118.65 × 74.3 µm) | drawn array | reported |
 | model_dnl, model_missing_codes | ±0.9 LSB, no missing codes, 20 seeds | 0.47 LSB at tt, 0.44 at ss_cold, 0.53 at ff_hot (worst sample); no missing code | model bench, block runs on the extracted array | met |
 | model_sndr | ≥ 56 dB near Nyquist | 59.5 dB at tt, 59.9 at ss_cold, 58.7 at ff_hot (worst sample) | model bench, block runs on the extracted array | met |
 | model_sndr_typical (stretch) | ≥ 58 dB at tt | 59.5 dB | model bench | met |
