@@ -261,3 +261,13 @@ def test_unreadable_netlist_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     assert weights.main() == 1
     assert "no subcircuit cap_array" in capsys.readouterr().err
+
+
+def test_fine_step_from_hand_built_charges():
+    # vx bits one percent light in the charge they move onto vtop, as a light bridge leaves them
+    charges = ideal_charges()
+    for bit in range(4):
+        charges[f"bf{bit}"] *= 0.99
+    errors, _ = weights.bit_errors(charges)
+    code, step = weights.worst_step(weights.fine_steps(errors))
+    assert (code, step) == (16, pytest.approx(0.15))
