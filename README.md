@@ -50,9 +50,9 @@ areas and estimated wire loads between the cells.
 | array_vtop_coupling (array, project) | ≤ 0.1 fF | 0.090 fF (bc3) | `signoff run signoff/array.toml`, extracted layout | met |
 | array_vhold_coupling (array, project) | ≤ 0.05 fF | 0 fF | `signoff run signoff/array.toml`, extracted layout | met |
 | array_area (stretch) | reported | 8824.6 µm² (118.65 × 74.3 µm) | drawn array | reported |
-| model_dnl, model_missing_codes | ±0.9 LSB, no missing codes, 20 seeds | 0.47 LSB at tt, 0.44 at ss_cold, 0.53 at ff_hot (worst sample); no missing code | model bench, block runs on the extracted array | met |
-| model_sndr | ≥ 56 dB near Nyquist | 59.5 dB at tt, 59.9 at ss_cold, 58.7 at ff_hot (worst sample) | model bench, block runs on the extracted array | met |
-| model_sndr_typical (stretch) | ≥ 58 dB at tt | 59.5 dB | model bench | met |
+| model_dnl, model_missing_codes | ±0.9 LSB, no missing codes, 20 seeds | 0.41 LSB at tt, ss_cold and ff_hot (worst sample); no missing code | model bench, block runs on the extracted array (`signoff sim` at each corner, after the bridge was resized) | met |
+| model_sndr | ≥ 56 dB near Nyquist | 59.6 dB at tt, 59.9 at ss_cold, 58.8 at ff_hot (worst sample) | model bench, block runs on the extracted array (`signoff sim` at each corner) | met |
+| model_sndr_typical (stretch) | ≥ 58 dB at tt | 59.6 dB | model bench | met |
 | model_agreement | ≤ 1 LSB | 0 LSB at tt and ff_hot, 1 at ss_cold | convert bench with the model | met |
 | logic_bench, logic_checks, logic_reset | 0 failures in ≥ 1024, no unknown output | 0 in 1264, 0 unknown | logic bench (Verilator, Icarus) | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, ≥ 0, ≥ 0 | 0, 99.2 ns, 0.19 ns | OpenROAD flow, sky130hd | met |
