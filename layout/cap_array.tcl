@@ -165,7 +165,6 @@ foreach net {vtop vx vhold} {
 }
 set bar_x(vtop) [expr {$vtop_pin_gap * $pitch + $half}]
 set left_edge [expr {-$half}]
-set right_edge [expr {($columns - 1) * $pitch + $half}]
 set top_edge [expr {($rows - 1) * $pitch + $half}]
 
 # vtop, vx and vhold all leave at the top edge, which faces the reset switch
