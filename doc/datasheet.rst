@@ -342,10 +342,10 @@ units form their own 4 by 8 block on the far left. A ring of dummies with both p
 vss surrounds every block. The bottom plates leave on metal2 tracks to buses below the
 array, and the top plates join on metal5.
 
-vtop, vx and vhold all leave at the top edge, which faces the reset switch, so the one
-switch cell that drives the three plates sits next to all three pins. Each pin is the end
-of its net's metal5 bar, so the extraction holds vx's whole route inside the array. The
-bottom-plate pins are on the left edge beside the buses.
+vtop, vx and vhold all leave at the top edge, so the reset switch, which drives all three
+plates, can sit against that edge. Each pin is the end of its net's metal5 bar, so the
+extraction holds vx's whole route inside the array. The bottom-plate pins are on the left
+edge beside the buses.
 
 .. list-table:: Array pins
    :header-rows: 1
