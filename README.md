@@ -36,7 +36,7 @@ areas and estimated wire loads between the cells.
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
 | conversion_typical | ≤ 2 LSB at tt | 0 LSB (all thirteen conversions exact) | convert bench, extracted array | met |
-| conversion | ≤ 2 LSB at every corner, extracted array | 0 LSB at tt and ff_hot, 1 LSB at ss_cold (60, 213 and 255 read one code high) | convert bench, extracted array | met |
+| conversion | ≤ 2 LSB at every corner, extracted array | 0 LSB at tt and ff_hot, 1 LSB at ss_cold (60 and 213 read one code high in `signoff sim` with the resized bridge; 255 did too before) | convert bench, extracted array | met |
 | overrange (project) | 0 clamp misses | 0 at tt, ss_cold and ff_hot (1.25 V, 0.3 V below vss, vdd) | convert bench, extracted array | met |
 | offset | \|mean\| + 3σ ≤ 12 mV, 20 seeds | 6.95 mV at tt (CI and `make offset-corners`), 6.95 mV at ss_cold and 8.30 mV at ff_hot (`make offset-corners`) | offset bench, extracted array; other corners by `make offset-corners` | met; ff_hot above the 8 mV design target (three attempts recorded) |
 | comparator_delay | ≤ 20 ns at 1.2 mV, ss_cold, −40 and 125 C | 9.2 ns (3.3 ns before the offset resize) | comparator bench, extracted array as its load | met |
