@@ -131,13 +131,51 @@ Plate below vss at the return to mid-scale
    1.89 V at tt, 1.74 V at ss_cold, 2.09 V at ff_hot.
 
 Low codes one LSB high at ss_cold (open)
-   After the oxide change the convert bench at ss_cold read 61 for 60, 131 for 130 and 214
-   for 213, where it was exact before (the row allows 2 LSB). tt and ff_hot stay exact, and
-   the settling bench at ss_cold gives 0.14 LSB as before. Two changes act on low inputs at
-   ss_cold: the lift now starts from 0.87 vdd instead of vdd, and the precharge switch
-   turns on as the input gates close. Neither has been isolated yet. With the coarse plates
-   kept until the next acquisition, ss_cold reads 61 for 60, 214 for 213 and 256 for 255,
-   and 130 exactly.
+   The convert bench at ss_cold read 61 for 60, 214 for 213 and 256 for 255 (extracted
+   array), and tt and ff_hot stayed exact. The sample itself was right: in a shorter deck
+   with five of the levels and every DAC node saved, the plates sat within 0.05 LSB of the
+   source at the edge, and vtop - vhold at a given DAC state did not move between the
+   sampling edge and the last decision. What moved the codes was the fixed offset of the
+   whole chain, which came to about +0.45 LSB at ss_cold against about +0.2 LSB at tt.
+   Three parts add up.
+
+   - At the release vtop sits 0.14 mV (ss_cold) to 0.27 mV (tt) below vhold. The reset
+     switch's 32/85 device ratio no longer balances the injection since the preamp pair
+     grew, and with vtop weighing 1.77 coarse units for each of its own this reads as
+     +0.2 LSB at both corners.
+   - The comparator's threshold sat at +0.2 mV of vtop - vhold at ss_cold (decisions at
+     +0.195 mV went one way, at +0.211 mV the other) and below +0.06 mV at tt. The
+     comparator alone, loaded by the extracted array, put it at +0.12 mV at ss_cold and
+     +0.035 mV at tt, and at +0.03 mV at ss_cold once vhold carried vtop's capacitance.
+     The evaluation edge kicks both preamp outputs together, and the pair's gate-drain
+     capacitance carries that kick back onto vtop (about 2 pF) and vhold (about 0.9 pF),
+     which move by different amounts. The slow latch at ss_cold lets that difference reach
+     the decision.
+   - The four vx bits together weigh about 0.2 LSB low, so a level whose fine code uses
+     several of them ends that much higher. A fine code within 2 LSB of 64 uses none, which
+     is why those levels stayed exact.
+
+   At ss_cold a level that uses the vx bits then crosses into the next code. Neither large
+   part is in the sampling path. Both go away only together: vhold needs about vtop's
+   capacitance to take the kick equally, and that changes the injection balance, which
+   the reset switch with its equalising gate must be sized for.
+
+Lift drooping at ff_hot
+   With the input at vdd the lifted gate sat 1.45 V above the input at the start of the
+   acquisition at ff_hot and 0.97 V at its end (sample_gate alone, Gear with 0.2 ns steps).
+   The precharge device MCH, standard-Vt with its gate on hgate, which follows ctop, leaked
+   about 30 nA from the lifted ctop into the precharge node and on into vdd through the
+   precharge switch. MCH is now hvt, which cuts that leak to about 0.5 nA, and the lowest lift
+   at ff_hot became 1.34 V. The start is unchanged.
+
+Vref leak into a low input at ss, 125 C
+   The settling bench's down step (1.2 V to 0.07 V from coarse code 110) read 0.52 LSB at
+   ss_cold, 125 C (extracted array). The pin and the plates sat 0.23 to 0.33 mV above the
+   source at the edge and were still falling. Each coarse vref device is lvt, and a
+   standard-Vt follower pulled its gate up to vdd - Vth, which at ss, 125 C is about vref,
+   so the eight devices leaked about 0.2 uA into plates at 0.07 V, out through the input
+   gates and 1 kOhm. The follower is now lvt, which puts the gate at 1.36 V there. The down
+   step then read 0.22 LSB.
 
 Comparator and bias
 -------------------
@@ -249,14 +287,31 @@ Convert bench too slow
    tt. A 10 ns print step lets the step grow between edges. It gave the same ten codes with
    stand-in input gates, and vtop moved by 0.2 to 0.3 mV, the same at every conversion.
 
-Bootstrap start in the convert bench at ss_cold (open)
+Bootstrap start in the convert bench
    In one CI run on the extracted array the bootstrap top plate read 1.625 V through the
-   1.25 V and 1.15 V acquisitions at ss_cold, that is no lift, while the codes stayed exact
-   through the input PMOS. Rerunning the same deck by hand lifted both (2.78 and 2.68 V), and
-   so did a run with Gear integration and 0.2 ns steps. The convert bench crosses the start
-   in one 1.3 ns step with trapezoidal ringing, so its bootstrap figures at ss_cold are not
-   trusted; the gate-stress bench, which uses Gear and 0.2 ns steps, lifts at every corner.
-   Why the same deck gave two outcomes was not found.
+   1.25 V and 1.15 V acquisitions at ss_cold, that is no lift, while a rerun lifted both.
+   The start takes about a nanosecond. When bst rises, MTHI pulls zhold onto cbot against
+   the keeper MTHO, MTH then lifts hgate from ctop, and MIN at once pulls cbot up toward
+   vin, which takes MTHI's drive away (its gate stops at vdd - Vth) while MTHF takes over.
+   The keeper loses by far, and the capacitor starts from the same state after every
+   conversion, reset or power-down, because the precharge returns ctop to vdd before the
+   cycle-0 share brings it to 0.87 vdd. What varied was the integration. sample_gate alone
+   at ss_cold, with six input sequences (0.6 to 1.25 V, -0.3 to 1.15 V, vdd to 0.15 V,
+   0.07 V to vdd, 1.25 to -0.3 V, 1.0 to 1.0 V), lifted at every start with Gear and
+   0.2 ns steps, the gate 1.275 to 1.331 V above the input. Trapezoidal integration with
+   the convert bench's 10 ns steps gave 1.24 to 1.37 V for the same starts, and 1.09 V
+   once with MTH widened, and Gear with 10 ns steps scattered as much. Gear with trtol=1
+   stayed within 13 mV of the 0.2 ns run at every start for 1.7 times the time points, and
+   the convert bench now runs with it.
+
+Settling bench stepped up only
+   The settling bench stepped the plates up from vss only, while in the convert bench the
+   low levels follow conversions that leave 48 units on vref, and it counted the error held
+   on vtop as if vtop carried only the 64 coarse units. It now also steps down, 1.2 V to
+   0.07 V from coarse code 110, and weighs vtop - vhold by all of vtop's capacitance over
+   the 64 units. The bench measures that weight at its end, where bit 0 moves 8 units to
+   vref and lifts vtop across vhold (1.77 at ss_cold, -40 C, and 1.88 at 125 C). The first
+   run of the new bench found the vref leak above.
 
 Benches that copied the core
    The gate-stress bench wired its own copy of the analog core, and the injection bench

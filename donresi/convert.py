@@ -117,6 +117,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {saved}
+option method=gear trtol=1
 tran 10n {stop:.4e}
 wrdata {waves_file} {saved}
 .endc

@@ -482,7 +482,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 800 0 0 {name=CB model=cap_mim_m3_1 W=7 L=
 C {lab_pin.sym} 800 770 0 0 {name=l101 sig_type=std_logic lab=ctop}
 C {lab_pin.sym} 800 830 0 0 {name=l102 sig_type=std_logic lab=cbot}
 T {gives the gates about 0.87 vdd in cycle 0, then lifts them by vin} 840 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=MCH
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 800 0 0 {name=MCH
 W=1
 L=0.15
 nf=1
@@ -493,14 +493,14 @@ as=\"'int((nf+2)/2) * W/nf * 0.29'\"
 ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
 nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 770 0 0 {name=l103 sig_type=std_logic lab=pre}
 C {lab_pin.sym} 1180 800 0 0 {name=l104 sig_type=std_logic lab=hgate}
 C {lab_pin.sym} 1220 830 0 0 {name=l105 sig_type=std_logic lab=ctop}
 C {lab_pin.sym} 1220 800 0 0 {name=l106 sig_type=std_logic lab=ctop}
-T {recharge, well on ctop} 1240 840 0 0 0.2 0.2 {}
+T {recharge, well on ctop. hvt: a standard-Vt device leaked 30 nA from the lifted ctop at ff_hot and took 0.4 V of lift over an acquisition at vin = vdd} 1240 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 800 0 0 {name=MTG
 W=2
 L=0.15
