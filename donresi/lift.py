@@ -24,7 +24,7 @@ def _trace(name, values, length=None):
     return trace
 
 
-def lowest_lift(time, gate, pin, windows):
+def lowest_lift(time, gate, pin, spans):
     """Lowest gate - pin in volts over every window (start, end) in seconds.
 
     Both ends of a window are interpolated, so a window needs no point of its own inside it.
@@ -34,12 +34,12 @@ def lowest_lift(time, gate, pin, windows):
         raise LiftError("the time axis does not rise at every point")
     gate = _trace("gate", gate, time.size)
     pin = _trace("pin", pin, time.size)
-    if windows is None or not len(windows):
+    if spans is None or not len(spans):
         raise LiftError("no acquisition windows")
 
     lift = gate - pin
     lowest = math.inf
-    for number, window in enumerate(windows, start=1):
+    for number, window in enumerate(spans, start=1):
         try:
             start, end = (float(edge) for edge in window)
         except (TypeError, ValueError):
@@ -55,21 +55,26 @@ def lowest_lift(time, gate, pin, windows):
     return lowest
 
 
+def _crossings(time, signal, threshold, rising):
+    above = signal > threshold
+    steps = np.flatnonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])
+    found = []
+    for step in steps:
+        before, after = signal[step], signal[step + 1]
+        share = (threshold - before) / (after - before)
+        found.append(float(time[step] + share * (time[step + 1] - time[step])))
+    return found
+
+
 def windows(time, boost, sample, threshold, settle):
     """Acquisition windows from each rise of `boost` plus `settle` to the next fall of `sample`."""
     time = _trace("time", time)
     boost = _trace("boost", boost, time.size)
     sample = _trace("sample", sample, time.size)
 
-    def crossings(signal, rising):
-        above = signal > threshold
-        steps = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
-        return [float(np.interp(threshold, signal[[step, step + 1]][::1 if rising else -1],
-                                time[[step, step + 1]][::1 if rising else -1])) for step in steps]
-
-    falls = np.array(crossings(sample, False))
+    falls = np.array(_crossings(time, sample, threshold, rising=False))
     found = []
-    for rise in crossings(boost, True):
+    for rise in _crossings(time, boost, threshold, rising=True):
         later = falls[falls > rise]
         if later.size and later[0] > rise + settle:
             found.append((rise + settle, float(later[0])))
