@@ -103,12 +103,12 @@ mismatch samples a corner.
      - 9.2
      - ns
      - comparator bench, transistors, CI run
-   * - Settling error after a 1.2 V step, ss_cold, -40 and 125 C
-     - 0.06
+   * - Settling error after a 1.2 V step up and a 1.13 V step down, ss_cold, -40 and 125 C
+     - 0.16
      -
-     - 0.14
+     - 0.24
      - LSB
-     - settling bench, transistors, CI run
+     - settling bench, transistors, one run at each temperature
    * - Power at 200 kS/s, tt (logic 3.6 uW)
      -
      - 105.7
