@@ -171,11 +171,15 @@ Lift drooping at ff_hot
 Vref leak into a low input at ss, 125 C
    The settling bench's down step (1.2 V to 0.07 V from coarse code 110) read 0.52 LSB at
    ss_cold, 125 C (extracted array). The pin and the plates sat 0.23 to 0.33 mV above the
-   source at the edge and were still falling. Each coarse vref device is lvt, and a
-   standard-Vt follower pulled its gate up to vdd - Vth, which at ss, 125 C is about vref,
-   so the eight devices leaked about 0.2 uA into plates at 0.07 V, out through the input
-   gates and 1 kOhm. The follower is now lvt, which puts the gate at 1.36 V there. The down
-   step then read 0.22 LSB.
+   source at the edge and were still falling. Each coarse vref device is lvt with its well
+   on vref, and its gate rises only to vdd - Vth through the follower, which at ss, 125 C
+   is about vref, so the eight devices leaked about 0.2 uA into plates at 0.07 V, out
+   through the input gates and 1 kOhm. An lvt follower cured it (gate 1.36 V, 0.18 LSB) but
+   raised the oxide figure at ff_hot with the input 0.3 V below vss from 2.09 to 2.25 V, and
+   a standard-Vt vref device left bit 0 at 0.52 V of 1.2 V 26 ns after its step at ss_cold.
+   The well now sits on vdd, whose back bias raises the device's threshold. The down step
+   then read 0.24 LSB at 125 C, and bit 0 settled within 26 ns at -40 C. An input above vref
+   no longer forward-biases the drain into vref either.
 
 Comparator and bias
 -------------------
@@ -310,8 +314,8 @@ Settling bench stepped up only
    on vtop as if vtop carried only the 64 coarse units. It now also steps down, 1.2 V to
    0.07 V from coarse code 110, and weighs vtop - vhold by all of vtop's capacitance over
    the 64 units. The bench measures that weight at its end, where bit 0 moves 8 units to
-   vref and lifts vtop across vhold (1.77 at ss_cold, -40 C, and 1.88 at 125 C). The first
-   run of the new bench found the vref leak above.
+   vref and lifts vtop across vhold (about 1.77 at ss_cold, -40 C, and 1.85 at 125 C). The
+   first run of the new bench found the vref leak under Sampling.
 
 Benches that copied the core
    The gate-stress bench wired its own copy of the analog core, and the injection bench

@@ -122,8 +122,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 660 0 0 {name=MPS L=0.35 W=2 nf=1 mult=1
 C {lab_pin.sym} 1020 630 0 0 {name=l89 lab=vref}
 C {lab_pin.sym} 980 660 0 0 {name=l91 lab=gate_p}
 C {lab_pin.sym} 1020 690 0 0 {name=l92 lab=bot}
-C {lab_pin.sym} 1020 660 0 0 {name=l93 lab=vref}
-T {lvt, well on vref: 1.2 V of drive; 8u within 10% of vref 2.5 to 3.5 ns after bit} 1060 650 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 660 0 0 {name=l93 lab=vdd}
+T {lvt, 1.2 V of drive; 8u within 10% of vref 2.5 to 3.5 ns after bit. Well on vdd: with the well on vref, the off device leaked 0.2 uA at ss, 125 C into plates sampling a low input (settling bench, down step), and an input above vref forward-biased its drain into vref} 1060 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 780 0 0 {name=MNS L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 750 0 0 {name=l94 lab=bot}
 C {lab_pin.sym} 980 780 0 0 {name=l95 lab=gate_n}
@@ -144,7 +144,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 60 0 0 {name=CD4 model=cap_mim_m3_1 W=3 L
 C {lab_pin.sym} 1400 30 0 0 {name=l208 lab=delay4}
 C {lab_pin.sym} 1400 90 0 0 {name=l209 lab=vss}
 T {delay node loads, 18 fF each} 800 110 0 0 0.2 0.2 {}
-T {vref gate pull-up through an lvt follower: high at vdd - Vth, so the vref device holds less than 1.95 V with bot 0.3 V below vss. A standard-Vt follower left the gate near vref at ss, 125 C, where the off device leaked 0.2 uA into plates sampling a low input (settling bench, down step). The follower slows the off edge, so at ss_cold the vref and vss switches overlap for about 1 ns (gate-stress bench, standard-Vt follower)} 1400 580 0 0 0.25 0.25 {}
+T {vref gate pull-up through a follower: high at vdd - Vth (1.03 V ss_cold, 1.34 V tt in acquisition), so the vref device holds 1.63 V with bot 0.3 V below vss at tt. The follower slows the off edge: 10 to 90% in 0.4 ns at tt and 1.3 ns at ss_cold, where gate_n is already past half way as gate_p starts, so vref and vss switches overlap for about 1 ns there (gate-stress bench)} 1400 580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 660 0 0 {name=MPH1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1420 630 0 0 {name=l300 lab=vdd}
 C {lab_pin.sym} 1380 660 0 0 {name=l301 lab=enable}
@@ -155,7 +155,7 @@ C {lab_pin.sym} 1620 630 0 0 {name=l304 lab=vdd}
 C {lab_pin.sym} 1580 660 0 0 {name=l305 lab=bit}
 C {lab_pin.sym} 1620 690 0 0 {name=l306 lab=gate_hi}
 C {lab_pin.sym} 1620 660 0 0 {name=l307 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 660 0 0 {name=MNF L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 660 0 0 {name=MNF L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 630 0 0 {name=l308 lab=gate_hi}
 C {lab_pin.sym} 1780 660 0 0 {name=l309 lab=vdd}
 C {lab_pin.sym} 1820 690 0 0 {name=l310 lab=gate_p}
