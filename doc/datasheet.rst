@@ -106,7 +106,7 @@ mismatch samples a corner.
    * - Settling error after a 1.2 V step up and a 1.13 V step down, ss_cold, -40 and 125 C
      - 0.16
      -
-     - 0.24
+     - 0.25
      - LSB
      - settling bench, transistors, one run at each temperature
    * - Power at 200 kS/s, tt (logic 3.6 uW)

@@ -178,7 +178,7 @@ Vref leak into a low input at ss, 125 C
    raised the oxide figure at ff_hot with the input 0.3 V below vss from 2.09 to 2.25 V, and
    a standard-Vt vref device left bit 0 at 0.52 V of 1.2 V 26 ns after its step at ss_cold.
    The well now sits on vdd, whose back bias raises the device's threshold. The down step
-   then read 0.24 LSB at 125 C, and bit 0 settled within 26 ns at -40 C. An input above vref
+   then read 0.25 LSB at 125 C, and bit 0 settled within 26 ns at -40 C. An input above vref
    no longer forward-biases the drain into vref either.
 
 Comparator and bias
@@ -305,8 +305,9 @@ Bootstrap start in the convert bench
    0.2 ns steps, the gate 1.275 to 1.331 V above the input. Trapezoidal integration with
    the convert bench's 10 ns steps gave 1.24 to 1.37 V for the same starts, and 1.09 V
    once with MTH widened, and Gear with 10 ns steps scattered as much. Gear with trtol=1
-   stayed within 13 mV of the 0.2 ns run at every start for 1.7 times the time points, and
-   the convert bench now runs with it.
+   stayed within 13 mV of the 0.2 ns run at every start at ss_cold and within 27 mV at
+   ff_hot, and the convert bench now runs with it. A deck of five of its conversions at
+   ss_cold took 162 s of CPU time with it against 120 s without.
 
 Settling bench stepped up only
    The settling bench stepped the plates up from vss only, while in the convert bench the
@@ -314,7 +315,7 @@ Settling bench stepped up only
    on vtop as if vtop carried only the 64 coarse units. It now also steps down, 1.2 V to
    0.07 V from coarse code 110, and weighs vtop - vhold by all of vtop's capacitance over
    the 64 units. The bench measures that weight at its end, where bit 0 moves 8 units to
-   vref and lifts vtop across vhold (about 1.77 at ss_cold, -40 C, and 1.85 at 125 C). The
+   vref and lifts vtop across vhold (1.77 at ss_cold, -40 C, and 1.88 at 125 C). The
    first run of the new bench found the vref leak under Sampling.
 
 Benches that copied the core

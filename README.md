@@ -40,7 +40,7 @@ areas and estimated wire loads between the cells.
 | overrange (project) | 0 clamp misses | 0 at tt, ss_cold and ff_hot (1.25 V, 0.3 V below vss, vdd) | convert bench, extracted array | met |
 | offset | \|mean\| + 3σ ≤ 12 mV, 20 seeds | 6.95 mV at tt (CI and `make offset-corners`), 6.95 mV at ss_cold and 8.30 mV at ff_hot (`make offset-corners`) | offset bench, extracted array; other corners by `make offset-corners` | met; ff_hot above the 8 mV design target (three attempts recorded) |
 | comparator_delay | ≤ 20 ns at 1.2 mV, ss_cold, −40 and 125 C | 9.2 ns (3.3 ns before the offset resize) | comparator bench, extracted array as its load | met |
-| input_settling | ≤ 0.5 LSB, ss_cold, −40 and 125 C | 0.24 LSB at 125 C, 0.16 LSB at −40 C (worse of the up step from vss and the down step from code 110) | settling bench, extracted array | met |
+| input_settling | ≤ 0.5 LSB, ss_cold, −40 and 125 C | 0.25 LSB at 125 C, 0.16 LSB at −40 C (worse of the up step from vss and the down step from code 110) | settling bench, extracted array | met |
 | power | ≤ 200 µW at tt | 105.7 µW, of which the logic 3.6 µW | power bench, extracted array, logic as kit cells | met |
 | powerdown_current (stretch) | ≤ 2 µA at 125 C | 0.96 µA at ff_hot, of which the logic 0.18 µA; 0.22 µA at tt, 0.19 µA at ss_cold | powerdown bench, extracted array, logic as kit cells | met |
 | gate_oxide_in_range (project) | ≤ 1.95 V, 1.2 V input, tt and ss_cold | 1.89 V at tt, 1.74 V at ss_cold | gate-stress bench, extracted array | met |
