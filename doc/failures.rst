@@ -141,8 +141,8 @@ Low codes one LSB high at ss_cold (open)
 
    - At the release vtop sits 0.14 mV (ss_cold) to 0.27 mV (tt) below vhold. The reset
      switch's 32/85 device ratio no longer balances the injection since the preamp pair
-     grew, and with vtop weighing 1.77 coarse units for each of its own this reads as
-     +0.2 LSB at both corners.
+     grew. vtop's whole capacitance is 1.77 times that of the coarse units, so this reads
+     as +0.2 LSB at both corners.
    - The comparator's threshold sat at +0.2 mV of vtop - vhold at ss_cold (decisions at
      +0.195 mV went one way, at +0.211 mV the other) and below +0.06 mV at tt. The
      comparator alone, loaded by the extracted array, put it at +0.12 mV at ss_cold and
@@ -155,9 +155,17 @@ Low codes one LSB high at ss_cold (open)
      several of them ends that much higher. A fine code within 2 LSB of 64 uses none, which
      is why those levels stayed exact.
 
-   At ss_cold a level that uses the vx bits then crosses into the next code. Neither large
-   part is in the sampling path. Both go away only together: vhold needs about vtop's
-   capacitance to take the kick equally, and that changes the injection balance, which
+   At ss_cold a level that uses the vx bits then crosses into the next code, and which
+   ones cross moves with a hundredth of an LSB: after the changes below (Gear integration,
+   the vref well on vdd, the hvt precharge device) ss_cold read 61 for 60 and 213 and 255
+   exactly, and with the lvt follower tried on the way it once read every level exactly.
+
+   Coupling vtop to both preamp outputs by 40 to 60 fF in all cancelled the kick in the
+   comparator alone (threshold within 0.03 mV of zero at ss_cold), but it also carries the
+   outputs' common mode onto vtop alone, which moved vtop - vhold by 0.2 to 0.3 mV between
+   the release and the first decision in the same runs, so it was not built. Neither large
+   part is in the sampling path, and the two must be mended together. vhold needs about
+   vtop's capacitance to take the kick equally, and that moves the injection balance that
    the reset switch with its equalising gate must be sized for.
 
 Lift drooping at ff_hot
