@@ -186,8 +186,9 @@ Vref leak into a low input at ss, 125 C
    raised the oxide figure at ff_hot with the input 0.3 V below vss from 2.09 to 2.25 V, and
    a standard-Vt vref device left bit 0 at 0.52 V of 1.2 V 26 ns after its step at ss_cold.
    The well now sits on vdd, whose back bias raises the device's threshold. The down step
-   then read 0.25 LSB at 125 C, and bit 0 settled within 26 ns at -40 C. An input above vref
-   no longer forward-biases the drain into vref either.
+   then read 0.25 LSB at 125 C, and bit 0 settled within 26 ns at -40 C. An input at vdd no
+   longer forward-biases the drain into vref, and its current into vref at ff_hot fell from
+   71 to 42 uA (gate-stress bench). The oxide figure at ff_hot stayed at 2.09 V.
 
 Comparator and bias
 -------------------
