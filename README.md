@@ -36,7 +36,7 @@ areas and estimated wire loads between the cells.
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
 | conversion_typical | ≤ 2 LSB at tt | 0 LSB (all thirteen conversions exact) | convert bench, extracted array | met |
-| conversion | ≤ 2 LSB at every corner, extracted array | 0 LSB at tt and ff_hot, 1 LSB at ss_cold (60, 213 and 255 read one code high) | convert bench, extracted array | met |
+| conversion | ≤ 2 LSB at every corner, extracted array | 0 LSB at tt and ff_hot, 1 LSB at ss_cold (60 reads 61) | convert bench, extracted array | met |
 | overrange (project) | 0 clamp misses | 0 at tt, ss_cold and ff_hot (1.25 V, 0.3 V below vss, vdd) | convert bench, extracted array | met |
 | offset | \|mean\| + 3σ ≤ 12 mV, 20 seeds | 6.95 mV at tt (CI and `make offset-corners`), 6.95 mV at ss_cold and 8.30 mV at ff_hot (`make offset-corners`) | offset bench, extracted array; other corners by `make offset-corners` | met; ff_hot above the 8 mV design target (three attempts recorded) |
 | comparator_delay | ≤ 20 ns at 1.2 mV, ss_cold, −40 and 125 C | 9.2 ns (3.3 ns before the offset resize) | comparator bench, extracted array as its load | met |
@@ -50,7 +50,7 @@ areas and estimated wire loads between the cells.
 | model_dnl, model_missing_codes | ±0.9 LSB, no missing codes, 20 seeds | 0.47 LSB at tt, 0.44 at ss_cold, 0.53 at ff_hot (worst sample); no missing code | model bench, block runs on the extracted array | met |
 | model_sndr | ≥ 56 dB near Nyquist | 59.5 dB at tt, 59.9 at ss_cold, 58.7 at ff_hot (worst sample) | model bench, block runs on the extracted array | met |
 | model_sndr_typical (stretch) | ≥ 58 dB at tt | 59.5 dB | model bench | met |
-| model_agreement | ≤ 1 LSB | 0 LSB at tt and ff_hot, 1 at ss_cold | convert bench with the model | met |
+| model_agreement | ≤ 1 LSB | 0 LSB at tt, ss_cold and ff_hot | convert bench with the model | met |
 | logic_bench, logic_checks, logic_reset | 0 failures in ≥ 1024, no unknown output | 0 in 1264, 0 unknown | logic bench (Verilator, Icarus) | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, ≥ 0, ≥ 0 | 0, 99.2 ns, 0.19 ns | OpenROAD flow, sky130hd | met |
 
