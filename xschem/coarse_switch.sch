@@ -122,8 +122,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 660 0 0 {name=MPS L=0.35 W=2 nf=1 mult=1
 C {lab_pin.sym} 1020 630 0 0 {name=l89 lab=vref}
 C {lab_pin.sym} 980 660 0 0 {name=l91 lab=gate_p}
 C {lab_pin.sym} 1020 690 0 0 {name=l92 lab=bot}
-C {lab_pin.sym} 1020 660 0 0 {name=l93 lab=vref}
-T {lvt, well on vref: 1.2 V of drive; 8u within 10% of vref 2.5 to 3.5 ns after bit} 1060 650 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 660 0 0 {name=l93 lab=vdd}
+T {lvt, 1.2 V of drive; 8u within 10% of vref 2.5 to 3.5 ns after bit. Well on vdd: with the well on vref, the off device leaked 0.2 uA at ss, 125 C into plates sampling a low input (settling bench, down step), and an input above vref forward-biased its drain into vref} 1060 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 780 0 0 {name=MNS L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 750 0 0 {name=l94 lab=bot}
 C {lab_pin.sym} 980 780 0 0 {name=l95 lab=gate_n}

@@ -36,24 +36,21 @@ areas and estimated wire loads between the cells.
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
 | conversion_typical | ≤ 2 LSB at tt | 0 LSB (all thirteen conversions exact) | convert bench, extracted array | met |
-| conversion | ≤ 2 LSB at every corner, extracted array | 0 LSB at tt and ff_hot, 1 LSB at ss_cold (60 and 213 read one code high in `signoff sim` with the resized bridge; 255 did too before) | convert bench, extracted array | met |
+| conversion | ≤ 2 LSB at every corner, extracted array | 0 LSB at tt and ff_hot, 1 LSB at ss_cold (60 reads 61) | convert bench, extracted array | met |
 | overrange (project) | 0 clamp misses | 0 at tt, ss_cold and ff_hot (1.25 V, 0.3 V below vss, vdd) | convert bench, extracted array | met |
 | offset | \|mean\| + 3σ ≤ 12 mV, 20 seeds | 6.95 mV at tt (CI and `make offset-corners`), 6.95 mV at ss_cold and 8.30 mV at ff_hot (`make offset-corners`) | offset bench, extracted array; other corners by `make offset-corners` | met; ff_hot above the 8 mV design target (three attempts recorded) |
 | comparator_delay | ≤ 20 ns at 1.2 mV, ss_cold, −40 and 125 C | 9.2 ns (3.3 ns before the offset resize) | comparator bench, extracted array as its load | met |
-| input_settling | ≤ 0.5 LSB, ss_cold, −40 and 125 C | 0.14 LSB | settling bench, extracted array | met |
+| input_settling | ≤ 0.5 LSB, ss_cold, −40 and 125 C | 0.25 LSB at 125 C, 0.16 LSB at −40 C (worse of the up step from vss and the down step from code 110) | settling bench, extracted array | met |
 | power | ≤ 200 µW at tt | 105.7 µW, of which the logic 3.6 µW | power bench, extracted array, logic as kit cells | met |
 | powerdown_current (stretch) | ≤ 2 µA at 125 C | 0.96 µA at ff_hot, of which the logic 0.18 µA; 0.22 µA at tt, 0.19 µA at ss_cold | powerdown bench, extracted array, logic as kit cells | met |
 | gate_oxide_in_range (project) | ≤ 1.95 V, 1.2 V input, tt and ss_cold | 1.89 V at tt, 1.74 V at ss_cold | gate-stress bench, extracted array | met |
 | gate_oxide (project) | ≤ 1.95 V, every input, every corner | 1.89 V at tt, 1.74 V at ss_cold, 2.09 V at ff_hot | gate-stress bench, extracted array | met at tt and ss_cold; out of reach at ff_hot, where the 1.98 V supply is above the limit, in `signoff/pending` |
-| array_bit_weight (array) | ≤ 0.3 LSB at every corner | 0.065 LSB at tt, 0.055 at ss_cold, 0.077 at ff_hot | `signoff run signoff/array.toml`, extracted layout | met |
-| array_fine_step (array, project) | ≤ 0.15 LSB at every corner | 0.018 LSB at tt, 0.047 at ss_cold, 0.060 at ff_hot | `signoff run signoff/array.toml`, extracted layout | met |
-| array_vtop_coupling (array, project) | ≤ 0.1 fF | 0.090 fF (bc3) | `signoff run signoff/array.toml`, extracted layout | met |
-| array_vhold_coupling (array, project) | ≤ 0.05 fF | 0 fF | `signoff run signoff/array.toml`, extracted layout | met |
-| array_area (stretch) | reported | 8824.6 µm² (118.65 × 74.3 µm) | drawn array | reported |
-| model_dnl, model_missing_codes | ±0.9 LSB, no missing codes, 20 seeds | 0.41 LSB at tt, ss_cold and ff_hot (worst sample); no missing code | model bench, block runs on the extracted array (`signoff sim` at each corner, after the bridge was resized) | met |
-| model_sndr | ≥ 56 dB near Nyquist | 59.6 dB at tt, 59.9 at ss_cold, 58.8 at ff_hot (worst sample) | model bench, block runs on the extracted array (`signoff sim` at each corner) | met |
-| model_sndr_typical (stretch) | ≥ 58 dB at tt | 59.6 dB | model bench | met |
-| model_agreement | ≤ 1 LSB | 0 LSB at tt and ff_hot, 1 at ss_cold | convert bench with the model | met |
+| array_bit_weight (array) | ≤ 0.3 LSB at every corner | 0.119 LSB at tt, 0.102 at ss_cold, 0.140 at ff_hot | `signoff run signoff/array.toml`, extracted layout | met |
+| array_area (stretch) | reported | 8835.8 µm² (118.8 × 74.3 µm) | drawn array | reported |
+| model_dnl, model_missing_codes | ±0.9 LSB, no missing codes, 20 seeds | 0.47 LSB at tt, 0.44 at ss_cold, 0.53 at ff_hot (worst sample); no missing code | model bench, block runs on the extracted array | met |
+| model_sndr | ≥ 56 dB near Nyquist | 59.5 dB at tt, 59.9 at ss_cold, 58.7 at ff_hot (worst sample) | model bench, block runs on the extracted array | met |
+| model_sndr_typical (stretch) | ≥ 58 dB at tt | 59.5 dB | model bench | met |
+| model_agreement | ≤ 1 LSB | 0 LSB at tt, ss_cold and ff_hot | convert bench with the model | met |
 | logic_bench, logic_checks, logic_reset | 0 failures in ≥ 1024, no unknown output | 0 in 1264, 0 unknown | logic bench (Verilator, Icarus) | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, ≥ 0, ≥ 0 | 0, 99.2 ns, 0.19 ns | OpenROAD flow, sky130hd | met |
 
