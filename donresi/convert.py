@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, codes, model
+from . import blocks, codes, lift, model
 from .levels import read_levels
 from .waves import read_wrdata
 
@@ -38,6 +38,9 @@ INPUT_RESISTANCE = 1e3
 SETTLED_BEFORE_EDGE = 5e-9
 HOLD_AFTER_EDGE = 3 * PERIOD
 ACQUISITION = 5 * PERIOD
+# The lift is judged from 60 ns after boost rises, once the start has finished at every corner,
+# to the sampling edge.
+LIFT_SETTLE = 60e-9
 
 # Residues are read 2 ns before the clock starts to fall in each fine cycle, with the DAC
 # settled and the latch still in reset.
@@ -47,8 +50,9 @@ COARSE_DECISIONS = 3
 
 DATA = [f"data{bit}" for bit in range(9, -1, -1)]
 BOOTSTRAP_TOP = "xdut.xcore.xsample.ctop"
-NODES = ["vin", "vin_source", "vref", "valid", "xdut.sample", "xdut.xcore.vtop", "xdut.xcore.vhold",
-         BOOTSTRAP_TOP, *DATA]
+INPUT_GATES = "xdut.xcore.xsample.gate"
+NODES = ["vin", "vin_source", "vref", "valid", "xdut.sample", "xdut.boost", "xdut.xcore.vtop", "xdut.xcore.vhold",
+         BOOTSTRAP_TOP, INPUT_GATES, *DATA]
 SAVED = [f"v({node})" for node in NODES] + ["i(vin_source)"]
 
 
@@ -333,6 +337,15 @@ def main(argv=None):
 
     for conversion, code in zip(conversions, results):
         print(f"code_{conversion.label} = {code}")
+    try:
+        windows = lift.windows(waves["time"], waves["v(xdut.boost)"], waves["v(xdut.sample)"], 0.5 * vdd, LIFT_SETTLE)
+        if len(windows) < len(conversions):
+            raise lift.LiftError(f"{len(windows)} lifted acquisitions for {len(conversions)} conversions")
+        lowest = lift.lowest_lift(waves["time"], waves[f"v({INPUT_GATES})"], waves["v(vin)"], windows)
+    except lift.LiftError as error:
+        print(f"convert: lift: {error}", file=sys.stderr)
+        return 1
+    print(f"lift_min_v = {lowest:.4f}")
     print(f"offset_lsb = {offset}")
     print(f"worst_signed_lsb = {worst}")
     print(f"error_lsb = {abs(worst)}")
