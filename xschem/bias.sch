@@ -8,11 +8,10 @@ T {5 uA at tt, current set by R1 from the supply, so no start-up is needed} -120
 T {long L for mirror matching against the preamp tail} -120 -95 0 0 0.2 0.2 {}
 T {long L, low leakage in power-down} -120 660 0 0 0.2 0.2 {}
 T {logic PMOS at L = 0.35: at L = 0.15 an off pfet_01v8 leaks 0.22 uA/um at ff, 125 C} 560 -120 0 0 0.2 0.2 {}
-T {vcm = vdd/3, about 4.4 kOhm source impedance at tt} 1700 -120 0 0 0.2 0.2 {}
-T {low-resistance switches, counted in the divider} 1700 -95 0 0 0.2 0.2 {}
+T {vcm = vdd/3 for both channels, about 12 uA while enabled, Thevenin 34 kOhm at tt and 37 kOhm at ss_cold} 1700 -120 0 0 0.2 0.2 {}
+T {no decoupling on vcm: it only sets the common level of vtop and vhold, which the reset switch equalises} 1700 -95 0 0 0.2 0.2 {}
 T {pd inverter and NAND: the divider is on only while vcm_en is high and pd is low} 560 -95 0 0 0.2 0.2 {}
 T {pull-up holds ibias at vdd in power-down, so the preamp tail is off} 260 60 0 0 0.2 0.2 {}
-T {vcm decoupling, 2 pF keeps tau near 20 ns} 2100 200 0 0 0.2 0.2 {}
 T {vref decoupling, 7 x 30 x 30 um MIM, 12.7 pF nominal, 11.3 pF at cap low, about 6700 um2} 2700 200 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=vref}
 C {opin.sym} -500 -350 0 0 {name=p2 lab=vcm}
@@ -229,9 +228,9 @@ C {lab_pin.sym} 1480 300 0 0 {name=l45 sig_type=std_logic lab=onb}
 C {lab_pin.sym} 1520 330 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 300 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M12
-W=16
+W=2
 L=0.35
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -248,7 +247,7 @@ C {lab_pin.sym} 1820 30 0 1 {name=l50 sig_type=std_logic lab=upper}
 C {lab_pin.sym} 1820 0 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 1800 300 0 0 {name=R2
 W=1
-L=38.5
+L=300
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -257,7 +256,7 @@ C {lab_pin.sym} 1800 330 0 1 {name=l53 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1780 300 0 0 {name=l54 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1800 600 0 0 {name=R3
 W=1
-L=18.7
+L=150
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -265,7 +264,7 @@ C {lab_pin.sym} 1800 570 0 1 {name=l55 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1800 630 0 1 {name=l56 sig_type=std_logic lab=lower}
 C {lab_pin.sym} 1780 600 0 0 {name=l57 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 900 0 0 {name=M13
-W=5
+W=1
 L=0.15
 nf=1
 mult=1
@@ -282,12 +281,6 @@ C {lab_pin.sym} 1820 870 0 1 {name=l58 sig_type=std_logic lab=lower}
 C {lab_pin.sym} 1780 900 0 0 {name=l59 sig_type=std_logic lab=on}
 C {lab_pin.sym} 1820 930 0 1 {name=l60 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 900 0 1 {name=l61 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 300 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2100 270 0 1 {name=l62 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 2100 330 0 1 {name=l63 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 300 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2400 270 0 1 {name=l64 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 2400 330 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 300 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2700 270 0 1 {name=l66 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 2700 330 0 1 {name=l67 sig_type=std_logic lab=vss}

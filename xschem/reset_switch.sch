@@ -13,9 +13,28 @@ C {ipin.sym} -300 160 0 0 {name=p5 lab=reset}
 C {ipin.sym} -300 280 0 0 {name=p8 lab=sample}
 C {iopin.sym} -300 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 240 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MTOP
-W=2.4
-L=0.6
+T {vtop and vhold are joined for the whole reset, and only vhold is tied to vcm, so both plates are released from one potential} 0 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MINVP
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 30 0 0 {name=l_minvp_d sig_type=std_logic lab=reset_b}
+C {lab_pin.sym} -20 0 0 0 {name=l_minvp_g sig_type=std_logic lab=reset}
+C {lab_pin.sym} 20 -30 0 0 {name=l_minvp_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 0 0 0 {name=l_minvp_b sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MINVN
+W=0.42
+L=0.15
 nf=1
 mult=1
 ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
@@ -27,14 +46,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vtop}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=reset}
-C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {long L, low leakage, 4.3 kOhm at ss 125 C} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MHOLD
-W=0.905
-L=0.6
+C {lab_pin.sym} 220 -30 0 0 {name=l_minvn_d sig_type=std_logic lab=reset_b}
+C {lab_pin.sym} 180 0 0 0 {name=l_minvn_g sig_type=std_logic lab=reset}
+C {lab_pin.sym} 220 30 0 0 {name=l_minvn_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 0 0 0 {name=l_minvn_b sig_type=std_logic lab=vss}
+T {reset_b for the PMOS and the dummy} 0 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MEQN
+W=4
+L=0.5
 nf=1
 mult=1
 ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
@@ -46,12 +65,69 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=vhold}
-C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=reset}
-C {lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {32/85 of MTOP, cancels injection} 440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MVX
+C {lab_pin.sym} 520 -30 0 0 {name=l_meqn_d sig_type=std_logic lab=vtop}
+C {lab_pin.sym} 480 0 0 0 {name=l_meqn_g sig_type=std_logic lab=reset}
+C {lab_pin.sym} 520 30 0 0 {name=l_meqn_s sig_type=std_logic lab=vhold}
+C {lab_pin.sym} 520 0 0 0 {name=l_meqn_b sig_type=std_logic lab=vss}
+T {1.7 kOhm at ss_cold within 50 mV of vcm; L = 0.5 because its gate sits 0.5 V or more below both plates in conversion} 520 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MEQP
+W=2
+L=0.5
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 920 30 0 0 {name=l_meqp_d sig_type=std_logic lab=vtop}
+C {lab_pin.sym} 880 0 0 0 {name=l_meqp_g sig_type=std_logic lab=reset_b}
+C {lab_pin.sym} 920 -30 0 0 {name=l_meqp_s sig_type=std_logic lab=vhold}
+C {lab_pin.sym} 920 0 0 0 {name=l_meqp_b sig_type=std_logic lab=vdd}
+T {conducts above about 1 V, where the NMOS has no drive, after a charge step} 920 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MHOLD
+W=2
+L=0.5
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 -30 0 0 {name=l_mhold_d sig_type=std_logic lab=vhold}
+C {lab_pin.sym} 1280 0 0 0 {name=l_mhold_g sig_type=std_logic lab=reset}
+C {lab_pin.sym} 1320 30 0 0 {name=l_mhold_s sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1320 0 0 0 {name=l_mhold_b sig_type=std_logic lab=vss}
+T {ties the pair to vcm, 3.6 kOhm at ss_cold beside the divider} 1320 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=MDUMMY
+W=2.2
+L=0.5
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 -30 0 0 {name=l_mdummy_d sig_type=std_logic lab=vhold}
+C {lab_pin.sym} 1680 0 0 0 {name=l_mdummy_g sig_type=std_logic lab=reset_b}
+C {lab_pin.sym} 1720 30 0 0 {name=l_mdummy_s sig_type=std_logic lab=vhold}
+C {lab_pin.sym} 1720 0 0 0 {name=l_mdummy_b sig_type=std_logic lab=vss}
+T {Half of the gate's and the tie's channel charge lands on vhold (0.9 pF) against half the gate's on vtop (1.9 pF). The dummy takes the excess back, so both plates step alike at release} 1720 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 0 0 0 {name=MVX
 W=0.42
 L=0.5
 nf=1
@@ -65,8 +141,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=vx}
-C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=sample}
-C {lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {vx to vss in acquisition only: from cycle 17 the fine bits still fall and pull vx below vss} 840 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2320 -30 0 0 {name=l_mvx_d sig_type=std_logic lab=vx}
+C {lab_pin.sym} 2280 0 0 0 {name=l_mvx_g sig_type=std_logic lab=sample}
+C {lab_pin.sym} 2320 30 0 0 {name=l_mvx_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 0 0 0 {name=l_mvx_b sig_type=std_logic lab=vss}
+T {vx to vss in acquisition only: from cycle 17 the fine bits still fall and pull vx below vss} 2320 40 0 0 0.2 0.2 {}
