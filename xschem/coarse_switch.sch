@@ -85,7 +85,7 @@ C {lab_pin.sym} 620 430 0 0 {name=l53 lab=enable_b}
 C {lab_pin.sym} 580 460 0 0 {name=l54 lab=enable}
 C {lab_pin.sym} 620 490 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 620 460 0 0 {name=l56 lab=vss}
-T {vref gate = nand(enable, bit)} 0 580 0 0 0.25 0.25 {}
+T {vref gate = nand(enable, bit, bit_late)} 0 580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MNP1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l65 lab=gate_p}
 C {lab_pin.sym} -20 780 0 0 {name=l66 lab=enable}
@@ -94,9 +94,9 @@ C {lab_pin.sym} 20 780 0 0 {name=l68 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MNP2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l69 lab=nand_mid}
 C {lab_pin.sym} -20 900 0 0 {name=l70 lab=bit}
-C {lab_pin.sym} 20 930 0 0 {name=l71 lab=vss}
+C {lab_pin.sym} 20 930 0 0 {name=l71 lab=nand_low}
 C {lab_pin.sym} 20 900 0 0 {name=l72 lab=vss}
-T {vss gate = nor(enable_b, bit)} 400 580 0 0 0.25 0.25 {}
+T {vss gate = nor(enable_b, bit, bit_late)} 400 580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 660 0 0 {name=MPN1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 420 630 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 380 660 0 0 {name=l74 lab=enable_b}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 420 660 0 0 {name=l76 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 780 0 0 {name=MPN2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 420 750 0 0 {name=l77 lab=nor_mid}
 C {lab_pin.sym} 380 780 0 0 {name=l78 lab=bit}
-C {lab_pin.sym} 420 810 0 0 {name=l79 lab=gate_n}
+C {lab_pin.sym} 420 810 0 0 {name=l79 lab=nor_low}
 C {lab_pin.sym} 420 780 0 0 {name=l80 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=MNN1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 870 0 0 {name=l81 lab=gate_n}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 1020 630 0 0 {name=l89 lab=vref}
 C {lab_pin.sym} 980 660 0 0 {name=l91 lab=gate_p}
 C {lab_pin.sym} 1020 690 0 0 {name=l92 lab=bot}
 C {lab_pin.sym} 1020 660 0 0 {name=l93 lab=vref}
-T {lvt, well on vref: 1.2 V of drive; 8u within 10% of vref 2.5 to 3.5 ns after bit} 1060 650 0 0 0.2 0.2 {}
+T {lvt, well on vref: 1.2 V of drive; 8u within 10% of vref 2.7 to 3.9 ns after bit} 1060 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 780 0 0 {name=MNS L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 750 0 0 {name=l94 lab=bot}
 C {lab_pin.sym} 980 780 0 0 {name=l95 lab=gate_n}
@@ -144,7 +144,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 60 0 0 {name=CD4 model=cap_mim_m3_1 W=3 L
 C {lab_pin.sym} 1400 30 0 0 {name=l208 lab=delay4}
 C {lab_pin.sym} 1400 90 0 0 {name=l209 lab=vss}
 T {delay node loads, 18 fF each} 800 110 0 0 0.2 0.2 {}
-T {vref gate pull-up through a follower: high at vdd - Vth (1.03 V ss_cold, 1.34 V tt in acquisition), so the vref device holds 1.63 V with bot 0.3 V below vss at tt. The follower slows the off edge: 10 to 90% in 0.4 ns at tt and 1.3 ns at ss_cold, where gate_n is already past half way as gate_p starts, so vref and vss switches overlap for about 1 ns there (gate-stress bench)} 1400 580 0 0 0.25 0.25 {}
+T {vref gate pull-up through a follower: high at vdd - Vth (1.03 V ss_cold, 1.34 V tt in acquisition), so the vref device holds 1.63 V with bot 0.3 V below vss at tt. The follower slows the off edge: 10 to 90% in 0.4 ns at tt and 1.3 ns at ss_cold} 1400 580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 660 0 0 {name=MPH1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1420 630 0 0 {name=l300 lab=vdd}
 C {lab_pin.sym} 1380 660 0 0 {name=l301 lab=enable}
@@ -160,3 +160,48 @@ C {lab_pin.sym} 1820 630 0 0 {name=l308 lab=gate_hi}
 C {lab_pin.sym} 1780 660 0 0 {name=l309 lab=vdd}
 C {lab_pin.sym} 1820 690 0 0 {name=l310 lab=gate_p}
 C {lab_pin.sym} 1820 660 0 0 {name=l311 lab=vss}
+T {Break before make: each switch turns on only once bit_late agrees with bit, and turns off on bit alone. bit_late trails bit by 1.4 to 2.4 ns rising and 2 to 7 ns falling, longer than the other switch takes to turn off, the slow vref gate included} 2000 580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 660 0 0 {name=MPB1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 2020 630 0 0 {name=l401 lab=vdd}
+C {lab_pin.sym} 1980 660 0 0 {name=l402 lab=bit}
+C {lab_pin.sym} 2020 690 0 0 {name=l403 lab=bit_late_b}
+C {lab_pin.sym} 2020 660 0 0 {name=l404 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 780 0 0 {name=MNB1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 750 0 0 {name=l405 lab=bit_late_b}
+C {lab_pin.sym} 1980 780 0 0 {name=l406 lab=bit}
+C {lab_pin.sym} 2020 810 0 0 {name=l407 lab=vss}
+C {lab_pin.sym} 2020 780 0 0 {name=l408 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 720 0 0 {name=CB1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2200 690 0 0 {name=l409 lab=bit_late_b}
+C {lab_pin.sym} 2200 750 0 0 {name=l410 lab=vss}
+T {L = 1 into 18 fF, as in the enable delay} 2040 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2400 660 0 0 {name=MPB2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 2420 630 0 0 {name=l411 lab=vdd}
+C {lab_pin.sym} 2380 660 0 0 {name=l412 lab=bit_late_b}
+C {lab_pin.sym} 2420 690 0 0 {name=l413 lab=bit_late}
+C {lab_pin.sym} 2420 660 0 0 {name=l414 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 780 0 0 {name=MNB2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 750 0 0 {name=l415 lab=bit_late}
+C {lab_pin.sym} 2380 780 0 0 {name=l416 lab=bit_late_b}
+C {lab_pin.sym} 2420 810 0 0 {name=l417 lab=vss}
+C {lab_pin.sym} 2420 780 0 0 {name=l418 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2700 660 0 0 {name=MPH3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 2720 630 0 0 {name=l419 lab=vdd}
+C {lab_pin.sym} 2680 660 0 0 {name=l420 lab=bit_late}
+C {lab_pin.sym} 2720 690 0 0 {name=l421 lab=gate_hi}
+C {lab_pin.sym} 2720 660 0 0 {name=l422 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 900 0 0 {name=MNP3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 870 0 0 {name=l423 lab=nand_low}
+C {lab_pin.sym} 2680 900 0 0 {name=l424 lab=bit_late}
+C {lab_pin.sym} 2720 930 0 0 {name=l425 lab=vss}
+C {lab_pin.sym} 2720 900 0 0 {name=l426 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3000 660 0 0 {name=MPN3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 3020 630 0 0 {name=l427 lab=nor_low}
+C {lab_pin.sym} 2980 660 0 0 {name=l428 lab=bit_late}
+C {lab_pin.sym} 3020 690 0 0 {name=l429 lab=gate_n}
+C {lab_pin.sym} 3020 660 0 0 {name=l430 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 900 0 0 {name=MNN3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 870 0 0 {name=l431 lab=gate_n}
+C {lab_pin.sym} 2980 900 0 0 {name=l432 lab=bit_late}
+C {lab_pin.sym} 3020 930 0 0 {name=l433 lab=vss}
+C {lab_pin.sym} 3020 900 0 0 {name=l434 lab=vss}

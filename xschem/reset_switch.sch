@@ -50,7 +50,7 @@ C {lab_pin.sym} 220 -30 0 0 {name=l_minvn_d sig_type=std_logic lab=reset_b}
 C {lab_pin.sym} 180 0 0 0 {name=l_minvn_g sig_type=std_logic lab=reset}
 C {lab_pin.sym} 220 30 0 0 {name=l_minvn_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 0 0 0 {name=l_minvn_b sig_type=std_logic lab=vss}
-T {reset_b for the PMOS and the dummy} 0 50 0 0 0.2 0.2 {}
+T {reset_b for the PMOS and the dummies} 0 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MEQN
 W=4
 L=0.5
@@ -69,7 +69,7 @@ C {lab_pin.sym} 520 -30 0 0 {name=l_meqn_d sig_type=std_logic lab=vtop}
 C {lab_pin.sym} 480 0 0 0 {name=l_meqn_g sig_type=std_logic lab=reset}
 C {lab_pin.sym} 520 30 0 0 {name=l_meqn_s sig_type=std_logic lab=vhold}
 C {lab_pin.sym} 520 0 0 0 {name=l_meqn_b sig_type=std_logic lab=vss}
-T {1.7 kOhm at ss_cold within 50 mV of vcm; L = 0.5 because its gate sits 0.5 V or more below both plates in conversion} 520 50 0 0 0.2 0.2 {}
+T {1.7 kOhm at ss_cold within 50 mV of vcm. L = 0.5 rather than minimum, although the gate sits 0.5 V or more below both plates in conversion, where the channel cannot leak} 520 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MEQP
 W=2
 L=0.5
@@ -107,9 +107,9 @@ C {lab_pin.sym} 1320 -30 0 0 {name=l_mhold_d sig_type=std_logic lab=vhold}
 C {lab_pin.sym} 1280 0 0 0 {name=l_mhold_g sig_type=std_logic lab=reset}
 C {lab_pin.sym} 1320 30 0 0 {name=l_mhold_s sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1320 0 0 0 {name=l_mhold_b sig_type=std_logic lab=vss}
-T {ties the pair to vcm, 3.6 kOhm at ss_cold beside the divider} 1320 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=MDUMMY
-W=2.2
+T {ties the pair to vcm, 3.6 kOhm at ss_cold in series with the divider} 1320 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=MDUMMYH
+W=3
 L=0.5
 nf=1
 mult=1
@@ -122,12 +122,29 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1720 -30 0 0 {name=l_mdummy_d sig_type=std_logic lab=vhold}
-C {lab_pin.sym} 1680 0 0 0 {name=l_mdummy_g sig_type=std_logic lab=reset_b}
-C {lab_pin.sym} 1720 30 0 0 {name=l_mdummy_s sig_type=std_logic lab=vhold}
-C {lab_pin.sym} 1720 0 0 0 {name=l_mdummy_b sig_type=std_logic lab=vss}
-T {Half of the gate's and the tie's channel charge lands on vhold (0.9 pF) against half the gate's on vtop (1.9 pF). The dummy takes the excess back, so both plates step alike at release} 1720 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 0 0 0 {name=MVX
+C {lab_pin.sym} 1720 -30 0 0 {name=l_mdummyh_d sig_type=std_logic lab=vhold}
+C {lab_pin.sym} 1680 0 0 0 {name=l_mdummyh_g sig_type=std_logic lab=reset_b}
+C {lab_pin.sym} 1720 30 0 0 {name=l_mdummyh_s sig_type=std_logic lab=vhold}
+C {lab_pin.sym} 1720 0 0 0 {name=l_mdummyh_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MDUMMYT
+W=2
+L=0.5
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -30 0 0 {name=l_mdummyt_d sig_type=std_logic lab=vtop}
+C {lab_pin.sym} 1980 0 0 0 {name=l_mdummyt_g sig_type=std_logic lab=reset_b}
+C {lab_pin.sym} 2020 30 0 0 {name=l_mdummyt_s sig_type=std_logic lab=vtop}
+C {lab_pin.sym} 2020 0 0 0 {name=l_mdummyt_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 0 0 0 {name=MVX
 W=0.42
 L=0.5
 nf=1
@@ -141,8 +158,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2320 -30 0 0 {name=l_mvx_d sig_type=std_logic lab=vx}
-C {lab_pin.sym} 2280 0 0 0 {name=l_mvx_g sig_type=std_logic lab=sample}
-C {lab_pin.sym} 2320 30 0 0 {name=l_mvx_s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2320 0 0 0 {name=l_mvx_b sig_type=std_logic lab=vss}
-T {vx to vss in acquisition only: from cycle 17 the fine bits still fall and pull vx below vss} 2320 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2620 -30 0 0 {name=l_mvx_d sig_type=std_logic lab=vx}
+C {lab_pin.sym} 2580 0 0 0 {name=l_mvx_g sig_type=std_logic lab=sample}
+C {lab_pin.sym} 2620 30 0 0 {name=l_mvx_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 0 0 0 {name=l_mvx_b sig_type=std_logic lab=vss}
+T {vx to vss in acquisition only: from cycle 17 the fine bits still fall and pull vx below vss} 2620 40 0 0 0.2 0.2 {}
+T {Half-size dummies: each plate gets back the channel charge that the gate and the tie leave on it (vtop half the gate, vhold half the gate and half the tie), so neither plate steps at release. A common step would kick the bottom plates while the input gates are still on} 1700 140 0 0 0.2 0.2 {}
