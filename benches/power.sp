@@ -58,10 +58,14 @@ meas tran reference avg v(vref_source) from=6.27u to=16.27u
 meas tran supply_current avg i(vdd) from=6.27u to=16.27u
 meas tran logic_current avg i(vdd_logic) from=6.27u to=16.27u
 meas tran reference_current avg i(vref_source) from=6.27u to=16.27u
+meas tran reference_charge integ i(vref_source) from=6.27u to=16.27u
 let vdd_uw = -supply * supply_current * 1e6
 let logic_uw = -logic_supply * logic_current * 1e6
 let vref_uw = -reference * reference_current * 1e6
 let power_uw = vdd_uw + logic_uw + vref_uw
+
+* charge from vref per conversion, two conversions in the window
+let vref_charge_pc = -reference_charge / 2 * 1e12
 
 * The logic must still convert: three strobes 5 us apart, and the last one's
 * code near 512 for this input. A missing strobe fails its measure and voids
@@ -88,6 +92,7 @@ echo "code = $&code"
 echo "vdd_uw = $&vdd_uw"
 echo "logic_uw = $&logic_uw"
 echo "vref_uw = $&vref_uw"
+echo "vref_charge_pc = $&vref_charge_pc"
 
 * A logic that runs off its 20 cycles gets no power figure, so the row fails.
 if abs(strobe_period_us - 5) lt 0.01 and abs(code - 512) le 8
