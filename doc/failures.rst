@@ -29,6 +29,17 @@ Group time constants 25% apart
    A 32-unit gate scaled in width did not track the 0.42 um wide 8-unit gate because of the
    narrow-width effect. Every group is now built of fingers of the 8-unit gate.
 
+vref and vss switches overlapped in coarse_switch
+   The vref device's gate rises to vdd - Vth through a follower and takes 1.3 ns at
+   ss_cold, while the vss device's gate rose as fast as ``bit``. In a scratch bench of
+   one switch driving 160 fF, replica devices with their drains held at 0.6 V both
+   carried more than 2 uA for 0.12 to 0.14 ns as the plate fell and 0.06 to 0.32 ns as
+   it rose, over tt, ss_cold and ff_hot. Each switch now turns on only once a delayed
+   copy of ``bit`` (an L = 1 stage into 18 fF and an inverter) agrees with ``bit``, and
+   turns off on ``bit`` alone. The overlap is zero at all three corners, and the plate
+   settles within 10% of vref of its level 2.3 to 7.8 ns after ``bit``, against 0.6 to
+   2.8 ns before.
+
 Delay node overshoot
    The long-channel stage's own gate capacitance kicked its output to -0.73 and 2.72 V at
    ff_hot, which put 2.72 V on the next gate. An 8 x 8 um MIM capacitor on the node, L = 1
@@ -138,6 +149,40 @@ Low codes one LSB high at ss_cold (open)
    turns on as the input gates close. Neither has been isolated yet. With the coarse plates
    kept until the next acquisition, ss_cold reads 61 for 60, 214 for 213 and 256 for 255,
    and 130 exactly.
+
+Equalising reset
+----------------
+
+These came with the equalising reset, in which a transmission gate joins vtop and vhold
+for the whole reset and only vhold is tied to vcm. Runs on the extracted array.
+
+vhold stepped 6 mV below vtop at release
+   With the gate (W = 4, L = 0.5) and the tie (W = 2) released together, the injection
+   bench read vtop 4.1 mV and vhold 10.2 mV lower 60 ns after release at tt. Half of the
+   gate's channel charge and half of the tie's land on vhold, about 0.9 pF, against half
+   of the gate's on vtop, about 1.9 pF. Opening the tie first and slowing the gate's
+   fall with an L = 4 inverter cut this only to 4.2 mV, because the gate shut within
+   about 1 ns, before it had shared the tie's charge. A dummy on vhold alone cancelled
+   the difference (-0.12 mV) but left both plates 3 mV lower, and that common step
+   kicked the bottom plates while the input gates were still on. The cell now has
+   half-size dummies on both plates (W = 2 on vtop, 3 on vhold, driven by an inverted
+   reset), and the injection bench reads 0.07 mV at tt and ss_cold and 0.27 mV at
+   ff_hot, with neither plate stepping by more than 0.2 mV.
+
+Weak vcm source against the preamp's turn-on
+   With the planned divider (37 kOhm at ss_cold, 12 uA while enabled) the settling bench
+   at ss_cold read 1.11 LSB at -40 C and 0.88 LSB at 125 C. The preamp turns on in cycle
+   4, and its pair's channel charge lifts vtop and vhold by 90 to 120 mV. The divider's
+   130 ns time constant leaves the pair falling by about 0.3 mV/ns at the sampling edge,
+   so the bottom plates lag vin across the input path and vtop lags vhold across the
+   gate. The plan's lag budget counted only the acquisition's charge step in cycle 0.
+   Scratch runs of the settling deck with the cells swapped gave these figures at -40
+   and 125 C. With the half-size dummies the same divider read 0.60 LSB at -40 C. A gate
+   of W = 16 on it read 0.15 LSB at -40 C but 0.40 LSB at 125 C, where the input path's
+   lag dominates. An 18 kOhm divider with the W = 4 gate read 0.28 and 0.52 LSB. The divider
+   is now 12 kOhm at tt and 13 kOhm at ss_cold, about 35 uA while enabled, and the bench
+   reads 0.16 LSB at -40 C and 0.35 LSB at 125 C with the W = 4 gate. This costs about
+   17 uW against the planned divider.
 
 Comparator and bias
 -------------------
