@@ -196,7 +196,8 @@ and the logic takes ``cmp`` on the next rising edge.
      - What happens
    * - 0-4
      - Acquire
-     - Input gates on, vtop and vhold on vcm, vx on vss, fine DAC at its zero (code 64).
+     - Input gates on, vtop and vhold joined and tied to vcm, vx on vss, fine DAC at its
+       zero (code 64).
        The NMOS gates sit at vdd in cycle 0 and are lifted to vin + vdd from cycle 1.
        The coarse register returns to mid-scale at the 0-1 edge, while its switches are
        off and the plates sit on vin. The preamp turns on in cycle 4.
@@ -419,14 +420,16 @@ Blocks
    * - coarse_switch
      - Bottom-plate switch for 8 units (lvt PMOS to vref, NMOS to vss). The PMOS gate
        rises to vdd - Vth through a follower. It stays off until
-       its own delay after ``sample`` falls, so it never meets the input gate. The 16 and
-       32-unit groups use two and four of them.
+       its own delay after ``sample`` falls, so it never meets the input gate. Each of the
+       two devices turns on only once a delayed copy of ``bit`` agrees with ``bit``, so the
+       other is already off. The 16 and 32-unit groups use two and four of them.
    * - fine_switch
      - Bottom-plate switch to vref or vss with its driver.
    * - reset_switch
-     - Long-channel nfet_01v8 switches, vtop and vhold to vcm on ``reset`` (the vhold device
-       is 32/85 of the vtop device, so their injection cancels) and vx to vss on
-       ``sample``.
+     - A transmission gate (nfet_01v8 W = 4, L = 0.5, and pfet_01v8) joins vtop and vhold
+       while ``reset`` is high, and one nfet_01v8 ties vhold to vcm. Half-size dummies on
+       both plates take back the channel charge, so neither plate steps at release. vx goes
+       to vss on ``sample``.
    * - cap_array
      - 127 units and the bridge, typed out by a script.
    * - preamp
@@ -439,7 +442,8 @@ Blocks
        ``cmp`` holds through the clock's high phase.
    * - bias
      - 5 uA reference from a res_high_po resistor, vcm = vdd/3 from a switched divider
-       (about 4.4 kOhm at tt), 12.7 pF of vref decoupling, power-down of every path.
+       (12 kOhm at tt, no decoupling of its own), 12.7 pF of vref decoupling, power-down of
+       every path.
 
 What changed from the discrete design
 --------------------------------------

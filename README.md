@@ -19,8 +19,8 @@ design, its timing and what changed from the discrete original are in
  vref ─100Ω─┬─ decap     fine_switch ×4 ─ bottoms of 8u 4u 2u 1u ──────────┼─ vtop ──┐
             │            fine_switch ×4 ─ 8u 4u 2u 1u ─ vx ─[1u bridge]────┘         │   ┌────────┐   ┌───────────┐
             │                                                                       ├───┤ preamp ├───┤ strongarm ├─ cmp
-            └──────── reset_switch: vtop, vhold → vcm; vx → vss                     │   └────────┘   └───────────┘
- bias: vcm ≈ vdd/3 (≤ 5 kΩ while enabled), preamp current, power-down   vhold (32u) ┘
+            └──────── reset_switch: vtop ↔ vhold → vcm; vx → vss                    │   └────────┘   └───────────┘
+ bias: vcm ≈ vdd/3 (12 kΩ while enabled), preamp current, power-down    vhold (32u) ┘
  clk ─500Ω─ clkbuf ─ dlclkp (pd) ─┬─ logic (d_cosim, or kit cells in the power benches) ─ kit buffers ─ controls
  rst_n, pd ───────────────────────┘                                                └─ data[9:0], valid
 ```
