@@ -66,6 +66,7 @@ set wr_vecnames
 * the devices from the simulated netlist and refuses a run that lacks one of their nets.
 save v(vin) v(vin_src) v(vref) v(vref_src) v(vdd) v(vss) v(sample) v(boost) v(reset) v(cb2) v(cb1) v(cb0)
 + v(xcore.bc3) v(xcore.bc2) v(xcore.bc1) v(xcore.bc0) v(xcore.vtop) v(xcore.vhold) v(xcore.vx) v(xcore.vcm) i(vinsrc)
++ v(xcore.xreset.reset_b)
 + v(xcore.xsample.s_n) v(xcore.xsample.sdly) v(xcore.xsample.s_a) v(xcore.xsample.s_b) v(xcore.xsample.en_n) v(xcore.xsample.en) v(xcore.xsample.en_hi) v(xcore.xsample.en_b)
 + v(xcore.xsample.b_n) v(xcore.xsample.pre) v(xcore.xsample.start) v(xcore.xsample.start_mid) v(xcore.xsample.pre_off) v(xcore.xsample.pre_mid) v(xcore.xsample.bst_l) v(xcore.xsample.bstb_l) v(xcore.xsample.bdly) v(xcore.xsample.b_a) v(xcore.xsample.b_b) v(xcore.xsample.bst_b) v(xcore.xsample.bst)
 + v(xcore.xsample.ctop) v(xcore.xsample.cbot) v(xcore.xsample.hgate) v(xcore.xsample.gate) v(xcore.xsample.zgate) v(xcore.xsample.zhold)
@@ -73,15 +74,19 @@ save v(vin) v(vin_src) v(vref) v(vref_src) v(vdd) v(vss) v(sample) v(boost) v(re
 + v(xcore.xcoarse2a.delay1) v(xcore.xcoarse2a.delay2) v(xcore.xcoarse2a.delay3) v(xcore.xcoarse2a.delay4)
 + v(xcore.xcoarse2a.enable_mid) v(xcore.xcoarse2a.enable) v(xcore.xcoarse2a.enable_b) v(xcore.xcoarse2a.gate_p)
 + v(xcore.xcoarse2a.nand_mid) v(xcore.xcoarse2a.nor_mid) v(xcore.xcoarse2a.gate_n) v(xcore.xcoarse2a.gate_hi)
++ v(xcore.xcoarse2a.bit_late_b) v(xcore.xcoarse2a.bit_late) v(xcore.xcoarse2a.nand_low) v(xcore.xcoarse2a.nor_low)
 + v(xcore.xcoarse1a.delay1) v(xcore.xcoarse1a.delay2) v(xcore.xcoarse1a.delay3) v(xcore.xcoarse1a.delay4)
 + v(xcore.xcoarse1a.enable_mid) v(xcore.xcoarse1a.enable) v(xcore.xcoarse1a.enable_b) v(xcore.xcoarse1a.gate_p)
 + v(xcore.xcoarse1a.nand_mid) v(xcore.xcoarse1a.nor_mid) v(xcore.xcoarse1a.gate_n) v(xcore.xcoarse1a.gate_hi)
++ v(xcore.xcoarse1a.bit_late_b) v(xcore.xcoarse1a.bit_late) v(xcore.xcoarse1a.nand_low) v(xcore.xcoarse1a.nor_low)
 + v(xcore.xcoarse0.delay1) v(xcore.xcoarse0.delay2) v(xcore.xcoarse0.delay3) v(xcore.xcoarse0.delay4)
 + v(xcore.xcoarse0.enable_mid) v(xcore.xcoarse0.enable) v(xcore.xcoarse0.enable_b) v(xcore.xcoarse0.gate_p)
 + v(xcore.xcoarse0.nand_mid) v(xcore.xcoarse0.nor_mid) v(xcore.xcoarse0.gate_n) v(xcore.xcoarse0.gate_hi)
++ v(xcore.xcoarse0.bit_late_b) v(xcore.xcoarse0.bit_late) v(xcore.xcoarse0.nand_low) v(xcore.xcoarse0.nor_low)
 + v(xcore.xterminator.delay1) v(xcore.xterminator.delay2) v(xcore.xterminator.delay3) v(xcore.xterminator.delay4)
 + v(xcore.xterminator.enable_mid) v(xcore.xterminator.enable) v(xcore.xterminator.enable_b) v(xcore.xterminator.gate_p)
 + v(xcore.xterminator.nand_mid) v(xcore.xterminator.nor_mid) v(xcore.xterminator.gate_n) v(xcore.xterminator.gate_hi)
++ v(xcore.xterminator.bit_late_b) v(xcore.xterminator.bit_late) v(xcore.xterminator.nand_low) v(xcore.xterminator.nor_low)
 
 * Trapezoidal integration rang on the floating cascode midpoints of sample_gate and left one
 * at 2.8 V, above every node around it. Gear integration with a 0.2 ns step limit does not.
@@ -90,6 +95,7 @@ tran 0.5n 16u 0 0.2n
 
 wrdata gate_stress.txt v(vin) v(vin_src) v(vref) v(vref_src) v(vdd) v(vss) v(sample) v(boost) v(reset) v(cb2) v(cb1) v(cb0)
 + v(xcore.bc3) v(xcore.bc2) v(xcore.bc1) v(xcore.bc0) v(xcore.vtop) v(xcore.vhold) v(xcore.vx) v(xcore.vcm) i(vinsrc)
++ v(xcore.xreset.reset_b)
 + v(xcore.xsample.s_n) v(xcore.xsample.sdly) v(xcore.xsample.s_a) v(xcore.xsample.s_b) v(xcore.xsample.en_n) v(xcore.xsample.en) v(xcore.xsample.en_hi) v(xcore.xsample.en_b)
 + v(xcore.xsample.b_n) v(xcore.xsample.pre) v(xcore.xsample.start) v(xcore.xsample.start_mid) v(xcore.xsample.pre_off) v(xcore.xsample.pre_mid) v(xcore.xsample.bst_l) v(xcore.xsample.bstb_l) v(xcore.xsample.bdly) v(xcore.xsample.b_a) v(xcore.xsample.b_b) v(xcore.xsample.bst_b) v(xcore.xsample.bst)
 + v(xcore.xsample.ctop) v(xcore.xsample.cbot) v(xcore.xsample.hgate) v(xcore.xsample.gate) v(xcore.xsample.zgate) v(xcore.xsample.zhold)
@@ -97,15 +103,19 @@ wrdata gate_stress.txt v(vin) v(vin_src) v(vref) v(vref_src) v(vdd) v(vss) v(sam
 + v(xcore.xcoarse2a.delay1) v(xcore.xcoarse2a.delay2) v(xcore.xcoarse2a.delay3) v(xcore.xcoarse2a.delay4)
 + v(xcore.xcoarse2a.enable_mid) v(xcore.xcoarse2a.enable) v(xcore.xcoarse2a.enable_b) v(xcore.xcoarse2a.gate_p)
 + v(xcore.xcoarse2a.nand_mid) v(xcore.xcoarse2a.nor_mid) v(xcore.xcoarse2a.gate_n) v(xcore.xcoarse2a.gate_hi)
++ v(xcore.xcoarse2a.bit_late_b) v(xcore.xcoarse2a.bit_late) v(xcore.xcoarse2a.nand_low) v(xcore.xcoarse2a.nor_low)
 + v(xcore.xcoarse1a.delay1) v(xcore.xcoarse1a.delay2) v(xcore.xcoarse1a.delay3) v(xcore.xcoarse1a.delay4)
 + v(xcore.xcoarse1a.enable_mid) v(xcore.xcoarse1a.enable) v(xcore.xcoarse1a.enable_b) v(xcore.xcoarse1a.gate_p)
 + v(xcore.xcoarse1a.nand_mid) v(xcore.xcoarse1a.nor_mid) v(xcore.xcoarse1a.gate_n) v(xcore.xcoarse1a.gate_hi)
++ v(xcore.xcoarse1a.bit_late_b) v(xcore.xcoarse1a.bit_late) v(xcore.xcoarse1a.nand_low) v(xcore.xcoarse1a.nor_low)
 + v(xcore.xcoarse0.delay1) v(xcore.xcoarse0.delay2) v(xcore.xcoarse0.delay3) v(xcore.xcoarse0.delay4)
 + v(xcore.xcoarse0.enable_mid) v(xcore.xcoarse0.enable) v(xcore.xcoarse0.enable_b) v(xcore.xcoarse0.gate_p)
 + v(xcore.xcoarse0.nand_mid) v(xcore.xcoarse0.nor_mid) v(xcore.xcoarse0.gate_n) v(xcore.xcoarse0.gate_hi)
++ v(xcore.xcoarse0.bit_late_b) v(xcore.xcoarse0.bit_late) v(xcore.xcoarse0.nand_low) v(xcore.xcoarse0.nor_low)
 + v(xcore.xterminator.delay1) v(xcore.xterminator.delay2) v(xcore.xterminator.delay3) v(xcore.xterminator.delay4)
 + v(xcore.xterminator.enable_mid) v(xcore.xterminator.enable) v(xcore.xterminator.enable_b) v(xcore.xterminator.gate_p)
 + v(xcore.xterminator.nand_mid) v(xcore.xterminator.nor_mid) v(xcore.xterminator.gate_n) v(xcore.xterminator.gate_hi)
++ v(xcore.xterminator.bit_late_b) v(xcore.xterminator.bit_late) v(xcore.xterminator.nand_low) v(xcore.xterminator.nor_low)
 
 .endc
 
