@@ -66,7 +66,7 @@ set wr_vecnames
 * the devices from the simulated netlist and refuses a run that lacks one of their nets.
 save v(vin) v(vin_src) v(vref) v(vref_src) v(vdd) v(vss) v(sample) v(boost) v(reset) v(cb2) v(cb1) v(cb0)
 + v(xcore.bc3) v(xcore.bc2) v(xcore.bc1) v(xcore.bc0) v(xcore.vtop) v(xcore.vhold) v(xcore.vx) v(xcore.vcm) i(vinsrc)
-+ v(xcore.xreset.reset_b)
++ v(xcore.xreset.reset_b) v(xcore.xreset.reset_limited)
 + v(xcore.xsample.s_n) v(xcore.xsample.sdly) v(xcore.xsample.s_a) v(xcore.xsample.s_b) v(xcore.xsample.en_n) v(xcore.xsample.en) v(xcore.xsample.en_hi) v(xcore.xsample.en_b)
 + v(xcore.xsample.b_n) v(xcore.xsample.pre) v(xcore.xsample.start) v(xcore.xsample.start_mid) v(xcore.xsample.pre_off) v(xcore.xsample.pre_mid) v(xcore.xsample.bst_l) v(xcore.xsample.bstb_l) v(xcore.xsample.bdly) v(xcore.xsample.b_a) v(xcore.xsample.b_b) v(xcore.xsample.bst_b) v(xcore.xsample.bst)
 + v(xcore.xsample.ctop) v(xcore.xsample.cbot) v(xcore.xsample.hgate) v(xcore.xsample.gate) v(xcore.xsample.zgate) v(xcore.xsample.zhold)
@@ -95,7 +95,7 @@ tran 0.5n 16u 0 0.2n
 
 wrdata gate_stress.txt v(vin) v(vin_src) v(vref) v(vref_src) v(vdd) v(vss) v(sample) v(boost) v(reset) v(cb2) v(cb1) v(cb0)
 + v(xcore.bc3) v(xcore.bc2) v(xcore.bc1) v(xcore.bc0) v(xcore.vtop) v(xcore.vhold) v(xcore.vx) v(xcore.vcm) i(vinsrc)
-+ v(xcore.xreset.reset_b)
++ v(xcore.xreset.reset_b) v(xcore.xreset.reset_limited)
 + v(xcore.xsample.s_n) v(xcore.xsample.sdly) v(xcore.xsample.s_a) v(xcore.xsample.s_b) v(xcore.xsample.en_n) v(xcore.xsample.en) v(xcore.xsample.en_hi) v(xcore.xsample.en_b)
 + v(xcore.xsample.b_n) v(xcore.xsample.pre) v(xcore.xsample.start) v(xcore.xsample.start_mid) v(xcore.xsample.pre_off) v(xcore.xsample.pre_mid) v(xcore.xsample.bst_l) v(xcore.xsample.bstb_l) v(xcore.xsample.bdly) v(xcore.xsample.b_a) v(xcore.xsample.b_b) v(xcore.xsample.bst_b) v(xcore.xsample.bst)
 + v(xcore.xsample.ctop) v(xcore.xsample.cbot) v(xcore.xsample.hgate) v(xcore.xsample.gate) v(xcore.xsample.zgate) v(xcore.xsample.zhold)
