@@ -162,12 +162,19 @@ vhold stepped 6 mV below vtop at release
    gate's channel charge and half of the tie's land on vhold, about 0.9 pF, against half
    of the gate's on vtop, about 1.9 pF. Opening the tie first and slowing the gate's
    fall with an L = 4 inverter cut this only to 4.2 mV, because the gate shut within
-   about 1 ns, before it had shared the tie's charge. A dummy on vhold alone cancelled
-   the difference (-0.12 mV) but left both plates 3 mV lower, and that common step
-   kicked the bottom plates while the input gates were still on. The cell now has
-   half-size dummies on both plates (W = 2 on vtop, 3 on vhold, driven by an inverted
-   reset), and the injection bench reads 0.07 mV at tt and ss_cold and 0.27 mV at
-   ff_hot, with neither plate stepping by more than 0.2 mV.
+   about 1 ns, before it had shared the tie's charge. A dummy on vhold (W = 2.2, on an
+   inverted reset) now takes the excess back. The injection bench reads 0.08 mV at tt,
+   0.11 mV at ss_cold and 0.24 mV at ff_hot, with both plates stepping alike by 2 to 5
+   mV. Half-size dummies on both plates removed that common step too, but the one on
+   vtop failed the gate-oxide check (below).
+
+Gate oxide of the equalising gate
+   The gate-stress bench at tt read 2.02 V from gate to drain of the gate's PMOS, 10.5
+   ns after the sampling edge of the conversion with the input at vdd. Its gate sat at
+   vdd on the inverted reset, while the coarse plates leaving vdd took vtop to about
+   -0.22 V. A dummy on vtop, on the same inverted reset, held the same voltage. The PMOS
+   gate now rises through an NMOS pass device to vdd - Vth, which still holds the PMOS
+   off at the highest vtop of a conversion, and vtop has no dummy.
 
 Weak vcm source against the preamp's turn-on
    With the planned divider (37 kOhm at ss_cold, 12 uA while enabled) the settling bench
@@ -177,12 +184,13 @@ Weak vcm source against the preamp's turn-on
    so the bottom plates lag vin across the input path and vtop lags vhold across the
    gate. The plan's lag budget counted only the acquisition's charge step in cycle 0.
    Scratch runs of the settling deck with the cells swapped gave these figures at -40
-   and 125 C. With the half-size dummies the same divider read 0.60 LSB at -40 C. A gate
-   of W = 16 on it read 0.15 LSB at -40 C but 0.40 LSB at 125 C, where the input path's
-   lag dominates. An 18 kOhm divider with the W = 4 gate read 0.28 and 0.52 LSB. The divider
-   is now 12 kOhm at tt and 13 kOhm at ss_cold, about 35 uA while enabled, and the bench
-   reads 0.16 LSB at -40 C and 0.35 LSB at 125 C with the W = 4 gate. This costs about
-   17 uW against the planned divider.
+   and 125 C. With half-size dummies on both plates the same divider read 0.60 LSB at
+   -40 C. A gate of W = 16 on it read 0.15 LSB at -40 C but 0.40 LSB at 125 C, where the
+   input path's lag dominates. An 18 kOhm divider with the W = 4 gate read 0.28 and 0.52
+   LSB, and a 12 kOhm one 0.19 and 0.37 LSB. The divider is now 12 kOhm at tt and 13
+   kOhm at ss_cold, about 35 uA while enabled. With the final cell (one dummy on vhold)
+   the bench reads 0.35 LSB at -40 C and 0.41 LSB at 125 C. This costs about 17 uW
+   against the planned divider, and the power bench reads 65.8 uW at tt.
 
 Comparator and bias
 -------------------
