@@ -38,7 +38,9 @@ vref and vss switches overlapped in coarse_switch
    copy of ``bit`` (an L = 1 stage into 18 fF and an inverter) agrees with ``bit``, and
    turns off on ``bit`` alone. The overlap is zero at all three corners, and the plate
    settles within 10% of vref of its level 2.3 to 7.8 ns after ``bit``, against 0.6 to
-   2.8 ns before.
+   2.8 ns before. The delay stage's output dips 0.11 V below vss as ``bit`` falls, which
+   puts 1.914 V on the next stage's PMOS and now sets the gate-stress figure for every
+   input at tt (1.89 V before). At ss_cold the figure is 1.76 V.
 
 Delay node overshoot
    The long-channel stage's own gate capacitance kicked its output to -0.73 and 2.72 V at
