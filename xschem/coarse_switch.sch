@@ -160,7 +160,7 @@ C {lab_pin.sym} 1820 630 0 0 {name=l308 lab=gate_hi}
 C {lab_pin.sym} 1780 660 0 0 {name=l309 lab=vdd}
 C {lab_pin.sym} 1820 690 0 0 {name=l310 lab=gate_p}
 C {lab_pin.sym} 1820 660 0 0 {name=l311 lab=vss}
-T {Break before make: each switch turns on only once bit_late agrees with bit, and turns off on bit alone. bit_late trails bit by 1.4 to 2.4 ns rising and 2 to 7 ns falling, longer than the other switch takes to turn off, the slow vref gate included} 2000 580 0 0 0.25 0.25 {}
+T {Break before make. Each switch turns on only once bit_late agrees with bit, and turns off on bit alone, so the other switch is off first, the slow vref gate included. The plate crosses 0.6 V 1.4 to 2.4 ns after bit rises and 2 to 7.5 ns after it falls (scratch bench, 160 fF)} 2000 580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 660 0 0 {name=MPB1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 2020 630 0 0 {name=l401 lab=vdd}
 C {lab_pin.sym} 1980 660 0 0 {name=l402 lab=bit}

@@ -88,7 +88,7 @@ C {lab_pin.sym} 520 -30 0 0 {name=l_meqn_d sig_type=std_logic lab=vtop}
 C {lab_pin.sym} 480 0 0 0 {name=l_meqn_g sig_type=std_logic lab=reset}
 C {lab_pin.sym} 520 30 0 0 {name=l_meqn_s sig_type=std_logic lab=vhold}
 C {lab_pin.sym} 520 0 0 0 {name=l_meqn_b sig_type=std_logic lab=vss}
-T {1.7 kOhm at ss_cold within 50 mV of vcm. L = 0.5 rather than minimum, although the gate sits 0.5 V or more below both plates in conversion, where the channel cannot leak} 520 50 0 0 0.2 0.2 {}
+T {at most 1.8 kOhm at ss_cold within 50 mV of vcm. L = 0.5 for leakage at ff_hot} 520 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MEQP
 W=2
 L=0.5
