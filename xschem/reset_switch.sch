@@ -73,7 +73,7 @@ T {The PMOS gate rises only to vdd - Vth. With the input at vdd, vtop falls to -
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MEQN
 W=4
 L=0.5
-nf=1
+nf=2
 mult=1
 ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
 pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
@@ -84,15 +84,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 520 -30 0 0 {name=l_meqn_d sig_type=std_logic lab=vtop}
+C {lab_pin.sym} 520 -30 0 0 {name=l_meqn_d sig_type=std_logic lab=vhold}
 C {lab_pin.sym} 480 0 0 0 {name=l_meqn_g sig_type=std_logic lab=reset}
-C {lab_pin.sym} 520 30 0 0 {name=l_meqn_s sig_type=std_logic lab=vhold}
+C {lab_pin.sym} 520 30 0 0 {name=l_meqn_s sig_type=std_logic lab=vtop}
 C {lab_pin.sym} 520 0 0 0 {name=l_meqn_b sig_type=std_logic lab=vss}
 T {at most 1.8 kOhm at ss_cold within 50 mV of vcm. L = 0.5 for leakage at ff_hot} 520 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MEQP
 W=2
 L=0.5
-nf=1
+nf=2
 mult=1
 ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
 pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
@@ -103,15 +103,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 30 0 0 {name=l_meqp_d sig_type=std_logic lab=vtop}
+C {lab_pin.sym} 920 30 0 0 {name=l_meqp_d sig_type=std_logic lab=vhold}
 C {lab_pin.sym} 880 0 0 0 {name=l_meqp_g sig_type=std_logic lab=reset_limited}
-C {lab_pin.sym} 920 -30 0 0 {name=l_meqp_s sig_type=std_logic lab=vhold}
+C {lab_pin.sym} 920 -30 0 0 {name=l_meqp_s sig_type=std_logic lab=vtop}
 C {lab_pin.sym} 920 0 0 0 {name=l_meqp_b sig_type=std_logic lab=vdd}
 T {conducts above about 1 V, where the NMOS has no drive, after a charge step} 920 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MHOLD
 W=2
 L=0.5
-nf=1
+nf=2
 mult=1
 ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
 pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
@@ -128,8 +128,8 @@ C {lab_pin.sym} 1320 30 0 0 {name=l_mhold_s sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1320 0 0 0 {name=l_mhold_b sig_type=std_logic lab=vss}
 T {ties the pair to vcm, 3.6 kOhm at ss_cold in series with the divider} 1320 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=MDUMMY
-W=2.2
-L=0.5
+W=1.22
+L=1
 nf=1
 mult=1
 ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
@@ -145,6 +145,25 @@ C {lab_pin.sym} 1720 -30 0 0 {name=l_mdummy_d sig_type=std_logic lab=vhold}
 C {lab_pin.sym} 1680 0 0 0 {name=l_mdummy_g sig_type=std_logic lab=reset_b}
 C {lab_pin.sym} 1720 30 0 0 {name=l_mdummy_s sig_type=std_logic lab=vhold}
 C {lab_pin.sym} 1720 0 0 0 {name=l_mdummy_b sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MBALANCE
+W=3
+L=0.15
+nf=1
+mult=1
+ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
+pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
+as=\"'int((nf+2)/2) * W/nf * 0.29'\"
+ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
+nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -30 0 0 {name=l_mbalance_d sig_type=std_logic lab=vtop}
+C {lab_pin.sym} 1980 0 0 0 {name=l_mbalance_g sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 30 0 0 {name=l_mbalance_s sig_type=std_logic lab=vtop}
+C {lab_pin.sym} 2020 0 0 0 {name=l_mbalance_b sig_type=std_logic lab=vss}
+T {Leakage match, always off. vhold carries more n+ diffusion per pF than vtop, and at ff_hot vtop - vhold drifted by 0.31 LSB over the fine search. The gate, the tie and the dummy put vhold on their smaller diffusions, and this diffusion on vtop evens the rest (leakage bench)} 2020 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 0 0 0 {name=MVX
 W=0.42
 L=0.5
