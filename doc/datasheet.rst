@@ -427,9 +427,9 @@ Blocks
      - Bottom-plate switch to vref or vss with its driver.
    * - reset_switch
      - A transmission gate (nfet_01v8 W = 4, L = 0.5, and pfet_01v8) joins vtop and vhold
-       while ``reset`` is high, and one nfet_01v8 ties vhold to vcm. Half-size dummies on
-       both plates take back the channel charge, so neither plate steps at release. vx goes
-       to vss on ``sample``.
+       while ``reset`` is high, and one nfet_01v8 ties vhold to vcm. A dummy on vhold takes
+       back the extra channel charge that vhold gets at release, and a diffusion on vtop
+       matches the two plates' leakage at ff_hot. vx goes to vss on ``sample``.
    * - cap_array
      - 127 units and the bridge, typed out by a script.
    * - preamp
@@ -442,7 +442,7 @@ Blocks
        ``cmp`` holds through the clock's high phase.
    * - bias
      - 5 uA reference from a res_high_po resistor, vcm = vdd/3 from a switched divider
-       (12 kOhm at tt, no decoupling of its own), 12.7 pF of vref decoupling, power-down of
+       (9.6 kOhm at tt, no decoupling of its own), 12.7 pF of vref decoupling, power-down of
        every path.
 
 What changed from the discrete design

@@ -189,10 +189,23 @@ Weak vcm source against the preamp's turn-on
    and 125 C. With half-size dummies on both plates the same divider read 0.60 LSB at
    -40 C. A gate of W = 16 on it read 0.15 LSB at -40 C but 0.40 LSB at 125 C, where the
    input path's lag dominates. An 18 kOhm divider with the W = 4 gate read 0.28 and 0.52
-   LSB, and a 12 kOhm one 0.19 and 0.37 LSB. The divider is now 12 kOhm at tt and 13
-   kOhm at ss_cold, about 35 uA while enabled. With the final cell (one dummy on vhold)
-   the bench reads 0.35 LSB at -40 C and 0.41 LSB at 125 C. This costs about 17 uW
-   against the planned divider, and the power bench reads 65.8 uW at tt.
+   LSB, and a 12 kOhm one 0.19 and 0.37 LSB. With 12 kOhm and one dummy on vhold the
+   bench read 0.35 and 0.41 LSB and the power bench 65.8 uW at tt. The leakage match
+   below raised the 125 C figure to 0.50 LSB, and the divider is now 9.6 kOhm at tt and
+   10.5 kOhm at ss_cold, about 43 uA while enabled. This costs about 22 uW against the
+   planned divider.
+
+Plates leaked apart at ff_hot
+   The leakage bench at ff_hot (extracted array) read a drift of vtop - vhold of 0.22
+   LSB with the input at 0 V and 0.31 LSB at 1.2 V over the fine search, against 0.01
+   LSB with the old switches. vhold, about 0.9 pF, carried 3.0 um2 of n+ diffusion from
+   the gate, the tie and the dummy, and vtop, about 1.9 pF, only 1.2 um2, so vhold fell
+   faster at 125 C. With that cell the convert bench at ff_hot read every level one or
+   two codes low (1 LSB after the mid-scale offset), where the old switches gave every
+   code exactly. The gate and the tie now have two fingers with vhold on the shared
+   diffusion, the dummy is W = 1.22, L = 1 for the same charge with half the diffusion,
+   and an always-off diffusion of W = 3 on vtop matches the rest. The fine-search drift
+   is -0.004 and 0.042 LSB.
 
 Comparator and bias
 -------------------

@@ -20,7 +20,7 @@ design, its timing and what changed from the discrete original are in
             │            fine_switch ×4 ─ 8u 4u 2u 1u ─ vx ─[1u bridge]────┘         │   ┌────────┐   ┌───────────┐
             │                                                                       ├───┤ preamp ├───┤ strongarm ├─ cmp
             └──────── reset_switch: vtop ↔ vhold → vcm; vx → vss                    │   └────────┘   └───────────┘
- bias: vcm ≈ vdd/3 (12 kΩ while enabled), preamp current, power-down    vhold (32u) ┘
+ bias: vcm ≈ vdd/3 (10 kΩ while enabled), preamp current, power-down    vhold (32u) ┘
  clk ─500Ω─ clkbuf ─ dlclkp (pd) ─┬─ logic (d_cosim, or kit cells in the power benches) ─ kit buffers ─ controls
  rst_n, pd ───────────────────────┘                                                └─ data[9:0], valid
 ```
