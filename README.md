@@ -42,7 +42,7 @@ areas and estimated wire loads between the cells.
 | comparator_delay | ≤ 20 ns at 1.2 mV, ss_cold, −40 and 125 C | 9.2 ns (3.3 ns before the offset resize) | comparator bench, extracted array as its load | met |
 | input_settling | ≤ 0.5 LSB, ss_cold, −40 and 125 C | 0.14 LSB | settling bench, extracted array | met |
 | power | ≤ 200 µW at tt | 105.7 µW, of which the logic 3.6 µW | power bench, extracted array, logic as kit cells | met |
-| power_target (project) | ≤ 50 µW at tt | 65.8 µW, of which the logic 3.6 µW; 2.57 pC from vref per conversion | power bench, extracted array, logic as kit cells (`signoff sim`, not yet in a CI run) | missed; three attempts in `doc/runs/power_attempts.txt`, in `signoff/pending` |
+| power_target (project) | ≤ 50 µW at tt | 65.8 µW with a 12 kΩ vcm divider, of which the logic 3.6 µW, 2.57 pC from vref per conversion; the kept 9.6 kΩ divider is about 72 µW (estimate) | power bench, extracted array, logic as kit cells (`signoff sim`, not yet in a CI run) | missed; three attempts in `doc/runs/power_attempts.txt`, in `signoff/pending` |
 | powerdown_current (stretch) | ≤ 2 µA at 125 C | 0.96 µA at ff_hot, of which the logic 0.18 µA; 0.22 µA at tt, 0.19 µA at ss_cold | powerdown bench, extracted array, logic as kit cells | met |
 | gate_oxide_in_range (project) | ≤ 1.95 V, 1.2 V input, tt and ss_cold | 1.89 V at tt, 1.74 V at ss_cold | gate-stress bench, extracted array | met |
 | gate_oxide (project) | ≤ 1.95 V, every input, every corner | 1.89 V at tt, 1.74 V at ss_cold, 2.09 V at ff_hot | gate-stress bench, extracted array | met at tt and ss_cold; out of reach at ff_hot, where the 1.98 V supply is above the limit, in `signoff/pending` |
