@@ -29,6 +29,19 @@ Group time constants 25% apart
    A 32-unit gate scaled in width did not track the 0.42 um wide 8-unit gate because of the
    narrow-width effect. Every group is now built of fingers of the 8-unit gate.
 
+vref and vss switches overlapped in coarse_switch
+   The vref device's gate rises to vdd - Vth through a follower and takes 1.3 ns at
+   ss_cold, while the vss device's gate rose as fast as ``bit``. In a scratch bench of
+   one switch driving 160 fF, replica devices with their drains held at 0.6 V both
+   carried more than 2 uA for 0.12 to 0.14 ns as the plate fell and 0.06 to 0.32 ns as
+   it rose, over tt, ss_cold and ff_hot. Each switch now turns on only once a delayed
+   copy of ``bit`` (an L = 1 stage into 18 fF and an inverter) agrees with ``bit``, and
+   turns off on ``bit`` alone. The overlap is zero at all three corners, and the plate
+   settles within 10% of vref of its level 2.3 to 7.8 ns after ``bit``, against 0.6 to
+   2.8 ns before. The delay stage's output dips 0.11 V below vss as ``bit`` falls, which
+   puts 1.914 V on the next stage's PMOS and now sets the gate-stress figure for every
+   input at tt (1.89 V before). At ss_cold the figure is 1.76 V.
+
 Delay node overshoot
    The long-channel stage's own gate capacitance kicked its output to -0.73 and 2.72 V at
    ff_hot, which put 2.72 V on the next gate. An 8 x 8 um MIM capacitor on the node, L = 1
@@ -189,6 +202,61 @@ Vref leak into a low input at ss, 125 C
    then read 0.25 LSB at 125 C, and bit 0 settled within 26 ns at -40 C. An input at vdd no
    longer forward-biases the drain into vref, and its current into vref at ff_hot fell from
    71 to 42 uA (gate-stress bench). The oxide figure at ff_hot stayed at 2.09 V.
+
+Equalising reset
+----------------
+
+These came with the equalising reset, in which a transmission gate joins vtop and vhold
+for the whole reset and only vhold is tied to vcm. Runs on the extracted array.
+
+vhold stepped 6 mV below vtop at release
+   With the gate (W = 4, L = 0.5) and the tie (W = 2) released together, the injection
+   bench read vtop 4.1 mV and vhold 10.2 mV lower 60 ns after release at tt. Half of the
+   gate's channel charge and half of the tie's land on vhold, about 0.9 pF, against half
+   of the gate's on vtop, about 1.9 pF. Opening the tie first and slowing the gate's
+   fall with an L = 4 inverter cut this only to 4.2 mV, because the gate shut within
+   about 1 ns, before it had shared the tie's charge. A dummy on vhold (W = 2.2, on an
+   inverted reset) now takes the excess back. The injection bench reads 0.08 mV at tt,
+   0.11 mV at ss_cold and 0.24 mV at ff_hot, with both plates stepping alike by 2 to 5
+   mV. Half-size dummies on both plates removed that common step too, but the one on
+   vtop failed the gate-oxide check (below).
+
+Gate oxide of the equalising gate
+   The gate-stress bench at tt read 2.02 V from gate to drain of the gate's PMOS, 10.5
+   ns after the sampling edge of the conversion with the input at vdd. Its gate sat at
+   vdd on the inverted reset, while the coarse plates leaving vdd took vtop to about
+   -0.22 V. A dummy on vtop, on the same inverted reset, held the same voltage. The PMOS
+   gate now rises through an NMOS pass device to vdd - Vth, which still holds the PMOS
+   off at the highest vtop of a conversion, and vtop has no dummy.
+
+Weak vcm source against the preamp's turn-on
+   With the planned divider (37 kOhm at ss_cold, 12 uA while enabled) the settling bench
+   at ss_cold read 1.11 LSB at -40 C and 0.88 LSB at 125 C. The preamp turns on in cycle
+   4, and its pair's channel charge lifts vtop and vhold by 90 to 120 mV. The divider's
+   130 ns time constant leaves the pair falling by about 0.3 mV/ns at the sampling edge,
+   so the bottom plates lag vin across the input path and vtop lags vhold across the
+   gate. The plan's lag budget counted only the acquisition's charge step in cycle 0.
+   Scratch runs of the settling deck with the cells swapped gave these figures at -40
+   and 125 C. With half-size dummies on both plates the same divider read 0.60 LSB at
+   -40 C. A gate of W = 16 on it read 0.15 LSB at -40 C but 0.40 LSB at 125 C, where the
+   input path's lag dominates. An 18 kOhm divider with the W = 4 gate read 0.28 and 0.52
+   LSB, and a 12 kOhm one 0.19 and 0.37 LSB. With 12 kOhm and one dummy on vhold the
+   bench read 0.35 and 0.41 LSB and the power bench 65.8 uW at tt. The leakage match
+   below raised the 125 C figure to 0.50 LSB, and the divider is now 9.6 kOhm at tt and
+   10.5 kOhm at ss_cold, about 43 uA while enabled. This costs about 22 uW against the
+   planned divider.
+
+Plates leaked apart at ff_hot
+   The leakage bench at ff_hot (extracted array) read a drift of vtop - vhold of 0.22
+   LSB with the input at 0 V and 0.31 LSB at 1.2 V over the fine search, against 0.01
+   LSB with the old switches. vhold, about 0.9 pF, carried 3.0 um2 of n+ diffusion from
+   the gate, the tie and the dummy, and vtop, about 1.9 pF, only 1.2 um2, so vhold fell
+   faster at 125 C. With that cell the convert bench at ff_hot read every level one or
+   two codes low (1 LSB after the mid-scale offset), where the old switches gave every
+   code exactly. The gate and the tie now have two fingers with vhold on the shared
+   diffusion, the dummy is W = 1.22, L = 1 for the same charge with half the diffusion,
+   and an always-off diffusion of W = 3 on vtop matches the rest. The fine-search drift
+   is -0.004 and 0.042 LSB.
 
 Comparator and bias
 -------------------
