@@ -21,7 +21,7 @@ Vsample sample_src 0 PULSE(0 {vdd} {ta} 2n 2n 1248n {period})
 Vboost boost_src 0 PULSE(0 {vdd} {ta+250n} 2n 2n 998n {period})
 Vreset reset_src 0 PULSE(0 {vdd} {ta-750n} 2n 2n 1998n {period})
 Vvcmen vcm_en_src 0 PULSE(0 {vdd} {ta-750n} 2n 2n 1998n {period})
-Vpreamp preamp_src 0 PULSE(0 {vdd} {ta+1000n} 2n 2n 3248n {period})
+Vpreamp preamp_src 0 PULSE(0 {vdd} {ta+250n} 2n 2n 3998n {period})
 Vcb1 cb1_src 0 PWL(0 0 {ta+1500n} 0 {ta+1502n} {vdd} {ta+period+250n} {vdd} {ta+period+252n} 0
 + {ta+period+1500n} 0 {ta+period+1502n} {vdd} {ta+2*period+250n} {vdd} {ta+2*period+252n} 0)
 Vfine fine_src 0 PWL(0 0 {ta+2250n} 0 {ta+2252n} {vdd} {ta+4500n} {vdd} {ta+4502n} 0

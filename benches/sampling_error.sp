@@ -24,7 +24,7 @@ Vsample sample_src 0 PULSE(0 {vdd} {ta} 2n 2n 1248n 10u)
 Vboost boost_src 0 PULSE(0 {vdd} {ta+250n} 2n 2n 998n 10u)
 Vreset reset_src 0 PULSE(0 {vdd} 0 2n 2n {ta+1248n} 10u)
 Vvcmen vcm_en_src 0 PULSE(0 {vdd} 0 2n 2n {ta+1248n} 10u)
-Vpreamp preamp_src 0 PULSE(0 {vdd} {ta+1000n} 2n 2n 10u 20u)
+Vpreamp preamp_src 0 PULSE(0 {vdd} {ta+250n} 2n 2n 10u 20u)
 Vcb2 cb2_src 0 PULSE(0 {vdd} {ta+500n} 2n 2n 10u 20u)
 Vpd pd_src 0 0
 Xbsample sample_src vss vss vdd vdd sample sky130_fd_sc_hd__buf_2

@@ -17,7 +17,8 @@ Rin vin_src vin 1k
 
 * controls as the logic drives them, cycles 0-4 acquire
 * Reset and vcm_en come on 500 ns before each acquisition, later than the logic's cycle 17
-* (750 ns), which leaves the vcm source less time. Before the up step the coarse bits sit
+* (750 ns), which leaves the vcm source less time. The preamp is off from then until
+* cycle 1 of each acquisition, as the logic has it. Before the up step the coarse bits sit
 * at 000, so every plate starts on vss. Before the down step they hold 110, the last code
 * of a conversion near 1 V, and the input has already moved to its new level, as it does
 * in the middle of the conversion before. The bits take the mid-scale state 100 while the
@@ -31,7 +32,8 @@ Vreset reset_src 0 PWL(0 {vdd} {tsmp1} {vdd} {tsmp1+2n} 0
 + {ta2-500n} 0 {ta2-498n} {vdd} {tsmp2} {vdd} {tsmp2+2n} 0)
 Vvcmen vcm_en_src 0 PWL(0 {vdd} {tsmp1} {vdd} {tsmp1+2n} 0
 + {ta2-500n} 0 {ta2-498n} {vdd} {tsmp2} {vdd} {tsmp2+2n} 0)
-Vpreamp preamp_src 0 PULSE(0 {vdd} {ta1+1000n} 2n 2n 10u 20u)
+Vpreamp preamp_src 0 PWL(0 0 {ta1+250n} 0 {ta1+252n} {vdd} {ta2-500n} {vdd} {ta2-498n} 0
++ {ta2+250n} 0 {ta2+252n} {vdd})
 Vcb2 cb2_src 0 PWL(0 0 {ta1+500n} 0 {ta1+502n} {vdd} {tsmp2+105n} {vdd} {tsmp2+107n} 0)
 Vcb1 cb1_src 0 PWL(0 0 {tsmp1+200n} 0 {tsmp1+202n} {vdd} {ta2+250n} {vdd} {ta2+252n} 0)
 Vcb0 cb0_src 0 PWL(0 0 {tsmp2+125n} 0 {tsmp2+127n} {vdd})

@@ -79,7 +79,9 @@ module donresi_control (
             boost     <= next_cycle >= 5'd1 && next_cycle <= 5'd4;
             reset     <= next_cycle <= 5'd4 || next_cycle >= SPARE_CYCLE;
             vcm_en    <= next_cycle <= 5'd4 || next_cycle >= SPARE_CYCLE;
-            preamp_en <= next_cycle >= 5'd4 && next_cycle <= 5'd16;
+            // The preamp's turn-on kicks vtop and vhold by about 0.1 V, which the weak vcm
+            // source needs most of the acquisition to take back, so it starts in cycle 1.
+            preamp_en <= next_cycle >= 5'd1 && next_cycle <= 5'd16;
             compare   <= (next_cycle >= 5'd5 && next_cycle <= 5'd7)
                       || (next_cycle >= 5'd9 && next_cycle <= 5'd16);
         end
