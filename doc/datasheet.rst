@@ -200,7 +200,8 @@ and the logic takes ``cmp`` on the next rising edge.
        zero (code 64).
        The NMOS gates sit at vdd in cycle 0 and are lifted to vin + vdd from cycle 1.
        The coarse register returns to mid-scale at the 0-1 edge, while its switches are
-       off and the plates sit on vin. The preamp turns on in cycle 4.
+       off and the plates sit on vin. The preamp turns on in cycle 1, so the 0.1 V kick
+       its pair gives vtop and vhold has died away through the vcm source by the edge.
    * - edge 4-5
      - Sample
      - The reset switch opens first. The input gates open 2 to 6 ns after ``sample`` falls
@@ -495,7 +496,7 @@ A redundant fine range in place of a ratio table
 
 Preamp power-down in place of board power switching
    The thesis saves power by switching the supplies of its analog parts on the board
-   (Chapter 3). Donresi enables its preamp only in cycles 4 to 16 and its vcm source only in
+   (Chapter 3). Donresi enables its preamp only in cycles 1 to 16 and its vcm source only in
    cycles 17 to 4, and ``pd`` turns off every static path and stops the logic's clock.
 
 We also switch the MSB capacitor to the reference at the sampling edge, where the thesis

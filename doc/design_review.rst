@@ -433,3 +433,189 @@ and settling benches cover it.
      - With the follower level the current is 38 uA at tt, 21 uA at ss_cold and 74 uA at
        ff_hot. The datasheet states it.
      - Gate-stress bench (``vdd_vref_out_ua``).
+
+Review of the built converter
+-----------------------------
+
+The converter as it stood after the model bench was read and run once more: a clean clone's CI
+run, the netlists and benches, the drawn array, the model against records of known answer and
+two offset runs at ss_cold. Each row below changed the design or its benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * -
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The four vx bits err the same way and add at each fine transition: +0.22 LSB every
+       16th code and +0.25 LSB at the fine MSB at tt from the array's own weights, while
+       the array row judged single bits only.
+     - serious
+     - The bridge is one MIM of 3.03 x 3.03 um, sized for vx's 6.9 fF of extracted
+       parasitic beyond the units' own fringe.
+     - The array row ``array_fine_step`` (at most 0.15 LSB at every corner), and
+       ``model_dnl``.
+   * - E2
+     - 0.25 fF from vtop to one bottom plate or 0.5 fF from vhold to a fine plate would pass
+       the array row, which holds vhold still.
+     - serious
+     - Two more rows from the same extracted matrix.
+     - ``array_vtop_coupling`` (at most 0.1 fF beyond the units' own fringe) and
+       ``array_vhold_coupling`` (at most 0.05 fF to any DAC net, vx included).
+   * - E3
+     - vx left the array on the edge away from the reset switch, about 100 um of wire and
+       8 fF that no netlist carried.
+     - serious
+     - The vx cluster sits on the top edge between the hold block and the DAC block, and
+       vx, vtop and vhold all leave there. The short route to the switch is a 2 fF
+       estimate in the core and the block runs.
+     - The array's rows on the extraction, which now holds vx's whole route, and
+       ``model_dnl``.
+   * - E4
+     - The levels sit at code centres, so the model with no parameters at all gave the same
+       eight codes as with its block runs, and ``model_agreement`` could not fail.
+     - serious
+     - The convert bench compares vtop - vhold before every fine decision with the model's.
+       The model carries the reset injection, vhold's share of each vtop step and the
+       square-law bend of that share, each from a block run.
+     - The project row ``residue_agreement`` (at most 0.5 LSB at the comparator, every
+       corner) and ``make residue-nominal``, where the model with no parameters misses it
+       by far.
+   * - E5
+     - The settling bench stepped the plates up from vss only and weighed vtop's share of
+       the sample by 1. Three low codes read one high at ss_cold.
+     - serious
+     - The bench steps both ways (0 to 1.2 V from vss, 1.2 V to 0.07 V from code 110) and
+       weighs vtop by its measured capacitance over the 64 coarse units. The one-high codes
+       came from a fixed offset of about 0.45 LSB (reset injection, comparator kickback onto
+       the unequal vtop and vhold) with the vx bits about 0.2 LSB light, not from the sample.
+       The bridge, the new reset cell and the new vref well took it out.
+     - ``input_settling`` on the worse step, and ``conversion`` at ss_cold.
+   * - E6
+     - The offset was quantised to whole codes, so two corners printed the same figure.
+     - serious
+     - Four conversions a quarter LSB apart around the centre of code 512 in one transient;
+       the offset is the mean code less the mean input, within 1/8 LSB.
+     - ``offset`` and ``make offset-corners``.
+   * - E7
+     - The reset devices' ratio had not been set again after the preamp pair grew.
+     - minor
+     - The reset cell was redrawn around the equalising gate (V3) with a dummy on vhold
+       sized from the injection bench.
+     - ``offset``, ``make offset-blocks`` (injection).
+   * - E8
+     - 1.2 mV at the comparator is 1.8 LSB there.
+     - minor
+     - The comparator bench repeats its sequence at 0.34 mV and prints ``delay_0p34mv_ns``.
+     - Comparator bench at ss_cold, -40 and 125 C.
+   * - E9
+     - coarse_switch's vref and vss devices overlapped by about 1 ns at ss.
+     - minor
+     - Each device turns on only once a delayed copy of its bit agrees with the bit, and
+       turns off on the bit alone.
+     - The power bench prints ``vref_charge_pc``, the charge drawn from vref per conversion.
+   * - E10
+     - The vcm divider took about 65 uW of 105.7 uW.
+     - serious for the product
+     - The equalising reset (V3) and a 9.6 kOhm divider without decoupling.
+     - ``power`` and the project row ``power_target`` (out of reach, three attempts in
+       ``doc/runs/power_attempts.txt``).
+   * - E11
+     - The datasheet put the worst DNL at every 16th code, while model runs put it at the
+       fine MSB transition.
+     - minor
+     - The figure script marks the worst code of the plotted run, and the caption gives
+       its position.
+     - Datasheet, from the CI run's model folder.
+   * - E12
+     - A new user could not place the IP or find a run's output.
+     - minor
+     - README sections on instantiating the IP and on where a run's output lands; the CI
+       run's summary kept in ``doc/runs/ci_signoff.txt`` with its commit.
+     - README.
+   * - E13
+     - The convert bench ran 440 to 490 s against its 15-minute time-out and was lost to it
+       on a busy machine.
+     - serious
+     - The specification's levels (convert) and the clamps, recoveries and wake-up
+       (overrange) are two benches that run side by side.
+     - Every CI run; the run times are in the README.
+   * - E14
+     - The bootstrap's start in the convert bench depended on the time step.
+     - serious
+     - The start itself is robust (its switch beats the keeper by far and the capacitor
+       always starts from the same state). Trapezoidal integration at 10 ns steps scattered
+       the lift, so the convert benches integrate with Gear and trtol = 1, within 13 mV of a
+       0.2 ns run at every start.
+     - The project rows ``bootstrap_lift`` and ``bootstrap_lift_overrange`` (at least 1.2 V
+       at every corner), and the recorded Gear 0.2 ns run at ss_cold.
+
+Revision 3
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * -
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V3
+     - In single mode channel b's plates follow channel a's reset, so a divider sized for
+       one channel lags by 0.24 to 0.36 LSB after a full-scale step, depending on the code
+       before.
+     - serious
+     - One divider for both channels with no decoupling of its own. The built divider is
+       9.6 kOhm, well under the plan's 38 kOhm, because of P1 below.
+     - ``input_settling`` on both steps, ``conversion`` at ss_cold.
+
+Preamp timing review
+--------------------
+
+The first build of the equalising reset read 0.81 LSB on ``input_settling`` at ss_cold,
+125 C. The preamp's turn-on in cycle 4 lifts vtop and vhold by 90 to 120 mV, and the weak
+vcm source had not taken that back by the sampling edge. The proposal to enable the preamp
+from cycle 1 was reviewed from the requirements, the plan and the proposal alone, with an RC
+model of the common node and DC sweeps of a kit pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * -
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The change as worded would turn pair b off before channel b decides in dual mode.
+       If both pairs stayed at cycle 4, their kicks add through the shared vcm: 0.56 LSB
+       on channel a at 9.6 kOhm, 1.54 LSB at 38 kOhm.
+     - serious
+     - Single mode: pair a from cycle 1 to 16, built. Dual mode: both pairs from cycle 1,
+       pair b to cycle 29, with the second channel.
+     - ``input_settling`` in single mode; the dual mode is not built (``signoff/pending``).
+   * - P2
+     - The plan's vcm row was sized on the cycle-0 step alone, and its power line assumed
+       10 uA. The built 9.6 kOhm divider draws about 42 uA while enabled.
+     - minor
+     - The datasheet and README give the built divider and the measured power.
+     - ``power``, ``power_target``.
+   * - P3
+     - A settling bench without the preamp, or with it on through the whole run, cannot
+       see the kick.
+     - minor
+     - The settling bench loads vtop and vhold with the comparator and drives its enable
+       on the logic's schedule, off from the reset before each acquisition and on in
+       cycle 1.
+     - ``input_settling``.
+
+The reviewer also worked the pair's input range through the cycle-0 step and at the edge,
+the idle latch with the preamp on, power-down and wake-up in cycles 1 to 3, and power, and
+found them holding.

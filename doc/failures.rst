@@ -246,6 +246,16 @@ Weak vcm source against the preamp's turn-on
    10.5 kOhm at ss_cold, about 43 uA while enabled. This costs about 22 uW against the
    planned divider.
 
+Preamp kick at the sampling edge
+   Merged with the two-way settling bench, which weighs vtop by its whole capacitance, the
+   9.6 kOhm divider read 0.81 LSB at ss_cold, 125 C on the up step and 0.28 LSB on the down
+   step, in which the bench had left the preamp on. The difference was the preamp's turn-on
+   250 ns before the edge. The logic now enables the preamp from cycle 1, and the settling
+   bench switches it off before each acquisition and on in cycle 1 as the logic does. Both
+   steps then read 0.31 LSB at -40 C and 0.38 and 0.28 LSB at 125 C, most of it the fixed
+   release step that the offset row carries. The change was reviewed before it was built
+   (design review, P1 to P3).
+
 Plates leaked apart at ff_hot
    The leakage bench at ff_hot (extracted array) read a drift of vtop - vhold of 0.22
    LSB with the input at 0 V and 0.31 LSB at 1.2 V over the fine search, against 0.01
@@ -364,6 +374,18 @@ vx bits light together
    row, but the errors added to a step of +0.24 LSB every 16th code and +0.27 LSB at the
    fine MSB. The bridge is now one 3.03 um MIM, sized from the extraction, and the worst
    fine step is 0.018 LSB at tt and 0.060 LSB at ff_hot.
+
+Model
+-----
+
+Model residues off at large differences
+   The first residue comparison read 0.92 LSB at tt: the late fine decisions agreed within
+   0.01 mV, while the first two, with 25 to 38 mV on vtop - vhold, were 0.25 to 0.58 mV
+   off, of the same sign for either sign of the residue. The pair's common source rises
+   with the square of its input difference and pulls both plates through their gates. Two
+   more trials of the offset block run step vtop by 40 mV either way, and the model's vhold
+   follows vtop by hold_follows less hold_square times the square of vtop's step. tt then
+   read 0.15 LSB.
 
 Logic and flow
 --------------

@@ -51,8 +51,10 @@ COARSE_DECISIONS = 3
 DATA = [f"data{bit}" for bit in range(9, -1, -1)]
 BOOTSTRAP_TOP = "xdut.xcore.xsample.ctop"
 INPUT_GATES = "xdut.xcore.xsample.gate"
+COARSE_BITS = [f"xdut.cb{bit}" for bit in (2, 1, 0)]
+FINE_BITS = [f"xdut.fb{bit}" for bit in range(7, -1, -1)]
 NODES = ["vin", "vin_source", "vref", "valid", "xdut.sample", "xdut.boost", "xdut.xcore.vtop", "xdut.xcore.vhold",
-         BOOTSTRAP_TOP, INPUT_GATES, *DATA]
+         BOOTSTRAP_TOP, INPUT_GATES, *DATA, *COARSE_BITS, *FINE_BITS]
 SAVED = [f"v({node})" for node in NODES] + ["i(vin_source)"]
 
 
@@ -229,6 +231,29 @@ def fine_residues(waves, starts):
     return residues
 
 
+def decisions(waves, starts, vdd):
+    """The comparator's decisions of each conversion, coarse then fine, from the bits it left.
+
+    A decision of 1 (vtop above vhold) clears the bit under test. The coarse bits are read in
+    the transfer cycle and the fine bits in cycle 17, before the fine DAC returns.
+    """
+    time = waves["time"]
+    found = []
+    for start in starts:
+        row = []
+        for nodes, cycle in ((COARSE_BITS, 8), (FINE_BITS, 17)):
+            at = start + cycle * PERIOD + PERIOD / 2
+            if at > time[-1]:
+                raise codes.CodeError(f"the run ends before cycle {cycle} of the conversion at {start:.4g} s")
+            for node in nodes:
+                volts = float(np.interp(at, time, waves[f"v({node})"]))
+                if 0.3 * vdd < volts < 0.7 * vdd:
+                    raise codes.CodeError(f"{node} at {volts:.3f} V at t = {at:.4g} s")
+                row.append(0 if volts >= 0.5 * vdd else 1)
+        found.append(row)
+    return found
+
+
 def read_model_residues(path, conversions):
     """The model's fine residues, in V, from its residue file: every decision of every conversion."""
     decisions = COARSE_DECISIONS + len(FINE_CYCLES)
@@ -279,14 +304,15 @@ def write_residues(path, conversions, residues):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def compare_model(run_dir, conversions, results, residues):
-    """The model on the same levels with this corner's block runs: codes and fine residues."""
+def compare_model(run_dir, conversions, results, residues, taken):
+    """The model on the same levels with this corner's block runs: its own codes, then its fine
+    residues along the transistors' decisions, so that one decision taken the other way near
+    balance does not part the two searches."""
     work = run_dir / "model"
     work.mkdir(exist_ok=True)
     parameters = model.model_parameters(blocks.run_blocks(work), 1, False)
-    residue_file = work / "levels_residues.txt"
-    predicted = model.run_model(work, "levels", parameters, [conversion.volts for conversion in conversions],
-                                residues=residue_file)
+    levels = [conversion.volts for conversion in conversions]
+    predicted = model.run_model(work, "levels", parameters, levels)
     for conversion, code in zip(conversions, predicted):
         print(f"model_{conversion.label} = {code}")
     differences = [model_code - code for conversion, code, model_code in zip(conversions, results, predicted)
@@ -294,6 +320,12 @@ def compare_model(run_dir, conversions, results, residues):
     print(f"model_diff_signed_lsb = {max(differences, key=abs)}")
     print(f"model_diff_lsb = {max(abs(difference) for difference in differences)}")
 
+    decision_file = work / "decisions.txt"
+    decision_file.write_text("".join(" ".join(map(str, row)) + "\n" for row in taken))
+    residue_file = work / "levels_residues.txt"
+    followed = model.run_model(work, "followed", parameters, levels, residues=residue_file, decisions=decision_file)
+    if list(map(int, followed)) != list(map(int, results)):
+        raise codes.CodeError(f"the model along the transistors' decisions gave {followed}, not {results}")
     worst = residue_difference(conversions, residues, read_model_residues(residue_file, conversions))
     lsb = lsb_at_comparator(parameters)
     print(f"lsb_at_comparator_mv = {1e3 * lsb:.4f}")
@@ -357,10 +389,17 @@ def main(argv=None):
         print(f"recovery_lsb = {abs(recovery_error(results, expected, conversions, offset))}")
         return 0
 
-    residues = fine_residues(waves, schedule(conversions)[0])
-    write_residues(run_dir / "residues.txt", conversions, residues)
+    starts = schedule(conversions)[0]
     try:
-        compare_model(run_dir, conversions, results, residues)
+        residues = fine_residues(waves, starts)
+        taken = decisions(waves, starts, vdd)
+    except codes.CodeError as error:
+        print(f"convert: {error}", file=sys.stderr)
+        return 1
+    write_residues(run_dir / "residues.txt", conversions, residues)
+    (run_dir / "decisions.txt").write_text("".join(" ".join(map(str, row)) + "\n" for row in taken))
+    try:
+        compare_model(run_dir, conversions, results, residues, taken)
     except (blocks.BlockError, model.ModelError, codes.CodeError, ValueError, OSError) as error:
         print(f"convert: model comparison failed: {error}", file=sys.stderr)
         return 1

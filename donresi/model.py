@@ -76,9 +76,10 @@ def sine(vref, cycles, fit=(0.0, 0.0, 0.0, 0.0, 0.0)):
     return levels
 
 
-def run_model(work, name, parameters, levels, residues=None):
+def run_model(work, name, parameters, levels, residues=None, decisions=None):
     """Convert levels with the model; returns the codes. residues, if given, is the file that
-    receives vtop - vhold before every decision."""
+    receives vtop - vhold before every decision; decisions, if given, a file of every
+    decision to take in place of the model's comparator."""
     if not BINARY.is_file():
         raise ModelError(f"no model binary {BINARY}; run make model")
     inputs = work / f"{name}_levels.txt"
@@ -86,6 +87,8 @@ def run_model(work, name, parameters, levels, residues=None):
     plusargs = [f"+{key}={value:.12g}" for key, value in sorted(parameters.items())]
     if residues is not None:
         plusargs.append(f"+residues={residues}")
+    if decisions is not None:
+        plusargs.append(f"+decisions={decisions}")
     result = subprocess.run([str(BINARY), f"+inputs={inputs}", *plusargs],
                             cwd=work, capture_output=True, text=True)
     output = work / f"{name}.txt"

@@ -13,7 +13,9 @@ from .waves import WaveError, read_wrdata
 
 CODE = 512
 # A quarter LSB apart, so the mean code finds where the transition lies inside the LSB. For a
-# converter that is linear over one LSB the estimate is within 1/8 LSB of its offset.
+# converter that is linear over one LSB the estimate is within 1/8 LSB of its offset. Near a
+# transition the previous conversion can tip a code by one (codes 512, 511, 512, 512 were
+# seen), so the codes need not rise with the input, and their mean still counts.
 STEPS_LSB = (-0.375, -0.125, 0.125, 0.375)
 VOLTS = (0.600146484, 0.600439453, 0.600732422, 0.601025391)
 WAVES = "offset.txt"
@@ -38,8 +40,6 @@ def estimate(found):
     """Offset in LSB from the codes at the STEPS_LSB inputs: the mean code less the mean input."""
     if len(found) != len(STEPS_LSB):
         raise codes.CodeError(f"{len(found)} codes for {len(STEPS_LSB)} inputs")
-    if any(b < a for a, b in zip(found, found[1:])):
-        raise codes.CodeError(f"codes {found} fall as the input rises")
     return float(np.mean(found)) - CODE - float(np.mean(STEPS_LSB))
 
 

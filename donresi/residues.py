@@ -53,7 +53,8 @@ def main(argv=None):
         work.mkdir(exist_ok=True)
         lsb = run_lsb(folder / "command.log")
         residue_file = work / "levels_residues.txt"
-        model.run_model(work, "levels", {}, [c.volts for c in conversions], residues=residue_file)
+        model.run_model(work, "levels", {}, [c.volts for c in conversions], residues=residue_file,
+                        decisions=folder / "decisions.txt")
         predicted = convert.read_model_residues(residue_file, conversions)
         worst = convert.residue_difference(conversions, transistor, predicted)
     except (model.ModelError, codes.CodeError, OSError) as error:

@@ -166,6 +166,8 @@ module donresi_model (
     // Node voltages
     real vtop;
     real vx;
+    logic forcing = 1'b0;
+    logic forced_cmp = 1'b0;
     real vhold;
     real top_released;
     real hold_released;
@@ -226,9 +228,9 @@ module donresi_model (
         last_terminator = terminator_bottom;
         last_fine = fine_bottom;
 
-        // Comparator
+        // Comparator, or a decision handed in by the testbench
         if (compare)
-            cmp = vtop - vhold + offset + noise_rms * gaussian() > 0.0;
+            cmp = forcing ? forced_cmp : vtop - vhold + offset + noise_rms * gaussian() > 0.0;
     end
 
 endmodule

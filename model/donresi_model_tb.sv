@@ -1,5 +1,6 @@
 // Model testbench: converts the levels of +inputs=FILE and prints each code,
-// and with +residues=FILE writes vtop - vhold before every decision
+// with +residues=FILE writes vtop - vhold before every decision, and with
+// +decisions=FILE takes every decision from that file (0 or 1 each)
 `timescale 1ns / 1ps
 
 module donresi_model_tb;
@@ -23,6 +24,22 @@ module donresi_model_tb;
     int power_down_after = -1;
     string residue_path;
     int residue_file = 0;
+
+    // Handed-in decisions are set up after the rising edge that raises compare.
+    logic decisions [$];
+    string decision_path;
+    int decision_file;
+    int decision;
+    always @(posedge clk) begin
+        #1;
+        if (model.forcing && model.compare) begin
+            if (decisions.size() == 0) begin
+                $display("error: more decisions than %s holds", decision_path);
+                $fatal(1);
+            end
+            model.forced_cmp = decisions.pop_front();
+        end
+    end
 
     // The model moves vtop on the falling edge, so the residue is read just after it.
     always @(negedge clk) begin
@@ -50,6 +67,17 @@ module donresi_model_tb;
         end
 
         void'($value$plusargs("power_down_after=%d", power_down_after));
+        if ($value$plusargs("decisions=%s", decision_path)) begin
+            decision_file = $fopen(decision_path, "r");
+            if (decision_file == 0) begin
+                $display("error: cannot open %s", decision_path);
+                $fatal(1);
+            end
+            while ($fscanf(decision_file, "%d", decision) == 1)
+                decisions.push_back(decision != 0);
+            $fclose(decision_file);
+            model.forcing = 1'b1;
+        end
         if ($value$plusargs("residues=%s", residue_path)) begin
             residue_file = $fopen(residue_path, "w");
             if (residue_file == 0) begin

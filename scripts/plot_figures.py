@@ -71,6 +71,11 @@ def linearity_plot(run_folder, label):
     transfer = linearity.linearity(codes)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4), dpi=100, sharex=True)
     upper.plot(transfer.dnl, linewidth=0.6)
+    worst = transfer.worst_dnl_code
+    upper.plot([worst], [transfer.dnl[worst]], marker="o", markersize=4, fillstyle="none", color="C3")
+    upper.annotate(f"code {worst}: {transfer.dnl[worst]:+.2f}", (worst, transfer.dnl[worst]),
+                   textcoords="offset points", xytext=(6, 4), fontsize=7, color="C3")
+    print(f"worst DNL {transfer.dnl[worst]:+.3f} LSB at code {worst} ({worst % 128} within its coarse step)")
     upper.set_ylabel("DNL (LSB)")
     lower.plot(transfer.inl, linewidth=0.6)
     lower.set_ylabel("INL (LSB)")

@@ -227,3 +227,34 @@ def test_lsb_at_comparator_of_an_ideal_array():
     assert convert.lsb_at_comparator(parameters) == pytest.approx(1.2 / 1279, rel=1e-9)
     parameters["hold_follows"] = 0.25
     assert convert.lsb_at_comparator(parameters) == pytest.approx(0.75 * 1.2 / 1279, rel=1e-9)
+
+
+def decision_waves(conversions, coarse, fine):
+    starts = convert.schedule(conversions)[0]
+    time = np.arange(0, starts[-1] + 5e-6, 1e-9)
+    waves = {"time": time}
+    for node in convert.COARSE_BITS + convert.FINE_BITS:
+        waves[f"v({node})"] = np.zeros_like(time)
+    for start, coarse_code, fine_code in zip(starts, coarse, fine):
+        span = (time >= start + 5 * 250e-9) & (time < start + 18 * 250e-9)
+        for index, node in enumerate(convert.COARSE_BITS):
+            waves[f"v({node})"][span] = VDD * ((coarse_code >> (2 - index)) & 1)
+        span = (time >= start + 9 * 250e-9) & (time < start + 18 * 250e-9)
+        for index, node in enumerate(convert.FINE_BITS):
+            waves[f"v({node})"][span] = VDD * ((fine_code >> (7 - index)) & 1)
+    return waves
+
+
+def test_decisions_clear_the_bits_that_were_cleared():
+    conversions = CONVERSIONS[:2]
+    waves = decision_waves(conversions, [0b110, 0b001], [0b10010001, 0b01111110])
+    found = convert.decisions(waves, convert.schedule(conversions)[0], VDD)
+    assert found == [[0, 0, 1, 0, 1, 1, 0, 1, 1, 1, 0], [1, 1, 0, 1, 0, 0, 0, 0, 0, 0, 1]]
+
+
+def test_decisions_refuse_an_undecided_bit():
+    conversions = CONVERSIONS[:2]
+    waves = decision_waves(conversions, [0b110, 0b001], [0b10010001, 0b01111110])
+    waves["v(xdut.fb3)"][:] = 0.5 * VDD
+    with pytest.raises(CodeError, match="xdut.fb3"):
+        convert.decisions(waves, convert.schedule(conversions)[0], VDD)

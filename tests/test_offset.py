@@ -70,9 +70,12 @@ def test_estimate_of_an_ideal_converter_is_within_an_eighth(shift):
     assert offset.estimate(found) == pytest.approx(shift, abs=0.125 + 1e-9)
 
 
-def test_estimate_refuses_falling_or_missing_codes():
-    with pytest.raises(CodeError, match="fall"):
-        offset.estimate([513, 512, 513, 513])
+def test_estimate_takes_the_mean_of_codes_that_do_not_rise():
+    assert offset.estimate([512, 511, 512, 512]) == pytest.approx(-0.25)
+    assert offset.estimate([513, 512, 513, 513]) == pytest.approx(0.75)
+
+
+def test_estimate_refuses_missing_codes():
     with pytest.raises(CodeError, match="3 codes"):
         offset.estimate([512, 512, 513])
 

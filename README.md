@@ -35,25 +35,33 @@ areas and estimated wire loads between the cells.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| conversion_typical | ≤ 2 LSB at tt | 0 LSB (all thirteen conversions exact) | convert bench, extracted array | met |
-| conversion | ≤ 2 LSB at every corner, extracted array | 0 LSB at tt and ff_hot, 1 LSB at ss_cold (60 reads 61) | convert bench, extracted array | met |
-| overrange (project) | 0 clamp misses | 0 at tt, ss_cold and ff_hot (1.25 V, 0.3 V below vss, vdd) | convert bench, extracted array | met |
-| offset | \|mean\| + 3σ ≤ 12 mV, 20 seeds | 6.95 mV at tt (CI and `make offset-corners`), 6.95 mV at ss_cold and 8.30 mV at ff_hot (`make offset-corners`) | offset bench, extracted array; other corners by `make offset-corners` | met; ff_hot above the 8 mV design target (three attempts recorded) |
-| comparator_delay | ≤ 20 ns at 1.2 mV, ss_cold, −40 and 125 C | 9.2 ns (3.3 ns before the offset resize) | comparator bench, extracted array as its load | met |
-| input_settling | ≤ 0.5 LSB, ss_cold, −40 and 125 C | 0.25 LSB at 125 C, 0.16 LSB at −40 C (worse of the up step from vss and the down step from code 110) | settling bench, extracted array | met |
-| power | ≤ 200 µW at tt | 105.7 µW, of which the logic 3.6 µW | power bench, extracted array, logic as kit cells | met |
-| power_target (project) | ≤ 50 µW at tt | 65.8 µW with a 12 kΩ vcm divider, of which the logic 3.6 µW, 2.57 pC from vref per conversion; the kept 9.6 kΩ divider is about 72 µW (estimate) | power bench, extracted array, logic as kit cells (`signoff sim`, not yet in a CI run) | missed; three attempts in `doc/runs/power_attempts.txt`, in `signoff/pending` |
-| powerdown_current (stretch) | ≤ 2 µA at 125 C | 0.96 µA at ff_hot, of which the logic 0.18 µA; 0.22 µA at tt, 0.19 µA at ss_cold | powerdown bench, extracted array, logic as kit cells | met |
-| gate_oxide_in_range (project) | ≤ 1.95 V, 1.2 V input, tt and ss_cold | 1.89 V at tt, 1.74 V at ss_cold | gate-stress bench, extracted array | met |
-| gate_oxide (project) | ≤ 1.95 V, every input, every corner | 1.89 V at tt, 1.74 V at ss_cold, 2.09 V at ff_hot | gate-stress bench, extracted array | met at tt and ss_cold; out of reach at ff_hot, where the 1.98 V supply is above the limit, in `signoff/pending` |
-| array_bit_weight (array) | ≤ 0.3 LSB at every corner | 0.119 LSB at tt, 0.102 at ss_cold, 0.140 at ff_hot | `signoff run signoff/array.toml`, extracted layout | met |
-| array_area (stretch) | reported | 8835.8 µm² (118.8 × 74.3 µm) | drawn array | reported |
-| model_dnl, model_missing_codes | ±0.9 LSB, no missing codes, 20 seeds | 0.47 LSB at tt, 0.44 at ss_cold, 0.53 at ff_hot (worst sample); no missing code | model bench, block runs on the extracted array | met |
-| model_sndr | ≥ 56 dB near Nyquist | 59.5 dB at tt, 59.9 at ss_cold, 58.7 at ff_hot (worst sample) | model bench, block runs on the extracted array | met |
-| model_sndr_typical (stretch) | ≥ 58 dB at tt | 59.5 dB | model bench | met |
-| model_agreement | ≤ 1 LSB | 0 LSB at tt, ss_cold and ff_hot | convert bench with the model | met |
+| conversion_typical | ≤ 2 LSB at tt | 1 LSB (853, 980 and 769 read one low, mid-scale exact) | convert bench, extracted array | met |
+| conversion | ≤ 2 LSB at every corner, extracted array | 1 LSB at tt, 0 at ss_cold (every code exact) and ff_hot (every code one low with mid-scale) | convert bench, extracted array | met |
+| overrange (project) | 0 clamp misses | 0 at every corner (1.25 V, 0.3 V below vss, vdd) | overrange bench, extracted array | met |
+| recovery (project) | ≤ 2 LSB after each clamp and a power-down | 1 LSB at tt, 0 at ss_cold and ff_hot | overrange bench, extracted array | met |
+| bootstrap_lift, bootstrap_lift_overrange (project) | ≥ 1.2 V lifted gate above the input | 1.44 / 1.41 V at tt, 1.27 / 1.25 V at ss_cold, 1.36 / 1.33 V at ff_hot | convert and overrange benches, Gear integration | met |
+| residue_agreement (project) | ≤ 0.5 LSB at the comparator | RESIDUE_FIGURES | convert bench with the model along the transistors' decisions | RESIDUE_STATUS |
+| model_agreement | ≤ 1 LSB | 1 LSB at tt and ff_hot, 0 at ss_cold | convert bench with the model | met |
+| offset | \|mean\| + 3σ ≤ 12 mV, 20 seeds | 9.32 mV at tt (mean −0.12 mV, σ 3.07 mV, each sample to a quarter LSB) | offset bench, extracted array | met; above the 8 mV design target, in `signoff/pending` |
+| comparator_delay | ≤ 20 ns at 1.2 mV, ss_cold, −40 and 125 C | 9.2 ns; 16.7 ns at 0.34 mV (`delay_0p34mv_ns`) | comparator bench, extracted array as its load | met |
+| input_settling | ≤ 0.5 LSB, ss_cold, −40 and 125 C | 0.38 LSB at 125 C, 0.31 at −40 C (worse of the up step from vss and the down step from code 110) | settling bench, extracted array | met |
+| power | ≤ 200 µW at tt | 76.7 µW, of which the logic 3.7 µW; 2.64 pC from vref per conversion | power bench, extracted array, logic as kit cells | met |
+| power_target (project) | ≤ 50 µW at tt | 76.7 µW | power bench | missed; three attempts in `doc/runs/power_attempts.txt`, in `signoff/pending` |
+| powerdown_current (stretch) | ≤ 2 µA at 125 C | 0.95 µA at ff_hot | powerdown bench, extracted array, logic as kit cells | met |
+| gate_oxide_in_range (project) | ≤ 1.95 V, 1.2 V input, tt and ss_cold | 1.89 V at tt, 1.75 V at ss_cold | gate-stress bench, extracted array | met |
+| gate_oxide (project) | ≤ 1.95 V, every input, every corner | 1.91 V at tt, 1.75 V at ss_cold, 2.13 V at ff_hot | gate-stress bench, extracted array | met at tt and ss_cold; out of reach at ff_hot, where the 1.98 V supply is above the limit, in `signoff/pending` |
+| array_bit_weight (array) | ≤ 0.3 LSB at every corner | 0.065 LSB at tt, 0.055 at ss_cold, 0.077 at ff_hot | `signoff run signoff/array.toml`, extracted layout | met |
+| array_fine_step, array_vtop_coupling, array_vhold_coupling (array, project) | ≤ 0.15 LSB, ≤ 0.1 fF, ≤ 0.05 fF | 0.060 LSB, 0.090 fF, 0 fF (worst corner) | `signoff run signoff/array.toml`, extracted layout | met |
+| array_area (stretch) | reported | 8824.6 µm² (118.65 × 74.3 µm) | drawn array | reported |
+| model_dnl, model_missing_codes | ±0.9 LSB, no missing codes, 20 seeds | 0.41 LSB worst (ff_hot); no missing code | model bench, block runs on the extracted array | met |
+| model_sndr | ≥ 56 dB near Nyquist | 58.3 dB worst (ff_hot), 59.1 dB at tt | model bench, block runs on the extracted array | met |
+| model_sndr_typical (stretch) | ≥ 58 dB at tt | 59.1 dB | model bench | met |
 | logic_bench, logic_checks, logic_reset | 0 failures in ≥ 1024, no unknown output | 0 in 1264, 0 unknown | logic bench (Verilator, Icarus) | met |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, ≥ 0, ≥ 0 | 0, 99.2 ns, 0.19 ns | OpenROAD flow, sky130hd | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, ≥ 0, ≥ 0 | 0, 98.9 ns, 0.20 ns | OpenROAD flow, sky130hd | met |
+
+With the power row and the model's worst SNDR at tt (59.1 dB, ENOB 9.53), both from the CI run,
+the Walden figure of merit is 76.7 µW / (2^9.53 × 200 kS/s) = 521 fJ/step, against 685 fJ/step
+before the equalising reset.
 
 In most benches the logic runs inside ngspice through d_cosim and draws no supply current. The
 power and power-down benches simulate it instead as Yosys synthesised it onto sky130_fd_sc_hd
@@ -65,8 +73,11 @@ repeats its block runs at every corner and sample: the capacitances on vtop, vx 
 from `.ac`, the offset at vtop by a bisection after reset opens, and the comparator's noise,
 an estimate from `.noise` (0.11 mV rms at vtop at tt, 0.09 at ss_cold, 0.14 at ff_hot)
 because ngspice's devices are silent in a transient. Its sine carries the input path's
-sampling error as fitted by `make sampling-error`. At the three crossings recorded in
-`doc/runs/crossings.txt` (`make crossings`, extracted array) every row above still holds:
+sampling error as fitted by `make sampling-error`. The records in `doc/runs/` from `make crossings`,
+`make sampling-error`, `make offset-blocks`, `make offset-corners` and `make ron-sweep` were made
+before the equalising reset, the resized bridge and the preamp's earlier turn-on, and were not
+rerun on this design. At the three crossings recorded in
+`doc/runs/crossings.txt` (`make crossings`, extracted array, earlier design) every row then held:
 every conversion within 1 LSB, comparator delay at most 10.0 ns, settling error at most
 0.17 LSB, power-down current at most 1.42 µA (crossings run with the logic in d_cosim, so without it). That figure comes from ff transistors at 1.62 V and 125 C, where about 1 µA leaves vref through the coarse switches' vref devices, whose gates the follower lifts only to about vref there. The offset attempts are in
 `doc/runs/offset_attempt_*.txt`, the block runs in `doc/runs/offset_blocks.txt` and the
@@ -90,7 +101,8 @@ means that everything that failed is listed in `signoff/pending`.
 | `make offset-corners` | Runs the offset bench with 20 mismatch samples at tt, ss_cold and ff_hot, into `doc/runs/` (`OFFSET_JOBS` sets the parallel runs) |
 | `make offset-blocks` | Runs the comparator, its preamp and latch alone and the reset injection with 20 mismatch samples, then the attenuation, into `doc/runs/` |
 | `make sampling-error` | Runs the sampling error bench at twelve phases of a near-Nyquist sine at tt, ss_cold and ff_hot, fits each corner, into `doc/runs/` and `model/sampling_error.txt` |
-| `make crossings` | Runs the comparator, settling, power-down and convert benches at three crossings of the ranges (ff at 1.62 V and 125 C; ss transistors with low-resistance, low-capacitance passives at 1.62 V and −40 C; ff transistors with high passives at 1.98 V and 125 C), into `doc/runs/` |
+| `make residue-nominal` | Runs the convert bench at tt, then compares its residues with the model run with no parameters, into `doc/runs/` |
+| `make crossings` | Runs the comparator, settling, power-down, convert and overrange benches at three crossings of the ranges (ff at 1.62 V and 125 C; ss transistors with low-resistance, low-capacitance passives at 1.62 V and −40 C; ff transistors with high passives at 1.98 V and 125 C), into `doc/runs/` |
 
 They need the tools of a SKY130 analog machine on the PATH (ngspice 45 with d_cosim and
 vlnggen, xschem, Magic, Verilator, Icarus, OpenROAD-flow-scripts in `$FLOW_HOME`) and the kit in
