@@ -692,8 +692,8 @@ Open items
 ----------
 
 ``gate_oxide`` is open at ff_hot alone, where the supply itself is above the limit (see
-above). The offset at ff_hot stays above the 8 mV target that the design aims at, though
-inside the 12 mV row. Three codes at ss_cold read one LSB high on the transistors (inside
-the 2 LSB row) for a reason not yet found. The comparator's noise is an estimate from
-``.noise`` and leaves out the latch. ``signoff/pending`` lists
-every open row, cell and planted fault with its reason.
+above). ``power_target`` (50 uW at tt) is missed at 76.7 uW, because the vcm divider that
+input settling needs draws about 43 uA while enabled. The offset at tt (9.32 mV in the CI run)
+is above the 8 mV target that the design aims at, though inside the 12 mV row, and the other
+corners have no sub-LSB record yet. The comparator's noise is an estimate from ``.noise`` and
+leaves out the latch. ``signoff/pending`` lists every open row with its reason.

@@ -143,7 +143,7 @@ Plate below vss at the return to mid-scale
    conversion. The fine DAC still returns at 17-18. Gate-stress bench, extracted array:
    1.89 V at tt, 1.74 V at ss_cold, 2.09 V at ff_hot.
 
-Low codes one LSB high at ss_cold (open)
+Low codes one LSB high at ss_cold
    The convert bench at ss_cold read 61 for 60, 214 for 213 and 256 for 255 (extracted
    array), and tt and ff_hot stayed exact. The sample itself was right: in a shorter deck
    with five of the levels and every DAC node saved, the plates sat within 0.05 LSB of the
@@ -180,6 +180,13 @@ Low codes one LSB high at ss_cold (open)
    part is in the sampling path, and the two must be mended together. vhold needs about
    vtop's capacitance to take the kick equally, and that moves the injection balance that
    the reset switch with its equalising gate must be sized for.
+
+   The resized bridge took out the vx part, and the equalising reset with its vhold dummy
+   moved the release step. In the CI run after those changes and the preamp's earlier
+   turn-on every conversion at ss_cold was exact. The fixed offset then sat near -0.5 LSB
+   at tt, where 853, 980 and 769 read one low with mid-scale exact (1 LSB, inside the row),
+   and ff_hot read every code one low with mid-scale, so 0 LSB after the offset. The
+   comparator's kickback onto the unequal vtop and vhold capacitances was not mended.
 
 Lift drooping at ff_hot
    With the input at vdd the lifted gate sat 1.45 V above the input at the start of the
