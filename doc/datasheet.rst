@@ -675,11 +675,11 @@ Curves
 
 .. figure:: figures/dnl_inl_tt.png
 
-   DNL and INL of the model at tt for the mismatch sample with the largest DNL, from a
-   ramp of 32 conversions a code with noise off (model bench, CI run). The steps of
-   about +0.25 LSB every 16 codes sit where the vx side's bits all change. The extraction
-   puts about 6.9 fF from vx to ground, and by the plan's estimate (15 fF gives +0.68 LSB)
-   that alone accounts for about +0.3 LSB. This was not checked by a separate run.
+   DNL and INL of the model at tt for the mismatch sample with the largest DNL (sample 14,
+   +0.41 LSB), from a ramp of 32 conversions a code with noise off (model bench, CI run on
+   the extracted array). The worst code is 512, the coarse bit-2 transition, where the
+   mismatch of the 32-unit group against the rest shows. The marked point is drawn by the
+   figure script from the same run.
 
 .. figure:: figures/spectrum_tt.png
 

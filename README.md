@@ -27,8 +27,8 @@ design, its timing and what changed from the discrete original are in
 
 ## Results
 
-Figures come from one `signoff run signoff/donresi.toml` on the development machine, the
-same command that CI runs, unless the row names a make target. The capacitor array is drawn
+Figures come from the CI run of commit 7ac3c18 (`.ci/run` in a clean clone, summary in
+`doc/runs/ci_signoff.txt`), unless the row names a make target or another run. The capacitor array is drawn
 (`layout/cap_array.tcl`) and every bench simulates its Magic extraction (capacitance, every
 unit its own device); the other cells are schematics netlisted from xschem, with junction
 areas and estimated wire loads between the cells.
@@ -40,7 +40,7 @@ areas and estimated wire loads between the cells.
 | overrange (project) | 0 clamp misses | 0 at every corner (1.25 V, 0.3 V below vss, vdd) | overrange bench, extracted array | met |
 | recovery (project) | ≤ 2 LSB after each clamp and a power-down | 1 LSB at tt, 0 at ss_cold and ff_hot | overrange bench, extracted array | met |
 | bootstrap_lift, bootstrap_lift_overrange (project) | ≥ 1.2 V lifted gate above the input | 1.44 / 1.41 V at tt, 1.27 / 1.25 V at ss_cold, 1.36 / 1.33 V at ff_hot | convert and overrange benches, Gear integration | met |
-| residue_agreement (project) | ≤ 0.5 LSB at the comparator | RESIDUE_FIGURES | convert bench with the model along the transistors' decisions | RESIDUE_STATUS |
+| residue_agreement (project) | ≤ 0.5 LSB at the comparator | 0.27 LSB at tt (0.17 mV), 0.27 at ss_cold (0.18 mV), 0.29 at ff_hot (0.15 mV); the model with no parameters misses it by 37 LSB (`doc/runs/residue_nominal_model.txt`) | convert bench with the model along the transistors' decisions | met |
 | model_agreement | ≤ 1 LSB | 1 LSB at tt and ff_hot, 0 at ss_cold | convert bench with the model | met |
 | offset | \|mean\| + 3σ ≤ 12 mV, 20 seeds | 9.32 mV at tt (mean −0.12 mV, σ 3.07 mV, each sample to a quarter LSB) | offset bench, extracted array | met; above the 8 mV design target, in `signoff/pending` |
 | comparator_delay | ≤ 20 ns at 1.2 mV, ss_cold, −40 and 125 C | 9.2 ns; 16.7 ns at 0.34 mV (`delay_0p34mv_ns`) | comparator bench, extracted array as its load | met |
@@ -109,16 +109,20 @@ vlnggen, xschem, Magic, Verilator, Icarus, OpenROAD-flow-scripts in `$FLOW_HOME`
 `$PDK_ROOT`. `.ci/run` installs the Python and Debian packages it needs itself. Every package
 the project names is served, so none was replaced.
 
-Measured on the 8-core development machine in the last CI run: the convert bench, with the
-extracted array, thirteen conversions and the model comparison, took 438 to 493 s of wall
-time a corner on one core each; a model bench run, block runs and model together, about 8 to
-12 s (60 of them, and 60 more for its planted fault); the power bench with the logic on
-transistors 973 s, the longest single run. The whole `.ci/run` took 24.0 minutes of wall
-time and 113 CPU-minutes, so a 2-core machine needs about an hour for it. The make targets outside CI
-took: `make offset-corners` 38 CPU-minutes (4 parallel runs, 10.5 minutes), `make crossings`
-16 minutes of wall time with 4 parallel runs on a shared machine (its CPU time was not
-recorded), `make leakage` 1.2 minutes, `make sampling-error` 101 CPU-minutes (2 parallel
-runs, 51 minutes).
+Measured on the 8-core development machine: `.ci/run` of commit 1d437a9 in a clean clone, with
+nothing else running, took 28.7 minutes of wall time and 180 CPU-minutes (that run failed on the
+residue comparison and one offset sample, both mended in 7ac3c18); that of commit 7ac3c18
+took 37.4 minutes and 222 CPU-minutes while an offset record shared the machine for its first
+half. A 2-core machine therefore needs about 90 to 110 minutes, close to CI's 120-minute limit. The
+largest items are the offset bench (20 samples of four conversions each, about 115 s of CPU a
+sample), the power bench with the logic on transistors (about 16 CPU-minutes) and the convert
+and overrange benches with Gear integration. Alone on one core the convert and overrange
+benches took about 250 s each at tt before the Gear integration, and a sample_gate run put its
+cost at about a third more. The convert bench at ss_cold with Gear and 0.2 ns steps took 1072 s
+(`doc/runs/convert_gear_ss_cold.txt`). The earlier records of the make targets took:
+`make offset-corners` 38 CPU-minutes (single-conversion offset bench), `make crossings` 16 minutes
+of wall time with 4 parallel runs, `make leakage` 1.2 minutes, `make sampling-error` 101
+CPU-minutes.
 
 ## Instantiating the IP
 
@@ -163,7 +167,7 @@ The folder holds the deck or the command's decks (`convert.sp`, `run.sp`), ngspi
 printed (`command.log` or `post.log`) and its waveforms as an ngspice `wrdata` table (`convert.txt`,
 `offset.txt`, one column a saved node). The convert bench also leaves `residues.txt` and its model
 folder there. The next run of the same bench empties the folder, so copy what is worth keeping.
-`make run` is the convert bench at tt: about RUN_MINUTES minutes on one core after the build, silent until the run ends.
+`make run` is the convert bench at tt: about 5 to 6 minutes on one core after the build (250 s before the convert bench took Gear integration, which added about a third), silent until the run ends.
 
 ## Layout of the repository
 
