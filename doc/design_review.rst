@@ -493,7 +493,9 @@ two offset runs at ss_cold. Each row below changed the design or its benches.
        weighs vtop by its measured capacitance over the 64 coarse units. The one-high codes
        came from a fixed offset of about 0.45 LSB (reset injection, comparator kickback onto
        the unequal vtop and vhold) with the vx bits about 0.2 LSB light, not from the sample.
-       The bridge, the new reset cell and the new vref well took it out.
+       After the bridge, the new reset cell and the new vref well every conversion at ss_cold
+       was exact in the CI run; which of them mattered most was not isolated, and tt now
+       reads three levels one low (1 LSB).
      - ``input_settling`` on the worse step, and ``conversion`` at ss_cold.
    * - E6
      - The offset was quantised to whole codes, so two corners printed the same figure.
@@ -505,7 +507,8 @@ two offset runs at ss_cold. Each row below changed the design or its benches.
      - The reset devices' ratio had not been set again after the preamp pair grew.
      - minor
      - The reset cell was redrawn around the equalising gate (V3) with a dummy on vhold
-       sized from the injection bench.
+       sized from the block runs' capacitances (about 0.9 pF on vhold, 1.9 pF on vtop) and
+       checked with the injection bench (0.15 to 0.31 mV at vtop over the corners).
      - ``offset``, ``make offset-blocks`` (injection).
    * - E8
      - 1.2 mV at the comparator is 1.8 LSB there.
