@@ -93,7 +93,8 @@ crossings: all
 	  signoff sim tests/cases/crossings.toml comparator settling powerdown convert overrange --corner $(CROSSINGS) -j 4; } > doc/runs/crossings.txt
 	cat doc/runs/crossings.txt
 
-# whole-conversion offset, 20 mismatch samples a corner, with each sample's code and the statistics
+# whole-conversion offset, 20 mismatch samples a corner, with each sample's code and the statistics;
+# a corner over the row's limit is still recorded, and a sample without its offset stops the record
 OFFSET_CORNERS := tt ss_cold ff_hot
 OFFSET_RUNS := build/signoff/donresi.sim.offset/spec/offset
 OFFSET_JOBS ?= 2
@@ -102,9 +103,10 @@ offset-corners: all
 	echo "# Written by make offset-corners: offset bench, comparator and switches as schematics, extracted array (parasitics c), 20 mismatch samples at $(OFFSET_CORNERS)" > build/offset_corners.txt
 	for corner in $(OFFSET_CORNERS); do \
 	  /usr/bin/time -f "$$corner CPU time: %U s user, %S s system, %e s wall" -a -o build/offset_corners.txt \
-	    signoff sim signoff/donresi.toml offset --corner $$corner --samples 20 -j $(OFFSET_JOBS) >> build/offset_corners.txt || exit 1; \
+	    signoff sim signoff/donresi.toml offset --corner $$corner --samples 20 -j $(OFFSET_JOBS) >> build/offset_corners.txt || true; \
 	  grep -H "^offset_mv" $(OFFSET_RUNS)/$${corner}_sample_*/post.log | sed 's|.*/\([a-z_]*sample_[0-9]*\)/post.log:| \1: |' \
 	    > build/offset_$$corner.txt || exit 1; \
+	  test "$$(wc -l < build/offset_$$corner.txt)" -eq 20 || { echo "offset-corners: $$corner lacks a sample's offset"; exit 1; }; \
 	  awk -v corner=$$corner '{ sum += $$NF; square += $$NF * $$NF; count++ } END { mean = sum / count; \
 	    sigma = sqrt((square - count * mean * mean) / (count - 1)); \
 	    printf "%s offset_mv over %d samples: mean %.3f, sigma %.3f, |mean| + 3 sigma %.3f\n", \

@@ -550,12 +550,14 @@ two offset runs at ss_cold. Each row below changed the design or its benches.
    * - E14
      - The bootstrap's start in the convert bench depended on the time step.
      - serious
-     - The start itself is robust (its switch beats the keeper by far and the capacitor
-       always starts from the same state). Trapezoidal integration at 10 ns steps scattered
-       the lift, so the convert benches integrate with Gear and trtol = 1, within 13 mV of a
-       0.2 ns run at every start.
+     - Trapezoidal integration at 10 ns steps scattered the lift, so the convert benches
+       integrate with Gear and trtol = 1, within 13 mV of a 0.2 ns run at every start. With
+       nominal devices the start switch beat its keeper at every start; over the mismatch
+       run at ss_cold it lost in 2 of 20 samples on its vdd - Vth gate, and its gate now
+       comes through an lvt pass (failure notes, "Lift lost over mismatch at ss_cold").
      - The project rows ``bootstrap_lift`` and ``bootstrap_lift_overrange`` (at least 1.2 V
-       at every corner), and the recorded Gear 0.2 ns run at ss_cold.
+       at every corner), ``bootstrap_lift_mismatch`` (20 mismatch samples at every
+       corner), and the recorded Gear 0.2 ns run at ss_cold.
 
 Revision 3
 ----------
@@ -574,8 +576,9 @@ Revision 3
        one channel lags by 0.24 to 0.36 LSB after a full-scale step, depending on the code
        before.
      - serious
-     - One divider for both channels with no decoupling of its own. The built divider is
-       9.6 kOhm, well under the plan's 38 kOhm, because of P1 below.
+     - One divider for both channels with no decoupling of its own, 34 kOhm at tt and
+       37 kOhm at ss_cold. With the preamp turning on in cycle 4 it needed 9.6 kOhm; with
+       the turn-on in cycle 1 (P1 below) the planned divider holds.
      - ``input_settling`` on both steps, ``conversion`` at ss_cold.
 
 Preamp timing review

@@ -210,6 +210,23 @@ Vref leak into a low input at ss, 125 C
    longer forward-biases the drain into vref, and its current into vref at ff_hot fell from
    71 to 42 uA (gate-stress bench). The oxide figure at ff_hot stayed at 2.09 V.
 
+Lift lost over mismatch at ss_cold
+   ``make offset-corners`` at ss_cold read codes 483 to 494 for the mid-scale input in one
+   mismatch sample and 496 to 510 in another, 6.49 mV sigma over the 20. In both the input
+   gates stayed near 0.93 V through acquisition, about 0.3 V over vin, and the bottom plates
+   reached 0.563 V of 0.600 V. The start switch MTHI, whose gate comes through a pass device
+   at vdd - Vth (0.84 V at ss_cold), lost to its keeper MTHO, whose gate hgate was kicked
+   0.15 V below vss as bst_b fell. MTHO's current then emptied the capacitor into cbot, as
+   under "Lift lost at ss_cold" above, which had been sized with nominal devices. Widening
+   MTHI to W = 4 with MTHO at L = 2 lost the lift in both samples. The pass device is now
+   lvt, so MTHI's gate reaches 1.0 V at ss_cold; both samples then lifted by 1.32 V in both
+   acquisitions. The gate-stress bench at tt reads 1.91 V with the input 0.3 V below vss
+   (was 1.89 V). A bench of two acquisitions from power-up now runs over 20 mismatch
+   samples at every corner (``bootstrap_lift_mismatch``). Before the mend it lost the lift
+   in 7 of 20 samples at ss_cold with Gear and 2 ns steps, in 2 of 20 with 1 ns
+   trapezoidal steps and in none with 2 ns trapezoidal steps, so it integrates with Gear.
+   After it, the lowest lift over the 60 runs is 1.29 V (``doc/runs/bootstrap_mismatch.txt``).
+
 Equalising reset
 ----------------
 
@@ -249,9 +266,11 @@ Weak vcm source against the preamp's turn-on
    input path's lag dominates. An 18 kOhm divider with the W = 4 gate read 0.28 and 0.52
    LSB, and a 12 kOhm one 0.19 and 0.37 LSB. With 12 kOhm and one dummy on vhold the
    bench read 0.35 and 0.41 LSB and the power bench 65.8 uW at tt. The leakage match
-   below raised the 125 C figure to 0.50 LSB, and the divider is now 9.6 kOhm at tt and
-   10.5 kOhm at ss_cold, about 43 uA while enabled. This costs about 22 uW against the
-   planned divider.
+   below raised the 125 C figure to 0.50 LSB, and the divider became 9.6 kOhm at tt and
+   10.5 kOhm at ss_cold, about 43 uA while enabled, about 22 uW over the planned divider.
+   Once the preamp turned on in cycle 1 (next note), the planned divider (34 kOhm at tt,
+   37 kOhm at ss_cold) read 0.09 LSB at -40 C and 0.16 LSB at 125 C at ss_cold (settling
+   bench, extracted array) and is the divider now built.
 
 Preamp kick at the sampling edge
    Merged with the two-way settling bench, which weighs vtop by its whole capacitance, the

@@ -8,7 +8,7 @@ T {5 uA at tt, current set by R1 from the supply, so no start-up is needed} -120
 T {long L for mirror matching against the preamp tail} -120 -95 0 0 0.2 0.2 {}
 T {long L, low leakage in power-down} -120 660 0 0 0.2 0.2 {}
 T {logic PMOS at L = 0.35: at L = 0.15 an off pfet_01v8 leaks 0.22 uA/um at ff, 125 C} 560 -120 0 0 0.2 0.2 {}
-T {vcm = vdd/3 for both channels, Thevenin 9.6 kOhm at tt and 10.5 kOhm at ss_cold, about 43 uA while enabled. At 37 kOhm, with the preamp then turning on in cycle 4, the pair was still falling at the sampling edge. A weaker divider was not tried again once the preamp moved to cycle 1} 1700 -120 0 0 0.2 0.2 {}
+T {vcm = vdd/3 for both channels, Thevenin 34 kOhm at tt and 37 kOhm at ss_cold, about 12 uA while enabled. With the preamp turning on in cycle 1 its kick has settled through this source by the sampling edge} 1700 -120 0 0 0.2 0.2 {}
 T {no decoupling on vcm: it only sets the common level of vtop and vhold, which the reset switch equalises} 1700 -95 0 0 0.2 0.2 {}
 T {pd inverter and NAND: the divider is on only while vcm_en is high and pd is low} 560 -95 0 0 0.2 0.2 {}
 T {pull-up holds ibias at vdd in power-down, so the preamp tail is off} 260 60 0 0 0.2 0.2 {}
@@ -247,7 +247,7 @@ C {lab_pin.sym} 1820 30 0 1 {name=l50 sig_type=std_logic lab=upper}
 C {lab_pin.sym} 1820 0 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 1800 300 0 0 {name=R2
 W=1
-L=80
+L=300
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -256,7 +256,7 @@ C {lab_pin.sym} 1800 330 0 1 {name=l53 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1780 300 0 0 {name=l54 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1800 600 0 0 {name=R3
 W=1
-L=40
+L=150
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -614,7 +614,7 @@ C {lab_pin.sym} 1220 970 0 0 {name=l127 sig_type=std_logic lab=zhold}
 C {lab_pin.sym} 1180 1000 0 0 {name=l128 sig_type=std_logic lab=bst_l}
 C {lab_pin.sym} 1220 1030 0 0 {name=l129 sig_type=std_logic lab=cbot}
 C {lab_pin.sym} 1220 1000 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {lvt, W = 2: overcomes MTHO at ss_cold on its limited gate} 1240 1040 0 0 0.2 0.2 {}
+T {lvt, W = 2: overcomes MTHO on bst_l} 1240 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1000 0 0 {name=MIN
 W=1
 L=0.15
@@ -996,7 +996,7 @@ C {lab_pin.sym} 2780 0 0 0 {name=l301 sig_type=std_logic lab=pre_off}
 C {lab_pin.sym} 2820 30 0 0 {name=l302 sig_type=std_logic lab=pre}
 C {lab_pin.sym} 2820 0 0 0 {name=l303 sig_type=std_logic lab=vdd}
 T {precharge off from sample rising until en falls, so cycle 0 takes its gate level from CB by sharing. It turns on as the gate discharge starts} 2840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 400 0 0 {name=MNPB
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 400 0 0 {name=MNPB
 W=0.42
 L=0.15
 nf=1
@@ -1007,14 +1007,14 @@ as=\"'int((nf+2)/2) * W/nf * 0.29'\"
 ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
 nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2820 370 0 0 {name=l308 sig_type=std_logic lab=bst}
 C {lab_pin.sym} 2780 400 0 0 {name=l309 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2820 430 0 0 {name=l310 sig_type=std_logic lab=bst_l}
 C {lab_pin.sym} 2820 400 0 0 {name=l311 sig_type=std_logic lab=vss}
-T {pass, bst_l high at vdd - Vth} 2840 440 0 0 0.2 0.2 {}
+T {lvt pass: bst_l high at vdd - Vth(lvt), 1.0 V at ss_cold. A standard device gave 0.84 V, and MTHI lost to MTHO in 2 of 20 mismatch samples at ss_cold} 2840 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=MNPBB
 W=0.42
 L=0.15
