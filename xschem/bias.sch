@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {5 uA at tt, current set by R1 from the supply, so no start-up is needed} -120 -120 0 0 0.2 0.2 {}
+T {2.4 uA at tt, current set by R1 from the supply, so no start-up is needed. Diode W = 1.2 against the preamp's four 4/1 tail units: 18 uA of tail at tt} -120 -120 0 0 0.2 0.2 {}
 T {long L for mirror matching against the preamp tail} -120 -95 0 0 0.2 0.2 {}
 T {long L, low leakage in power-down} -120 660 0 0 0.2 0.2 {}
 T {logic PMOS at L = 0.35: at L = 0.15 an off pfet_01v8 leaks 0.22 uA/um at ff, 125 C} 560 -120 0 0 0.2 0.2 {}
@@ -21,7 +21,7 @@ C {ipin.sym} -600 -200 0 0 {name=p5 lab=pd}
 C {iopin.sym} -600 -150 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -600 -100 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
-W=4
+W=1.2
 L=1
 nf=1
 mult=1
@@ -40,7 +40,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=R1
 W=0.35
-L=100
+L=250
 model=res_high_po
 spiceprefix=X
 mult=1}
