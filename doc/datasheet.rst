@@ -62,15 +62,15 @@ mismatch samples a corner.
      - mV
      - offset bench, transistors; tt in the CI run, ss_cold and ff_hot by ``make offset-corners``
    * - DNL, worst of 20 samples
+     - 0.41
+     - 0.41
      - 0.44
-     - 0.47
-     - 0.53
      - LSB
      - model bench, CI run
    * - INL, worst of 20 samples
-     - 0.42
-     - 0.46
-     - 0.48
+     - 0.32
+     - 0.34
+     - 0.41
      - LSB
      - model bench, CI run
    * - Missing codes
@@ -80,62 +80,62 @@ mismatch samples a corner.
      -
      - model bench, CI run
    * - SNDR at 98.97 kHz, -0.5 dBFS, worst of 20 samples
-     - 58.7
-     - 59.5
-     - 59.9
+     - 58.1
+     - 59.3
+     - 59.7
      - dB
      - model bench, CI run
    * - Comparator noise at vtop (estimate from .noise)
-     - 0.09
-     - 0.11
-     - 0.14
+     - 0.07
+     - 0.08
+     - 0.10
      - mV rms
-     - model bench block runs
+     - model bench block runs, CI run
    * - Sampling delay of the input
      - 8.5
      - 8.5
      - 10.1
      - ns
-     - ``make sampling-error``, transistors
+     - ``make sampling-error``, transistors, design before the equalising reset
    * - Comparator delay at 1.2 mV, ss_cold, -40 and 125 C
      - 5.1
-     -
-     - 9.2
+     - 
+     - 9.6
      - ns
      - comparator bench, transistors, CI run
    * - Settling error after a 1.2 V step up and a 1.13 V step down, ss_cold, -40 and 125 C
+     - 0.09
+     - 
      - 0.16
-     -
-     - 0.25
      - LSB
-     - settling bench, transistors, one run at each temperature
+     - settling bench, transistors, CI run
    * - Power at 200 kS/s, tt (logic 3.6 uW)
-     -
-     - 105.7
-     -
+     - 
+     - 47.5
+     - 
      - uW
      - power bench, transistors with the logic as kit cells, CI run
    * - Power-down current at 125 C
-     - 0.19
-     - 0.22
-     - 0.96
+     - 0.11
+     - 0.20
+     - 0.95
      - uA
      - powerdown bench, transistors with the logic as kit cells, CI run
    * - Input current with vin at vdd, acquisition
-     - 21
-     - 42
-     - 79
+     - 9.0
+     - 26
+     - 50
      - uA
-     - convert bench, transistors, CI run
+     - overrange bench, transistors, CI run
    * - Largest gate-oxide voltage
-     - 1.74
-     - 1.89
-     - 2.09
+     - 1.76
+     - 1.91
+     - 2.14
      - V
      - gate-stress bench, transistors, CI run
    * - Capacitor array area
      -
-     - 8836
+     - 8825
      -
      - um2
      - drawn array
@@ -259,18 +259,18 @@ and the bias cell, the vcm source and the preamp are off. The converter then dra
 leakage (see Key parameters). When ``pd`` falls, the logic leaves reset through its
 two-flop synchroniser in cycle 17, so the bootstrap capacitor and the vcm source get the
 three spare cycles before the first acquisition. ``pd`` may be asserted at any time. A
-conversion that it interrupts is abandoned without a ``valid`` strobe. The convert bench
+conversion that it interrupts is abandoned without a ``valid`` strobe. The overrange bench
 asserts ``pd`` during an acquisition and then converts 1.000195 V (role ``wakeup`` in its
-level list). The conversion rows hold it within 2 LSB like the other levels, and in the CI
-run it gave code 853, the ideal, at every corner.
+level list). The recovery row holds it within 2 LSB of the ideal after the run's mid-scale
+offset, and in the CI run it gave code 853, the ideal, at tt and ss_cold and 852 at ff_hot,
+where mid-scale read 511.
 
 The power and power-down benches run the logic as Yosys maps it onto sky130_fd_sc_hd
 (150 cells), on the kit's transistors and fed from its own source, while the other benches
 keep it in d_cosim. Converting at 200 kS/s at tt the logic takes 3.6 uW of the converter's
-105.7 uW. In power-down at 125 C it draws 0.18 uA of 0.96 uA at ff_hot and 0.01 uA of
-0.22 uA at tt, with its clock stopped and every flip-flop held in reset (``signoff sim`` of
-the power bench at tt and of the power-down bench at tt and ff_hot, extracted array, other
-cells as schematics).
+47.5 uW. In power-down at 125 C it draws 0.17 uA of 0.95 uA at ff_hot and 0.01 uA of
+0.20 uA at tt, with its clock stopped and every flip-flop held in reset (power and
+power-down benches of the CI run, extracted array, other cells as schematics).
 
 Capacitor array
 ---------------
@@ -445,8 +445,10 @@ Blocks
        fingers of the 8-unit gate. One bootstrap capacitor lifts the four NMOS gates. Its
        precharge is off through acquisition, so in cycle 0 the NMOS gates take about
        0.87 vdd from it by charge sharing, and the lift starts from there. The PMOS gates,
-       the lift's start switch and the bottom switch rise only to vdd - Vth, and the gate
-       start switch is high in cycle 0 only, so no gate sits at vdd over an input below vss. The input path measures 0.43 to 0.52 kOhm over 0 to 1.2 V at ss_cold and -40 C, and 0.62 to 0.72 kOhm at 125 C (``make ron-sweep``, switches as schematics).
+       the lift's start switch and the bottom switch rise only to vdd - Vth (the start
+       switch through an lvt pass, about 1.0 V at ss_cold, so that it beats its keeper in
+       every mismatch sample), and the gate start switch is high in cycle 0 only, so no gate
+       sits at vdd over an input below vss. The input path measures 0.43 to 0.52 kOhm over 0 to 1.2 V at ss_cold and -40 C, and 0.62 to 0.72 kOhm at 125 C (``make ron-sweep``, switches as schematics).
    * - coarse_switch
      - Bottom-plate switch for 8 units (lvt PMOS to vref, NMOS to vss). The PMOS gate
        rises to vdd - Vth through a follower. It stays off until
@@ -471,9 +473,9 @@ Blocks
        2/0.3). Its outputs reset low, so both are inverted before a NAND set-reset latch, and
        ``cmp`` holds through the clock's high phase.
    * - bias
-     - 5 uA reference from a res_high_po resistor, vcm = vdd/3 from a switched divider
-       (9.6 kOhm at tt, no decoupling of its own), 12.7 pF of vref decoupling, power-down of
-       every path.
+     - 2.4 uA reference from a res_high_po resistor, vcm = vdd/3 from a switched divider
+       (34 kOhm at tt, 37 kOhm at ss_cold, no decoupling of its own), 12.7 pF of vref
+       decoupling, power-down of every path.
 
 What changed from the discrete design
 --------------------------------------
@@ -643,8 +645,8 @@ the same corner and mismatch sample as the bench that calls them:
   kit buffers and then stepping vtop, so the reset injection, the preamp and the latch are
   all in it (0.016 mV resolution).
 * the comparator's noise at vtop, from ``.noise`` of the preamp in its operating point
-  divided by its gain from vtop. This is an estimate (0.11 mV rms at tt, 0.09 at ss_cold,
-  0.14 at ff_hot), because ngspice's devices are silent in a transient, and the latch's own
+  divided by its gain from vtop. This is an estimate (0.08 mV rms at tt and ss_cold, 0.10
+  at ff_hot in the CI run), because ngspice's devices are silent in a transient, and the latch's own
   noise is left out.
 
 The block runs take about 9 s of CPU a corner. A check inside them compares the model's step
@@ -675,8 +677,8 @@ Curves
 
 .. figure:: figures/dnl_inl_tt.png
 
-   DNL and INL of the model at tt for the mismatch sample with the largest DNL (sample 14,
-   +0.41 LSB), from a ramp of 32 conversions a code with noise off (model bench, CI run on
+   DNL and INL of the model at tt for the first of the two mismatch samples with the largest
+   DNL (samples 1 and 7, +0.41 LSB), from a ramp of 32 conversions a code with noise off (model bench, CI run on
    the extracted array). The worst code is 512, the coarse bit-2 transition, where the
    mismatch of the 32-unit group against the rest shows. The marked point is drawn by the
    figure script from the same run.

@@ -524,9 +524,10 @@ two offset runs at ss_cold. Each row below changed the design or its benches.
    * - E10
      - The vcm divider took about 65 uW of 105.7 uW.
      - serious for the product
-     - The equalising reset (V3) and a 9.6 kOhm divider without decoupling.
-     - ``power`` and the project row ``power_target`` (out of reach, three attempts in
+     - The equalising reset (V3), the planned 37 kOhm divider without decoupling once the
+       preamp turned on in cycle 1, and a 2.4 uA bias current (five attempts in
        ``doc/runs/power_attempts.txt``).
+     - ``power`` and the project row ``power_target``.
    * - E11
      - The datasheet put the worst DNL at every 16th code, while model runs put it at the
        fine MSB transition.
@@ -609,7 +610,8 @@ model of the common node and DC sweeps of a kit pair.
      - ``input_settling`` in single mode; the dual mode is not built (``signoff/pending``).
    * - P2
      - The plan's vcm row was sized on the cycle-0 step alone, and its power line assumed
-       10 uA. The built 9.6 kOhm divider draws about 42 uA while enabled.
+       10 uA. The divider built first (9.6 kOhm) drew about 42 uA while enabled; the one
+       built now draws about 12 uA.
      - minor
      - The datasheet and README give the built divider and the measured power.
      - ``power``, ``power_target``.

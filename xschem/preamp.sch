@@ -6,7 +6,7 @@ S {}
 E {}
 T {input pair 160/1.2: sigma(pair) = 10.89 mV*um * sqrt(2/192) = 1.11 mV. Twice this area lowered the attenuation and raised the converter's offset at ff_hot} -120 -120 0 0 0.2 0.2 {}
 T {own n-well on the common source} -120 -95 0 0 0.2 0.2 {}
-T {39 kOhm loads, 10 uA a side: output common mode 0.23 V (ss_cold) to 0.52 V (ff_hot), gain 3.4 to 4.1} -120 360 0 0 0.2 0.2 {}
+T {39 kOhm loads, 9 uA a side at tt: output common mode 0.21 V (ss_cold) to 0.51 V (ff_hot), gain 3.1 to 4.0} -120 360 0 0 0.2 0.2 {}
 T {tail: four 4/1 units on the bias diode (1.2/1 at 2.4 uA), 18 uA at tt} 0 -420 0 0 0.2 0.2 {}
 T {series switch, no static current when en is low} 1200 -420 0 0 0.2 0.2 {}
 T {minimum inverter for en} 1460 60 0 0 0.2 0.2 {}

@@ -20,14 +20,14 @@ design, its timing and what changed from the discrete original are in
             │            fine_switch ×4 ─ 8u 4u 2u 1u ─ vx ─[1u bridge]────┘         │   ┌────────┐   ┌───────────┐
             │                                                                       ├───┤ preamp ├───┤ strongarm ├─ cmp
             └──────── reset_switch: vtop ↔ vhold → vcm; vx → vss                    │   └────────┘   └───────────┘
- bias: vcm ≈ vdd/3 (10 kΩ while enabled), preamp current, power-down    vhold (32u) ┘
+ bias: vcm ≈ vdd/3 (34 kΩ while enabled), preamp current, power-down    vhold (32u) ┘
  clk ─500Ω─ clkbuf ─ dlclkp (pd) ─┬─ logic (d_cosim, or kit cells in the power benches) ─ kit buffers ─ controls
  rst_n, pd ───────────────────────┘                                                └─ data[9:0], valid
 ```
 
 ## Results
 
-Figures come from the CI run of commit 7ac3c18 (`.ci/run` in a clean clone, summary in
+Figures come from the CI run of commit 6a242d1 (`.ci/run` in a clean clone, summary in
 `doc/runs/ci_signoff.txt`), unless the row names a make target or another run. The capacitor array is drawn
 (`layout/cap_array.tcl`) and every bench simulates its Magic extraction (capacitance, every
 unit its own device); the other cells are schematics netlisted from xschem, with junction
@@ -35,33 +35,34 @@ areas and estimated wire loads between the cells.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| conversion_typical | ≤ 2 LSB at tt | 1 LSB (853, 980 and 769 read one low, mid-scale exact) | convert bench, extracted array | met |
-| conversion | ≤ 2 LSB at every corner, extracted array | 1 LSB at tt, 0 at ss_cold (every code exact) and ff_hot (every code one low with mid-scale) | convert bench, extracted array | met |
+| conversion_typical | ≤ 2 LSB at tt | 0 LSB (every code exact, mid-scale included) | convert bench, extracted array | met |
+| conversion | ≤ 2 LSB at every corner, extracted array | 0 at tt and ss_cold (every code exact), 1 at ff_hot (mid-scale and every level one low but 895) | convert bench, extracted array | met |
 | overrange (project) | 0 clamp misses | 0 at every corner (1.25 V, 0.3 V below vss, vdd) | overrange bench, extracted array | met |
-| recovery (project) | ≤ 2 LSB after each clamp and a power-down | 1 LSB at tt, 0 at ss_cold and ff_hot | overrange bench, extracted array | met |
-| bootstrap_lift, bootstrap_lift_overrange (project) | ≥ 1.2 V lifted gate above the input | 1.44 / 1.41 V at tt, 1.27 / 1.25 V at ss_cold, 1.36 / 1.33 V at ff_hot | convert and overrange benches, Gear integration | met |
-| residue_agreement (project) | ≤ 0.5 LSB at the comparator | 0.27 LSB at tt (0.17 mV), 0.27 at ss_cold (0.18 mV), 0.29 at ff_hot (0.15 mV); the model with no parameters misses it by 37 LSB (`doc/runs/residue_nominal_model.txt`) | convert bench with the model along the transistors' decisions | met |
-| model_agreement | ≤ 1 LSB | 1 LSB at tt and ff_hot, 0 at ss_cold | convert bench with the model | met |
-| offset | \|mean\| + 3σ ≤ 12 mV, 20 seeds | 9.32 mV at tt (mean −0.12 mV, σ 3.07 mV, each sample to a quarter LSB) | offset bench, extracted array | met; above the 8 mV design target, in `signoff/pending` |
-| comparator_delay | ≤ 20 ns at 1.2 mV, ss_cold, −40 and 125 C | 9.2 ns; 16.7 ns at 0.34 mV (`delay_0p34mv_ns`) | comparator bench, extracted array as its load | met |
-| input_settling | ≤ 0.5 LSB, ss_cold, −40 and 125 C | 0.38 LSB at 125 C, 0.31 at −40 C (worse of the up step from vss and the down step from code 110) | settling bench, extracted array | met |
-| power | ≤ 200 µW at tt | 76.7 µW, of which the logic 3.7 µW; 2.64 pC from vref per conversion | power bench, extracted array, logic as kit cells | met |
-| power_target (project) | ≤ 50 µW at tt | 76.7 µW | power bench | missed; three attempts in `doc/runs/power_attempts.txt`, in `signoff/pending` |
+| recovery (project) | ≤ 2 LSB after each clamp and a power-down | 0 at every corner | overrange bench, extracted array | met |
+| bootstrap_lift, bootstrap_lift_overrange (project) | ≥ 1.2 V lifted gate above the input | 1.44 / 1.41 V at tt, 1.32 / 1.30 V at ss_cold, 1.36 / 1.33 V at ff_hot | convert and overrange benches, Gear integration | met |
+| bootstrap_lift_mismatch (project) | ≥ 1.2 V in every one of 20 mismatch samples, every corner | 1.43 V at tt, 1.30 V at ss_cold, 1.29 V at ff_hot (lowest sample); before the start was mended, 7 of 20 samples at ss_cold lost the lift (`doc/runs/bootstrap_mismatch.txt`) | bootstrap bench, two acquisitions from power-up, Gear integration | met |
+| residue_agreement (project) | ≤ 0.5 LSB at the comparator | 0.13 LSB at tt (0.08 mV), 0.20 at ss_cold (0.13 mV), 0.22 at ff_hot (0.12 mV); the model with no parameters missed it by 37 LSB on the design before the mended start (`doc/runs/residue_nominal_model.txt`) | convert bench with the model along the transistors' decisions | met |
+| model_agreement | ≤ 1 LSB | 0 at tt and ss_cold, 1 LSB at ff_hot | convert bench with the model | met |
+| offset | \|mean\| + 3σ ≤ 12 mV, 20 seeds | 6.49 mV at tt (mean −0.62 mV, σ 1.96 mV, each sample to a quarter LSB); the other corners in `doc/runs/offset_corners.txt` | offset bench, extracted array | met |
+| comparator_delay | ≤ 20 ns at 1.2 mV, ss_cold, −40 and 125 C | 9.6 ns; 17.7 ns at 0.34 mV (`delay_0p34mv_ns`) | comparator bench, extracted array as its load | met |
+| input_settling | ≤ 0.5 LSB, ss_cold, −40 and 125 C | 0.16 LSB at 125 C, 0.09 at −40 C (worse of the up step from vss and the down step from code 110) | settling bench, extracted array | met |
+| power | ≤ 200 µW at tt | 47.5 µW, of which the logic 3.6 µW; 2.75 pC from vref per conversion | power bench, extracted array, logic as kit cells | met |
+| power_target (project) | ≤ 50 µW at tt | 47.5 µW (attempts in `doc/runs/power_attempts.txt`) | power bench | met |
 | powerdown_current (stretch) | ≤ 2 µA at 125 C | 0.95 µA at ff_hot | powerdown bench, extracted array, logic as kit cells | met |
-| gate_oxide_in_range (project) | ≤ 1.95 V, 1.2 V input, tt and ss_cold | 1.89 V at tt, 1.75 V at ss_cold | gate-stress bench, extracted array | met |
-| gate_oxide (project) | ≤ 1.95 V, every input, every corner | 1.91 V at tt, 1.75 V at ss_cold, 2.13 V at ff_hot | gate-stress bench, extracted array | met at tt and ss_cold; out of reach at ff_hot, where the 1.98 V supply is above the limit, in `signoff/pending` |
+| gate_oxide_in_range (project) | ≤ 1.95 V, 1.2 V input, tt and ss_cold | 1.89 V at tt, 1.72 V at ss_cold | gate-stress bench, extracted array | met |
+| gate_oxide (project) | ≤ 1.95 V, every input, every corner | 1.91 V at tt, 1.76 V at ss_cold, 2.14 V at ff_hot | gate-stress bench, extracted array | met at tt and ss_cold; out of reach at ff_hot, where the 1.98 V supply is above the limit, in `signoff/pending` |
 | array_bit_weight (array) | ≤ 0.3 LSB at every corner | 0.065 LSB at tt, 0.055 at ss_cold, 0.077 at ff_hot | `signoff run signoff/array.toml`, extracted layout | met |
 | array_fine_step, array_vtop_coupling, array_vhold_coupling (array, project) | ≤ 0.15 LSB, ≤ 0.1 fF, ≤ 0.05 fF | 0.060 LSB, 0.090 fF, 0 fF (worst corner) | `signoff run signoff/array.toml`, extracted layout | met |
 | array_area (stretch) | reported | 8824.6 µm² (118.65 × 74.3 µm) | drawn array | reported |
-| model_dnl, model_missing_codes | ±0.9 LSB, no missing codes, 20 seeds | 0.41 LSB worst (ff_hot); no missing code | model bench, block runs on the extracted array | met |
-| model_sndr | ≥ 56 dB near Nyquist | 58.3 dB worst (ff_hot), 59.1 dB at tt | model bench, block runs on the extracted array | met |
-| model_sndr_typical (stretch) | ≥ 58 dB at tt | 59.1 dB | model bench | met |
+| model_dnl, model_missing_codes | ±0.9 LSB, no missing codes, 20 seeds | 0.44 LSB worst (ff_hot); no missing code | model bench, block runs on the extracted array | met |
+| model_sndr | ≥ 56 dB near Nyquist | 58.1 dB worst (ff_hot), 59.3 dB at tt | model bench, block runs on the extracted array | met |
+| model_sndr_typical (stretch) | ≥ 58 dB at tt | 59.3 dB | model bench | met |
 | logic_bench, logic_checks, logic_reset | 0 failures in ≥ 1024, no unknown output | 0 in 1264, 0 unknown | logic bench (Verilator, Icarus) | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, ≥ 0, ≥ 0 | 0, 98.9 ns, 0.20 ns | OpenROAD flow, sky130hd | met |
 
-With the power row and the model's worst SNDR at tt (59.1 dB, ENOB 9.53), both from the CI run,
-the Walden figure of merit is 76.7 µW / (2^9.53 × 200 kS/s) = 521 fJ/step, against 685 fJ/step
-before the equalising reset.
+With the power row and the model's worst SNDR at tt (59.27 dB, ENOB 9.55), both from the CI run,
+the Walden figure of merit is 47.5 µW / (2^9.55 × 200 kS/s) = 316 fJ/step, against 685 fJ/step
+before the equalising reset and the weaker vcm divider.
 
 In most benches the logic runs inside ngspice through d_cosim and draws no supply current. The
 power and power-down benches simulate it instead as Yosys synthesised it onto sky130_fd_sc_hd
@@ -71,12 +72,13 @@ source of its own, so their figures include it and print its share (`logic_uw`,
 512 at tt) and gives no power figure when the logic runs wrong. The model bench
 repeats its block runs at every corner and sample: the capacitances on vtop, vx and vhold
 from `.ac`, the offset at vtop by a bisection after reset opens, and the comparator's noise,
-an estimate from `.noise` (0.11 mV rms at vtop at tt, 0.09 at ss_cold, 0.14 at ff_hot)
+an estimate from `.noise` (0.082 mV rms at vtop at tt, 0.076 at ss_cold, 0.098 at ff_hot, first sample of the CI run)
 because ngspice's devices are silent in a transient. Its sine carries the input path's
-sampling error as fitted by `make sampling-error`. The records in `doc/runs/` from `make crossings`,
-`make sampling-error`, `make offset-blocks`, `make offset-corners` and `make ron-sweep` were made
-before the equalising reset, the resized bridge and the preamp's earlier turn-on, and were not
-rerun on this design. At the three crossings recorded in
+sampling error as fitted by `make sampling-error`. `make offset-corners` and `make offset-blocks`
+were run on this design (`doc/runs/offset_corners.txt`, `doc/runs/offset_blocks.txt`). The records
+from `make crossings`, `make sampling-error` and `make ron-sweep` were made before the equalising
+reset, the resized bridge, the preamp's earlier turn-on, the mended input-gate start and the
+2.4 µA bias, and were not rerun on this design. At the three crossings recorded in
 `doc/runs/crossings.txt` (`make crossings`, extracted array, earlier design) every row then held:
 every conversion within 1 LSB, comparator delay at most 10.0 ns, settling error at most
 0.17 LSB, power-down current at most 1.42 µA (crossings run with the logic in d_cosim, so without it). That figure comes from ff transistors at 1.62 V and 125 C, where about 1 µA leaves vref through the coarse switches' vref devices, whose gates the follower lifts only to about vref there. The offset attempts are in
@@ -109,14 +111,13 @@ vlnggen, xschem, Magic, Verilator, Icarus, OpenROAD-flow-scripts in `$FLOW_HOME`
 `$PDK_ROOT`. `.ci/run` installs the Python and Debian packages it needs itself. Every package
 the project names is served, so none was replaced.
 
-Measured on the 8-core development machine: `.ci/run` of commit 1d437a9 in a clean clone, with
-nothing else running, took 28.7 minutes of wall time and 180 CPU-minutes (that run failed on the
-residue comparison and one offset sample, both mended in 7ac3c18); that of commit 7ac3c18
-took 37.4 minutes and 222 CPU-minutes while an offset record shared the machine for its first
-half. A 2-core machine therefore needs about 90 to 110 minutes, close to CI's 120-minute limit. The
-largest items are the offset bench (20 samples of four conversions each, about 115 s of CPU a
-sample), the power bench with the logic on transistors (about 16 CPU-minutes) and the convert
-and overrange benches with Gear integration. Alone on one core the convert and overrange
+Measured on the 8-core development machine: `.ci/run` of commit 6a242d1 in a clean clone took
+30.9 minutes of wall time and 178 CPU-minutes, while a two-run `make offset-blocks` shared the
+machine for its first 19 minutes. A 2-core machine therefore needs about 90 minutes, inside CI's
+120-minute limit with little to spare. The largest items are the offset bench (20 samples of four conversions each, about 115 s of CPU a
+sample), the power bench with the logic on transistors (about 16 CPU-minutes), the convert
+and overrange benches with Gear integration, and the bootstrap bench (60 mismatch runs, about
+12 CPU-minutes). Alone on one core the convert and overrange
 benches took about 250 s each at tt before the Gear integration, and a sample_gate run put its
 cost at about a third more. The convert bench at ss_cold with Gear and 0.2 ns steps took 1072 s
 (`doc/runs/convert_gear_ss_cold.txt`). The earlier records of the make targets took:
