@@ -56,11 +56,11 @@ mismatch samples a corner.
      - LSB
      - convert bench, CI run
    * - Offset, abs(mean) + 3 sigma, 20 samples
-     - 6.95
-     - 6.95
-     - 8.30
+     - 5.97
+     - 6.49
+     - 8.41
      - mV
-     - offset bench, transistors; tt in the CI run, ss_cold and ff_hot by ``make offset-corners``
+     - offset bench, transistors, ``make offset-corners``; tt also in the CI run
    * - DNL, worst of 20 samples
      - 0.41
      - 0.41
@@ -531,15 +531,15 @@ does not clamp through 1 kOhm and stays within 0.6 mV of its source.
 Above vref the bottom plates follow the input through acquisition. The coarse switches'
 vref devices (lvt PMOS in wells tied to vref) have their gates at vdd - Vth, so once the
 plates rise past that level by a threshold the devices conduct from the plates into vref:
-42 uA at tt, 21 uA at ss_cold and 79 uA at ff_hot from the 1 kOhm source. The current leaves
-through vref and lifts it by up to 8 mV during that acquisition (convert bench). The
+26 uA at tt, 9.0 uA at ss_cold and 50 uA at ff_hot from the 1 kOhm source. The current leaves
+through vref and lifts it by up to 5 mV during that acquisition (overrange bench, CI run). The
 schematic has no parasitic PNP, so all of it reaches vref here. On silicon part of it will
 go to the substrate. Once the input gates turn off at the sampling edge most of the current
 stops. The input PMOS gates then sit at vdd - Vth, so with the input at vdd they still
 conduct weakly (0.15 uA at tt, 1.8 uA at ff_hot) through the conversion, and the code and
 the one after it are unaffected.
 
-.. list-table:: Inputs outside the range (convert bench, extracted array)
+.. list-table:: Inputs outside the range (overrange bench of the CI run, extracted array)
    :header-rows: 1
 
    * - Figure
@@ -551,32 +551,32 @@ the one after it are unaffected.
      - -0.300 V
      - -0.2993 V
    * - Current out of the pin, acquisition and conversion
-     - 14 and 6 nA
-     - under 2 nA
-     - 0.69 and 0.60 uA
+     - 12 and 23 nA
+     - under 1 nA
+     - 0.68 and 0.64 uA
    * - Pin with its source at vdd, end of acquisition
-     - 1.758 V
-     - 1.599 V
-     - 1.901 V
+     - 1.774 V
+     - 1.611 V
+     - 1.930 V
    * - Current into the pin, acquisition and conversion
-     - 42 and 0.15 uA
-     - 21 uA and 8.2 nA
-     - 79 and 1.8 uA
+     - 26 and 0.15 uA
+     - 9.0 uA and 8 nA
+     - 50 and 1.8 uA
    * - Bootstrap top plate at vin = vdd
-     - 3.22 V
-     - 2.93 V
-     - 3.33 V
+     - 3.19 V
+     - 2.91 V
+     - 3.37 V
    * - Codes of -0.3 V and the level after it
      - 0, 980
      - 0, 980
-     - 0, 980
+     - 0, 979 (mid-scale 511)
    * - Codes of vdd and the level after it
      - 1023, 130
      - 1023, 130
-     - 1023, 130
+     - 1023, 129
 
 At vin = vdd the bootstrap capacitor's top plate is the highest voltage in the design. The
-bootstrapped NMOS gates then sit up to 2.93 V (ss_cold) and 3.33 V (ff_hot) above the
+bootstrapped NMOS gates then sit up to 2.91 V (ss_cold) and 3.37 V (ff_hot) above the
 substrate. Their channels are formed then, so the oxide holds about the capacitor's voltage
 from gate to channel. The gate-stress bench (``benches/gate_stress.sp``, extracted array,
 other cells as schematics) prints the largest voltage across any gate oxide of sample_gate,
@@ -589,7 +589,7 @@ leaves them. The limit is 1.95 V (*SkyWater SKY130 PDK*
 documentation, Device Details, 1.8V NMOS FET, 1.8V low-VT NMOS FET and 1.8V PMOS FET,
 Operating Voltages where SPICE models are valid).
 
-.. list-table:: Largest gate-oxide voltage, V (gate-stress bench, extracted array)
+.. list-table:: Largest gate-oxide voltage, V (gate-stress bench of the CI run, extracted array)
    :header-rows: 1
 
    * - Input through 1 kOhm
@@ -598,16 +598,16 @@ Operating Voltages where SPICE models are valid).
      - ff_hot (1.98 V)
    * - 1.2 V (row ``gate_oxide_in_range``, tt and ss_cold)
      - 1.89
-     - 1.74
+     - 1.72
      - 2.09
    * - vdd
-     - 1.89
-     - 1.74
-     - 2.09
+     - 1.91
+     - 1.76
+     - 2.13
    * - 0.3 V below vss
-     - 1.89
-     - 1.74
-     - 2.09
+     - 1.91
+     - 1.75
+     - 2.14
 
 Every input stays inside the limit at tt and ss_cold, over the whole conversion. Several things keep every gate off vdd over the input there. In cycle 0 the input
 NMOS gates take about 0.87 vdd from the bootstrap capacitor by charge sharing (1.53 to
@@ -619,9 +619,11 @@ The coarse plates do not move at the end of a conversion: they keep the finished
 the input gates take them, and the coarse register returns to mid-scale during acquisition.
 When every plate returned at the 17-18 edge, a code-1023 conversion stepped vtop down by
 about 0.5 V and kicked the terminator's bottom plate 0.19 V below vss under a gate at vdd
-(1.99 V at tt). The fine DAC alone still returns at 17-18. The largest figure at tt and ff_hot
-is now the coarse switches' first delay stage, whose output dips about 0.1 V below vss when
-``sample`` falls; at ss_cold it is a bootstrap device (MHC) as the lift starts in cycle 1. At ff_hot the 1.98 V supply is itself above 1.95 V, so every gate that is
+(1.99 V at tt). The fine DAC alone still returns at 17-18. The largest figure at tt is now
+the coarse switches' delay stages, whose outputs dip about 0.1 V below vss when ``sample``
+falls; at ss_cold it is a bootstrap device (MHC) as the lift starts in cycle 1, and at ff_hot
+with the input 0.3 V below vss it is the lift's start switch MTHI, whose gate the lvt pass
+now lifts further (2.139 V against 2.135 V for the coarse switches). At ff_hot the 1.98 V supply is itself above 1.95 V, so every gate that is
 on exceeds the limit there, and ``gate_oxide`` stays open at that corner alone
 (``signoff/pending``).
 
@@ -694,8 +696,7 @@ Open items
 ----------
 
 ``gate_oxide`` is open at ff_hot alone, where the supply itself is above the limit (see
-above). ``power_target`` (50 uW at tt) is missed at 76.7 uW, because the vcm divider that
-input settling needs draws about 43 uA while enabled. The offset at tt (9.32 mV in the CI run)
-is above the 8 mV target that the design aims at, though inside the 12 mV row, and the other
-corners have no sub-LSB record yet. The comparator's noise is an estimate from ``.noise`` and
-leaves out the latch. ``signoff/pending`` lists every open row with its reason.
+above). The offset is over the 8 mV target that the design aims at at ff_hot alone (8.41 mV,
+inside the 12 mV row; 6.49 mV at tt and 5.97 mV at ss_cold), and no size of the preamp pair
+tried brought it under (``doc/runs/offset_attempts_ff_hot.txt``). The comparator's noise is
+an estimate from ``.noise`` and leaves out the latch. ``signoff/pending`` lists every open row with its reason.

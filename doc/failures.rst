@@ -356,6 +356,26 @@ Offset above the 8 mV target at ff_hot
    The larger pairs slowed the comparator: its delay at ss_cold, -40 C rose from 3.3 to
    9.2 ns against the 20 ns row (CI).
 
+Offset with the equalising reset and a stiff vcm source
+   ``make offset-corners`` on the equalising reset with the 9.6 kOhm divider read 9.32 mV
+   at tt (sigma 3.07 mV) and 13.16 mV at ff_hot (sigma 4.01 mV), over the 12 mV of the offset
+   row, which CI judges at tt; ss_cold lost two samples to the unlifted input gates above
+   (``doc/runs/offset_corners_9k6_divider.txt``). The code offset followed vtop - vhold at
+   the last decision (correlation 0.995 at ff_hot), whose sigma there, 1.82 mV, was twice
+   the comparator's in its block bench (0.93 mV, ``make offset-blocks``). Scratch runs of
+   two ff_hot samples with the preamp's devices nominal moved their offsets from -9.4 to
+   -3.5 mV and from 5.3 to -1.8 mV, and with the latch nominal by 2.1 and 0.6 mV, so the
+   preamp's mismatch weighed about twice as much in the converter as in its block bench.
+   With the 37 kOhm divider and the mended start the same seeds read 6.52 mV at tt, 5.78 mV
+   at ss_cold and 8.30 mV at ff_hot, and vtop - vhold at tt fell to 1.0 mV sigma, the block
+   bench's figure. Why the stiffer source doubled the preamp's share was not isolated. With
+   the 2.4 uA bias, ``make offset-corners`` gives 6.49 mV at tt, 5.97 mV at ss_cold and
+   8.41 mV at ff_hot (``doc/runs/offset_corners.txt``). Four pairs from 100/1.2 to 240/1.2
+   read 8.40 to 8.76 mV at ff_hot (``doc/runs/offset_attempts_ff_hot.txt``): the
+   input-referred sigma stays at 2.35 to 2.44 mV over that range, so the pair alone cannot
+   reach 8 mV. The mean at ff_hot (-1.3 mV) takes over a third of the margin, and the
+   comparator offset itself needs an offset store to fall further; both are left open.
+
 Capacitor array layout
 ----------------------
 

@@ -43,7 +43,7 @@ areas and estimated wire loads between the cells.
 | bootstrap_lift_mismatch (project) | ≥ 1.2 V in every one of 20 mismatch samples, every corner | 1.43 V at tt, 1.30 V at ss_cold, 1.29 V at ff_hot (lowest sample); before the start was mended, 7 of 20 samples at ss_cold lost the lift (`doc/runs/bootstrap_mismatch.txt`) | bootstrap bench, two acquisitions from power-up, Gear integration | met |
 | residue_agreement (project) | ≤ 0.5 LSB at the comparator | 0.13 LSB at tt (0.08 mV), 0.20 at ss_cold (0.13 mV), 0.22 at ff_hot (0.12 mV); the model with no parameters missed it by 37 LSB on the design before the mended start (`doc/runs/residue_nominal_model.txt`) | convert bench with the model along the transistors' decisions | met |
 | model_agreement | ≤ 1 LSB | 0 at tt and ss_cold, 1 LSB at ff_hot | convert bench with the model | met |
-| offset | \|mean\| + 3σ ≤ 12 mV, 20 seeds | 6.49 mV at tt (mean −0.62 mV, σ 1.96 mV, each sample to a quarter LSB); the other corners in `doc/runs/offset_corners.txt` | offset bench, extracted array | met |
+| offset | \|mean\| + 3σ ≤ 12 mV, 20 seeds | 6.49 mV at tt (mean −0.62 mV, σ 1.96 mV, each sample to a quarter LSB); 5.97 mV at ss_cold and 8.41 mV at ff_hot by `make offset-corners` | offset bench, extracted array | met; 8 mV design target missed at ff_hot, in `signoff/pending` |
 | comparator_delay | ≤ 20 ns at 1.2 mV, ss_cold, −40 and 125 C | 9.6 ns; 17.7 ns at 0.34 mV (`delay_0p34mv_ns`) | comparator bench, extracted array as its load | met |
 | input_settling | ≤ 0.5 LSB, ss_cold, −40 and 125 C | 0.16 LSB at 125 C, 0.09 at −40 C (worse of the up step from vss and the down step from code 110) | settling bench, extracted array | met |
 | power | ≤ 200 µW at tt | 47.5 µW, of which the logic 3.6 µW; 2.75 pC from vref per conversion | power bench, extracted array, logic as kit cells | met |
@@ -82,7 +82,7 @@ reset, the resized bridge, the preamp's earlier turn-on, the mended input-gate s
 `doc/runs/crossings.txt` (`make crossings`, extracted array, earlier design) every row then held:
 every conversion within 1 LSB, comparator delay at most 10.0 ns, settling error at most
 0.17 LSB, power-down current at most 1.42 µA (crossings run with the logic in d_cosim, so without it). That figure comes from ff transistors at 1.62 V and 125 C, where about 1 µA leaves vref through the coarse switches' vref devices, whose gates the follower lifts only to about vref there. The offset attempts are in
-`doc/runs/offset_attempt_*.txt`, the block runs in `doc/runs/offset_blocks.txt` and the
+`doc/runs/offset_attempt_*.txt` (earlier design) and `doc/runs/offset_attempts_ff_hot.txt`, the block runs in `doc/runs/offset_blocks.txt` and the
 top-plate leakage in `doc/runs/leakage_ff_hot.txt`. What is still open, and why, is listed in
 `signoff/pending`, which CI prints at the end of every run.
 
@@ -121,7 +121,7 @@ and overrange benches with Gear integration, and the bootstrap bench (60 mismatc
 benches took about 250 s each at tt before the Gear integration, and a sample_gate run put its
 cost at about a third more. The convert bench at ss_cold with Gear and 0.2 ns steps took 1072 s
 (`doc/runs/convert_gear_ss_cold.txt`). The earlier records of the make targets took:
-`make offset-corners` 38 CPU-minutes (single-conversion offset bench), `make crossings` 16 minutes
+`make offset-corners` 139 CPU-minutes and 21 minutes of wall time with 8 parallel runs (this design), `make offset-blocks` 28 CPU-minutes, `make crossings` 16 minutes
 of wall time with 4 parallel runs, `make leakage` 1.2 minutes, `make sampling-error` 101
 CPU-minutes.
 
