@@ -27,7 +27,7 @@ design, its timing and what changed from the discrete original are in
 
 ## Results
 
-Figures come from the CI run of commit 6a242d1 (`.ci/run` in a clean clone, summary in
+Figures come from the CI runs of commits 6a242d1 and 07ce657, which gave the same figures (`.ci/run` in a clean clone, summary of the second in
 `doc/runs/ci_signoff.txt`), unless the row names a make target or another run. The capacitor array is drawn
 (`layout/cap_array.tcl`) and every bench simulates its Magic extraction (capacitance, every
 unit its own device); the other cells are schematics netlisted from xschem, with junction
@@ -111,10 +111,11 @@ vlnggen, xschem, Magic, Verilator, Icarus, OpenROAD-flow-scripts in `$FLOW_HOME`
 `$PDK_ROOT`. `.ci/run` installs the Python and Debian packages it needs itself. Every package
 the project names is served, so none was replaced.
 
-Measured on the 8-core development machine: `.ci/run` of commit 6a242d1 in a clean clone took
-30.9 minutes of wall time and 178 CPU-minutes, while a two-run `make offset-blocks` shared the
-machine for its first 19 minutes. A 2-core machine therefore needs about 90 minutes, inside CI's
-120-minute limit with little to spare. The largest items are the offset bench (20 samples of four conversions each, about 115 s of CPU a
+Measured on the 8-core development machine: `.ci/run` of commit 07ce657 in a clean clone, with
+nothing else running, took 26.7 minutes of wall time and 176 CPU-minutes (that of 6a242d1, the
+same design, 30.9 minutes and 178 CPU-minutes while a two-run `make offset-blocks` shared the
+machine). A 2-core machine therefore needs about 90 minutes, inside CI's 120-minute limit with
+little to spare. The largest items are the offset bench (20 samples of four conversions each, about 115 s of CPU a
 sample), the power bench with the logic on transistors (about 16 CPU-minutes), the convert
 and overrange benches with Gear integration, and the bootstrap bench (60 mismatch runs, about
 12 CPU-minutes). Alone on one core the convert and overrange
