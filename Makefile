@@ -95,6 +95,7 @@ crossings: all
 
 # whole-conversion offset, 20 mismatch samples a corner, with each sample's code and the statistics;
 # a corner over the row's limit is still recorded, and a sample without its offset stops the record
+# (each corner's sample folders go first, so no earlier run's offset is read)
 OFFSET_CORNERS := tt ss_cold ff_hot
 OFFSET_RUNS := build/signoff/donresi.sim.offset/spec/offset
 OFFSET_JOBS ?= 2
@@ -102,6 +103,7 @@ offset-corners: all
 	@mkdir -p doc/runs
 	echo "# Written by make offset-corners: offset bench, comparator and switches as schematics, extracted array (parasitics c), 20 mismatch samples at $(OFFSET_CORNERS)" > build/offset_corners.txt
 	for corner in $(OFFSET_CORNERS); do \
+	  rm -rf $(OFFSET_RUNS)/$${corner}_sample_*; \
 	  /usr/bin/time -f "$$corner CPU time: %U s user, %S s system, %e s wall" -a -o build/offset_corners.txt \
 	    signoff sim signoff/donresi.toml offset --corner $$corner --samples 20 -j $(OFFSET_JOBS) >> build/offset_corners.txt || true; \
 	  grep -H "^offset_mv" $(OFFSET_RUNS)/$${corner}_sample_*/post.log | sed 's|.*/\([a-z_]*sample_[0-9]*\)/post.log:| \1: |' \

@@ -20,6 +20,9 @@ Vsample sample_src 0 PWL(0 0 {ta} 0 {ta+2n} {vdd} {tsmp} {vdd} {tsmp+2n} 0
 + {tf+ta} 0 {tf+ta+2n} {vdd} {tf+tsmp} {vdd} {tf+tsmp+2n} 0)
 Vboost boost_src 0 PWL(0 0 {tb} 0 {tb+2n} {vdd} {tsmp} {vdd} {tsmp+2n} 0
 + {tf+tb} 0 {tf+tb+2n} {vdd} {tf+tsmp} {vdd} {tf+tsmp+2n} 0)
+* Reset opens on the sampling edge and comes back 250 ns before the next acquisition, later
+* than the logic's cycle 17; the top plates only need a level for the bottom plates to sample
+* against here.
 Vreset reset_src 0 PWL(0 {vdd} {tsmp} {vdd} {tsmp+2n} 0
 + {tf+ta-250n} 0 {tf+ta-248n} {vdd} {tf+tsmp} {vdd} {tf+tsmp+2n} 0)
 Vcb2 cb2_src 0 PWL(0 0 {tsmp+200n} 0 {tsmp+202n} {vdd})
@@ -32,7 +35,8 @@ Xbcb2 cb2_src vss vss vdd vdd cb2 sky130_fd_sc_hd__buf_2
 Xbcb1 cb1_src vss vss vdd vdd cb1 sky130_fd_sc_hd__buf_2
 Xbcb0 cb0_src vss vss vdd vdd cb0 sky130_fd_sc_hd__buf_2
 
-* input gates, coarse switches and array; the top plates rest on an ideal vcm
+* input gates, coarse switches and array; the top plates rest on an ideal vcm, and the fine
+* plates, which the input gates do not drive, sit on vss
 Xgate vin bc3 bc2 bc1 bc0 sample boost vdd vss sample_gate
 Xcoarse2a bc3 vref sample cb2 vdd vss coarse_switch
 Xcoarse2b bc3 vref sample cb2 vdd vss coarse_switch

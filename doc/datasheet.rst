@@ -446,8 +446,8 @@ Blocks
        precharge is off through acquisition, so in cycle 0 the NMOS gates take about
        0.87 vdd from it by charge sharing, and the lift starts from there. The PMOS gates,
        the lift's start switch and the bottom switch rise only to vdd - Vth (the start
-       switch through an lvt pass, about 1.0 V at ss_cold, so that it beats its keeper in
-       every mismatch sample), and the gate start switch is high in cycle 0 only, so no gate
+       switch through an lvt pass, 0.81 V at ss_cold as the lift starts, so that it beat its
+       keeper in each of the 60 mismatch samples of the CI run), and the gate start switch is high in cycle 0 only, so no gate
        sits at vdd over an input below vss. The input path measures 0.43 to 0.52 kOhm over 0 to 1.2 V at ss_cold and -40 C, and 0.62 to 0.72 kOhm at 125 C (``make ron-sweep``, switches as schematics).
    * - coarse_switch
      - Bottom-plate switch for 8 units (lvt PMOS to vref, NMOS to vss). The PMOS gate

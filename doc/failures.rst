@@ -215,11 +215,12 @@ Lift lost over mismatch at ss_cold
    mismatch sample and 496 to 510 in another, 6.49 mV sigma over the 20. In both the input
    gates stayed near 0.93 V through acquisition, about 0.3 V over vin, and the bottom plates
    reached 0.563 V of 0.600 V. The start switch MTHI, whose gate comes through a pass device
-   at vdd - Vth (0.84 V at ss_cold), lost to its keeper MTHO, whose gate hgate was kicked
+   at vdd - Vth (0.67 to 0.70 V at ss_cold as the fight began), lost to its keeper MTHO, whose gate hgate was kicked
    0.15 V below vss as bst_b fell. MTHO's current then emptied the capacitor into cbot, as
    under "Lift lost at ss_cold" above, which had been sized with nominal devices. Widening
    MTHI to W = 4 with MTHO at L = 2 lost the lift in both samples. The pass device is now
-   lvt, so MTHI's gate reaches 1.0 V at ss_cold; both samples then lifted by 1.32 V in both
+   lvt, so MTHI's gate reaches 0.81 V at ss_cold before cbot moves (first sample of the
+   bootstrap bench, CI run); both samples then lifted by 1.32 V in both
    acquisitions. The gate-stress bench at tt reads 1.91 V with the input 0.3 V below vss
    (was 1.89 V). A bench of two acquisitions from power-up now runs over 20 mismatch
    samples at every corner (``bootstrap_lift_mismatch``). Before the mend it lost the lift

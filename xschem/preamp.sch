@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {input pair 160/1.2: sigma(pair) = 10.89 mV*um * sqrt(2/192) = 1.11 mV. Over 100 to 240 um the converter's offset at ff_hot stays at 8.4 to 8.8 mV: the gate capacitance takes what the area gives} -120 -120 0 0 0.2 0.2 {}
+T {input pair 160/1.2: sigma(pair) = 10.89 mV*um * sqrt(2/192) = 1.11 mV. Over 100 to 240 um the converter's offset at ff_hot stays at 8.4 to 8.8 mV while the residue at vtop falls with the area} -120 -120 0 0 0.2 0.2 {}
 T {own n-well on the common source} -120 -95 0 0 0.2 0.2 {}
 T {39 kOhm loads, 9 uA a side at tt: output common mode 0.21 V (ss_cold) to 0.51 V (ff_hot), gain 3.1 to 4.0} -120 360 0 0 0.2 0.2 {}
 T {tail: four 4/1 units on the bias diode (1.2/1 at 2.4 uA), 18 uA at tt} 0 -420 0 0 0.2 0.2 {}

@@ -1014,7 +1014,7 @@ C {lab_pin.sym} 2820 370 0 0 {name=l308 sig_type=std_logic lab=bst}
 C {lab_pin.sym} 2780 400 0 0 {name=l309 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2820 430 0 0 {name=l310 sig_type=std_logic lab=bst_l}
 C {lab_pin.sym} 2820 400 0 0 {name=l311 sig_type=std_logic lab=vss}
-T {lvt pass: bst_l high at vdd - Vth(lvt), 1.0 V at ss_cold. A standard device gave 0.84 V, and MTHI lost to MTHO in 2 of 20 mismatch samples at ss_cold} 2840 440 0 0 0.2 0.2 {}
+T {lvt pass: bst_l reaches 0.81 V at ss_cold before cbot moves (0.67 to 0.70 V with a standard device, which lost MTHI to MTHO in 2 of 20 mismatch samples at ss_cold); cbot then carries it up by coupling, 1.26 V at vin = 0.6 V} 2840 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=MNPBB
 W=0.42
 L=0.15
