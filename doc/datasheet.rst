@@ -142,7 +142,8 @@ mismatch samples a corner.
 
 Transistor figures use the extracted array. The CI run is one ``.ci/run`` of this version,
 and ``signoff/pending`` lists what is still open. The largest gate-oxide voltage is over
-the 1.95 V limit at ff_hot alone, where the supply itself is 1.98 V.
+the 1.95 V limit at ff_hot, where the supply itself is 1.98 V, and at tt in every conversion
+below mid-scale (see Inputs outside the range).
 
 Ports
 -----
@@ -585,9 +586,10 @@ one, so the conversion's own return to mid-scale and the reset after it count ag
 input: gate to source and gate to drain at every instant, gate to bulk in accumulation only.
 Its inputs come in the order 1.2 V, vdd, 0.3 V below vss, so the last acquisition follows an
 overrange conversion, and the first two end at code 1023 with every bit set, as the logic
-leaves them. The limit is 1.95 V (*SkyWater SKY130 PDK*
-documentation, Device Details, 1.8V NMOS FET, 1.8V low-VT NMOS FET and 1.8V PMOS FET,
-Operating Voltages where SPICE models are valid).
+leaves them. The bench holds coarse bit 2 set through every conversion, so its figures
+leave out the fall of the 32-unit plate when bit 2 clears. The limit is 1.95 V (*SkyWater
+SKY130 PDK* documentation, Device Details, 1.8V NMOS FET, 1.8V low-VT NMOS FET and 1.8V
+PMOS FET, Operating Voltages where SPICE models are valid).
 
 .. list-table:: Largest gate-oxide voltage, V (gate-stress bench of the CI run, extracted array)
    :header-rows: 1
@@ -609,23 +611,28 @@ Operating Voltages where SPICE models are valid).
      - 1.75
      - 2.14
 
-Every input stays inside the limit at tt and ss_cold, over the whole conversion. Several things keep every gate off vdd over the input there. In cycle 0 the input
-NMOS gates take about 0.87 vdd from the bootstrap capacitor by charge sharing (1.53 to
-1.58 V at tt, 1.40 to 1.43 V at ss_cold). The start switches are high only while their
-source is on vss, or limited to vdd - Vth. The vref switches' gates rise only to vdd - Vth.
-Reset comes on in cycle 17, before vtop can be pushed below vss.
+At ss_cold every input stays inside the limit over the whole conversion. At tt every input
+below mid-scale, in range or not, exceeds it for under a nanosecond. When bit 2 clears at
+the 5-6 edge, the 32-unit plate falls from vref to vss and pulls the terminator's bottom
+plate below vss under its vss device, whose gate is at vdd. Several things keep every gate
+off vdd over the input there. In cycle 0 the input NMOS gates take about 0.87 vdd from the
+bootstrap capacitor by charge sharing (1.53 to 1.58 V at tt, 1.40 to 1.43 V at ss_cold).
+The start switches are high only while their source is on vss, or limited to vdd - Vth. The
+vref switches' gates rise only to vdd - Vth. Reset comes on in cycle 17, before vtop can be
+pushed below vss.
 
 The coarse plates do not move at the end of a conversion: they keep the finished code until
 the input gates take them, and the coarse register returns to mid-scale during acquisition.
 When every plate returned at the 17-18 edge, a code-1023 conversion stepped vtop down by
 about 0.5 V and kicked the terminator's bottom plate 0.19 V below vss under a gate at vdd
-(1.99 V at tt). The fine DAC alone still returns at 17-18. The largest figure at tt is now
-the coarse switches' delay stages, whose outputs dip about 0.1 V below vss when ``sample``
-falls; at ss_cold it is a bootstrap device (MHC) as the lift starts in cycle 1, and at ff_hot
-with the input 0.3 V below vss it is the lift's start switch MTHI, whose gate the lvt pass
-now lifts further (2.139 V against 2.135 V for the coarse switches). At ff_hot the 1.98 V supply is itself above 1.95 V, so every gate that is
-on exceeds the limit there, and ``gate_oxide`` stays open at that corner alone
-(``signoff/pending``).
+(1.99 V at tt). The fine DAC alone still returns at 17-18. With bit 2 held set, the largest
+figure at tt is the coarse switches' delay stages, whose outputs dip about 0.1 V below vss
+when ``sample`` falls; at ss_cold it is a bootstrap device (MHC) as the lift starts in
+cycle 1, and at ff_hot with the input 0.3 V below vss it is the lift's start switch MTHI,
+whose gate the lvt pass now lifts further (2.139 V against 2.135 V for the coarse
+switches). At ff_hot the 1.98 V supply is itself above 1.95 V, so every gate that is on
+exceeds the limit there, and ``gate_oxide`` stays open at that corner, and it is missed at
+tt below mid-scale (``signoff/pending``).
 
 Model
 -----
@@ -695,8 +702,10 @@ These figures are drawn by ``scripts/plot_figures.py`` from those runs.
 Open items
 ----------
 
-``gate_oxide`` is open at ff_hot alone, where the supply itself is above the limit (see
-above). The offset is over the 8 mV target that the design aims at at ff_hot alone (8.41 mV,
-inside the 12 mV row; 6.49 mV at tt and 5.97 mV at ss_cold), and no size of the preamp pair
-tried brought it under (``doc/runs/offset_attempts_ff_hot.txt``). The comparator's noise is
-an estimate from ``.noise`` and leaves out the latch. ``signoff/pending`` lists every open row with its reason.
+``gate_oxide`` is open at ff_hot, where the supply itself is above the limit, and missed at
+tt in conversions below mid-scale (see above). The offset is over the 8 mV target that the
+design aims at at ff_hot alone (8.41 mV, inside the 12 mV row; 6.49 mV at tt and 5.97 mV at
+ss_cold), and no size of the preamp pair tried brought it under
+(``doc/runs/offset_attempts_ff_hot.txt``). The comparator's noise is an estimate from
+``.noise`` and leaves out the latch. ``signoff/pending`` lists every open row with its
+reason.

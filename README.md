@@ -49,8 +49,8 @@ areas and estimated wire loads between the cells.
 | power | ≤ 200 µW at tt | 47.5 µW, of which the logic 3.6 µW; 2.75 pC from vref per conversion | power bench, extracted array, logic as kit cells | met |
 | power_target (project) | ≤ 50 µW at tt | 47.5 µW (attempts in `doc/runs/power_attempts.txt`) | power bench | met |
 | powerdown_current (stretch) | ≤ 2 µA at 125 C | 0.95 µA at ff_hot | powerdown bench, extracted array, logic as kit cells | met |
-| gate_oxide_in_range (project) | ≤ 1.95 V, 1.2 V input, tt and ss_cold | 1.89 V at tt, 1.72 V at ss_cold | gate-stress bench, extracted array | met |
-| gate_oxide (project) | ≤ 1.95 V, every input, every corner | 1.91 V at tt, 1.76 V at ss_cold, 2.14 V at ff_hot | gate-stress bench, extracted array | met at tt and ss_cold; out of reach at ff_hot, where the 1.98 V supply is above the limit, in `signoff/pending` |
+| gate_oxide_in_range (project) | ≤ 1.95 V, 1.2 V input, tt and ss_cold | 1.89 V at tt, 1.72 V at ss_cold | gate-stress bench, extracted array | met with a 1.2 V input. Inputs below mid-scale miss it at tt (see `gate_oxide`). |
+| gate_oxide (project) | ≤ 1.95 V, every input, every corner | 1.91 V at tt, 1.76 V at ss_cold, 2.14 V at ff_hot | gate-stress bench, extracted array | met at ss_cold. Missed at tt, where every input below mid-scale exceeds the limit for under a nanosecond at the terminator's vss device when bit 2 clears. The gate-stress bench holds bit 2 set and does not show it. Out of reach at ff_hot, where the 1.98 V supply is above the limit, in `signoff/pending` |
 | array_bit_weight (array) | ≤ 0.3 LSB at every corner | 0.065 LSB at tt, 0.055 at ss_cold, 0.077 at ff_hot | `signoff run signoff/array.toml`, extracted layout | met |
 | array_fine_step, array_vtop_coupling, array_vhold_coupling (array, project) | ≤ 0.15 LSB, ≤ 0.1 fF, ≤ 0.05 fF | 0.060 LSB, 0.090 fF, 0 fF (worst corner) | `signoff run signoff/array.toml`, extracted layout | met |
 | array_area (stretch) | reported | 8824.6 µm² (118.65 × 74.3 µm) | drawn array | reported |
