@@ -127,7 +127,7 @@ mismatch samples a corner.
      - 50
      - uA
      - overrange bench, transistors, CI run
-   * - Largest gate-oxide voltage
+   * - Largest gate-oxide voltage, coarse bit 2 held set
      - 1.76
      - 1.91
      - 2.14

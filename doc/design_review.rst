@@ -267,7 +267,7 @@ First build
      - The project row ``overrange`` (every clamp code exact at every corner), the row
        ``gate_oxide_in_range`` (1.2 V input, met at tt and ss_cold) and the row
        ``gate_oxide`` (every input and corner: met at ss_cold, and missed at tt when bit 2
-       clears in a conversion below mid-scale, out of reach at ff_hot, where vdd is
+       clears in a conversion below mid-scale; out of reach at ff_hot, where vdd is
        1.98 V).
    * - B3
      - Hot top-plate leakage was argued, not shown. Leakage sets the smallest unit, and no
